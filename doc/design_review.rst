@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation against the specification, the locked limits and the kit's
+models before any circuit was drawn. A second reading of the plan and the specification followed. Each fault found is
+kept below with its failing case, severity, fix and the test or run that covers it. A test named as pending stands in
+``signoff/pending`` until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An NMOS auto-zero switch passing vcm near 1.1 V is in weak inversion at ss_cold, so the top plate does not
+       settle and a 10% conversion after a 95% one starts some 0.2 V off.
+     - serious
+     - Auto-zero transmission gate with pfet_01v8_lvt, and vcm at 0.68·vdd from a decoupled divider.
+     - Comparator bench, ``autozero_residual_lsb`` at most 0.5 LSB 30 cycles after a full-scale step; the converter's
+       95% then 10% sequence.
+   * - 2
+     - With a one-LSB raw step, any gain word more than 1/1024 from unity drops or doubles output codes.
+     - serious
+     - Span of 106.7 periods, so one raw step is 0.6 LSB and each output code holds one or two raw codes.
+     - Logic test sweeping the gain word over ±6% with no missing output code; the dnl row (pending, model).
+   * - 3
+     - A beta-multiplier current into a MIM ramp spreads from 0.46 to 2.0 of nominal, beyond the 5-bit trim.
+     - serious
+     - Ramp reference from a bias branch with a small spread, trim range over the spread with 20% to spare.
+     - Ramp bench prints the chosen code and its distance to the nearer end; a search ending on an end code fails.
+   * - 4
+     - Starved delays scale as C·vdd/I, so the Vernier step leaves the ±30% stop trim at ss_cold and ff_hot.
+     - serious
+     - Both lines starved from a vdd/R current, stop trim linear in delay in steps of at most 4%.
+     - Vernier bench prints the chosen code and the step at each code; vernier_span at three corners.
+   * - 5
+     - The edge detector of the dissertation clears on the comparator falling, which happens at the ramp reset before
+       the thermometer is read, so every conversion reads F = 0.
+     - serious
+     - Set-only start latch cleared by vrst alone; t read at stop + 4 and the ramp reset at stop + 5.
+     - Converter codes not all on multiples of 16 raw codes; Vernier bench ``hold_ok`` after 30 cycles.
+   * - 6
+     - Regular-threshold sampling gates have a dead zone near 0.8 V to 1.0 V at 1.62 V and -40 C.
+     - serious
+     - Low-threshold transmission gates, on-resistance under 10 kΩ over 0.2 V to 1.31 V.
+     - Sampler bench, largest on-resistance of each gate; a converter run at 0.85 V to 1.0 V at ss_cold (pending,
+       crossings).
+   * - 7
+     - The first frame starts within 1 µs of enable while the bias may take 2 µs to settle.
+     - serious
+     - The sequencer waits 600 cycles after en and after any bias restart, with valid low.
+     - Logic test of no valid before 600 cycles; the converter bench converts after the wait.
+   * - 8
+     - About 150 ungated flops draw 0.77 to 0.9 mA at 200 MHz, and d_cosim hides this current from ngspice.
+     - serious
+     - Clock gating with dlclkp cells, and the logic's current from OpenSTA added to the supply figure.
+     - supply_current row.
+   * - 9
+     - The noise budget used the 0 dBFS allowance and underestimated the ramp source noise.
+     - moderate
+     - Budget at -0.5 dBFS, 6 pF ramp capacitor, ramp noise from a .noise run in the model.
+     - sndr row and the comparator_noise stretch row (pending, model).
+   * - 10
+     - The model had no edge-detector delay near a clock edge, where every period joint lies.
+     - serious
+     - The Vernier bench sweeps within two steps of each joint in 20 ps steps, and the model uses that transfer.
+     - Vernier bench ``joint_error_ps``; dnl and inl rows (pending, model).
+   * - 11
+     - The Vernier rows were judged on schematics, with no drawn block, so an LVS error or wires that slow one line
+       more than the other would pass unseen. The second reading of the plan found the same fault again.
+     - serious
+     - The Vernier and its starving bias are one drawn cell, whose extracted netlist feeds the vernier, converter and
+       model benches, with a configuration of kind analog for DRC, LVS, extraction and span.
+     - Pending: ``vernier_layout``, ``vernier_analog_config`` and ``extracted_in_converter``.
+   * - 12
+     - A vdd/R current through an nfet_01v8 diode spreads the untrimmed step from 0.80 to 1.31, outside ±25%.
+     - serious
+     - Wide nfet_01v8_lvt diode, and the code range placed over the spread with a code to spare at each end.
+     - Vernier bench ``code_margin`` at the three corners; the crossings run (pending).
+   * - 13
+     - The same term gives the span about -0.28/V of supply, so one trim at 1.8 V leaves 4.9% at 1.62 V.
+     - serious
+     - The lvt diode brings this to about -0.16/V, and a drift target records what a single trim leaves.
+     - Pending: ``drift_target``.
+   * - 14
+     - With unequal stage currents, equal wire lengths do not cancel, and 0.4 fF of wire error moves the step 6.7%.
+     - serious
+     - Equal current per stage, the start line slowed by added load, per-line wire estimates in the schematic.
+     - Untrimmed step on schematic and extraction within 5% (pending, layout).
+   * - 15
+     - Command benches that probe inner line nodes find no such vector in the flat extracted netlist.
+     - serious
+     - Vernier figures measured at the block's ports as code edges against the start-to-clock interval.
+     - Vernier bench on the schematic now, and on the extraction once drawn.
+   * - 16
+     - The drawn block, with its mismatch samples in the analog configuration, takes CI past 30 minutes.
+     - serious
+     - The analog configuration holds DRC, LVS, extraction and span only.
+     - CI time per configuration, recorded in the design notes.
