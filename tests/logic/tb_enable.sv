@@ -1,0 +1,76 @@
+`timescale 1ns / 1ps
+
+module tb_enable;
+
+    `include "harness.svh"
+
+    localparam int SETTLE_CYCLES = 600;
+
+    longint en_rise = 0;
+    longint first_valid = -1;
+    logic   en_q = 1'b0;
+
+    always @(posedge clk) begin
+        #1;
+        if (en && !en_q) begin
+            en_rise = cycles;
+            first_valid = -1;
+        end
+        if (valid && first_valid < 0) begin
+            first_valid = cycles;
+            if (cycles - en_rise < SETTLE_CYCLES)
+                fail($sformatf("valid %0d cycles after en", cycles - en_rise));
+        end
+        if (!en && valid)
+            fail("valid while en is low");
+        if (cycles - en_rise < SETTLE_CYCLES && (trk || az || conv || arm || !vrst || !ramp_rst))
+            fail($sformatf("frame running %0d cycles after en", cycles - en_rise));
+        en_q = en;
+    end
+
+    // bias_en within three edges of en
+    task automatic check_bias(input logic level);
+        repeat (3) @(posedge clk);
+        #1;
+        if (bias_en !== level)
+            fail($sformatf("bias_en %b three cycles after en %b", bias_en, level));
+    endtask
+
+    task automatic expect_frames(input string name);
+        bit seen;
+        wait_valid(SETTLE_CYCLES + 260, seen);
+        if (!seen)
+            fail($sformatf("%s: no valid within %0d cycles", name, SETTLE_CYCLES + 260));
+        else if (cycles - en_rise < SETTLE_CYCLES)
+            fail($sformatf("%s: valid %0d cycles after en", name, cycles - en_rise));
+        else
+            $display("%s: first valid %0d cycles after en", name, cycles - en_rise);
+    endtask
+
+    initial begin
+        core.vin = 0.6;
+        reset_and_enable();
+        check_bias(1'b1);
+        expect_frames("power-up");
+        repeat (450) @(negedge clk);
+
+        // bias restart in mid-frame
+        en = 1'b0;
+        check_bias(1'b0);
+        repeat (20) @(negedge clk);
+        if (trk || conv || arm || !vrst || !ramp_rst)
+            fail("core not held idle while en is low");
+        en = 1'b1;
+        check_bias(1'b1);
+        expect_frames("restart");
+
+        // short drop of en
+        repeat (30) @(negedge clk);
+        en = 1'b0;
+        repeat (4) @(negedge clk);
+        en = 1'b1;
+        expect_frames("short drop");
+        finish_bench("enable");
+    end
+
+endmodule
