@@ -1,0 +1,24 @@
+* sampler on-resistance of the track and conversion gates
+
+vvdd vdd 0 {vdd}
+vtrk trk 0 {vdd}
+vconv conv 0 {vdd}
+vramp ramp 0 0.2
+vdiff vin ramp 10m
+ctop top 0 1p
+
+xsampler vdd 0 vin ramp trk conv top sampler
+
+* both gates are closed, so one current passes the track gate, the bottom plate and the conversion gate
+.control
+dc vramp 0.19 1.31 0.005
+let current = -i(vdiff)
+let rtrk = (v(vin) - v(xsampler.bot)) / current
+let rconv = (v(xsampler.bot) - v(ramp)) / current
+let ron_trk_kohm = vecmax(rtrk) / 1000
+let ron_conv_kohm = vecmax(rconv) / 1000
+print ron_trk_kohm
+print ron_conv_kohm
+.endc
+
+.end
