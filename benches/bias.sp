@@ -9,7 +9,8 @@ vicmp icmp_out icmp 0
 viramp iramp iramp_out 0
 xcomparator vdd 0 top vcm icmp vdd cmp comparator
 ctop top 0 1p
-xramp vdd 0 iramp 0 0 0 0 0 vdd ramp ramp
+* ramp at code 31, where its reference gate carries the most legs
+xramp vdd 0 iramp 0 vdd vdd vdd vdd vdd ramp ramp
 vramp ramp 0 0.7
 
 * supply ramp from zero in 100 us, enable tied high
@@ -37,15 +38,16 @@ let ramp_error = abs(i(vramp) / ramp_final - 1)
 meas tran icmp_settled when icmp_error=0.01 cross=last
 meas tran iramp_settled when iramp_error=0.01 cross=last
 meas tran vcm_settled when vcm_error=0.01 cross=last
-meas tran ramp_settled when ramp_error=0.01 cross=last
-meas tran ramp_settled_fine when ramp_error=0.001 cross=last
+meas tran ramp_settled_coarse when ramp_error=0.01 cross=last
+meas tran ramp_settled when ramp_error=0.001 cross=last
 let settle_us = (max(max(icmp_settled, iramp_settled), vcm_settled) - 200.05n) * 1e6
 let icmp_ua = icmp_final * 1e6
 let iramp_ua = iramp_final * 1e6
+let ramp_settle_coarse_us = (ramp_settled_coarse - 200.05n) * 1e6
 let ramp_settle_us = (ramp_settled - 200.05n) * 1e6
-let ramp_settle_fine_us = (ramp_settled_fine - 200.05n) * 1e6
 let off_supply_na = -supply_off * 1e9
-print icmp_ua iramp_ua vcm_final settle_us ramp_settle_us ramp_settle_fine_us off_supply_na
+let ramp_ua = ramp_final * 1e6
+print icmp_ua iramp_ua vcm_final settle_us ramp_ua ramp_settle_coarse_us ramp_settle_us off_supply_na
 
 save i(vicmp) i(viramp) i(vicmp_s) i(viramp_s) i(vvdd)
 tran 20n 120u

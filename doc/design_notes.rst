@@ -2,3 +2,84 @@ Design notes
 ============
 
 Each design failure met while building the converter is kept here with its cause and fix.
+
+Conversion logic
+----------------
+
+Gated flops unknown after reset
+   When rst_n starts low with no falling edge, as in Icarus and in d_cosim, flops behind a stopped clock gate stayed
+   unknown, so the trim registers were x and the ramp slope was wrong. Every clock gate is now also enabled while
+   rst_n is low, so a clock edge resets its flops.
+
+Decode and correction missed 5 ns
+   The first cut decoded F in one cycle and did a 14-bit add in each correction step, and missed by 4.5 ns at ss and
+   100 C in a hand timing of the Yosys netlist in OpenSTA. The bit count of t is now split over two cycles, the binary
+   count and 17 - F are registered first, the shift-add is carry-save with raw - offset taken one bit a step, the
+   final add is split into two halves, and the Gray counter increments on the Gray code with a parity flop.
+
+Half-cycle paths from the falling-edge stop flag
+   Paths from the stop flag, which is sampled on the falling edge, into the control and correction flops failed. The
+   window flag and a rising-edge copy of the stop flag are now registered. Without a stop the ramp is reset at cycle
+   180, and a stop after cycle 178 is ignored.
+
+Ripple carries from the default mapping
+   Yosys's default abc script for a Liberty maps for area, and a bare 7-bit adder took 4.78 ns at ss and -40 C. A
+   delay-oriented abc script with buffering and sizing brings it to 2.3 ns.
+
+Late trim writes
+   A write in cycle 199 landed a frame late, because the shadow and live registers loaded on the same edge. A bypass
+   into the live register mends it.
+
+Front end
+---------
+
+Comparator mirror out of headroom
+   A pfet_01v8 mirror needs 1.17 V to 1.28 V of source-gate voltage at 5 µA to 15 µA, which left the drain of the
+   input device at 0.52 V and the vcm device in triode, so the loop gain was 10.5 dB. Low-threshold mirrors in the
+   comparator and the bias core raise that drain to 1.01 V and the gain to 34 dB.
+
+Comparator noise band
+   With only wiring at the preamp output the input noise was 0.18 mV rms. A 100 fF MIM there narrows the noise band
+   to 0.093 mV at 93 degrees of phase margin, at the cost of comparator delay, which the offset word takes out.
+
+Ramp mirror in triode
+   A self-cascode mirror with a shared gate gave 1.7 MΩ, because its upper device sat in triode in strong inversion.
+   It was replaced by a cascode whose gate sits 60 mV below the top gate.
+
+Ramp reference spread
+   A Vgs/R cell with a long low-threshold device in strong inversion spread iramp by -19% to +21% over the corners. A
+   wide nfet_01v8 in weak inversion makes Vgs follow the resistor and the capacitor, and the trimmed codes became 14,
+   15 and 11 at tt, ss_cold and ff_hot.
+
+Ramp trim not monotonic at ff_hot
+   The current fell from code 7 to code 8 because minimum-length switches leaked into the reference node. Switches of
+   1 µm length mend it.
+
+Bias current while disabled
+   With bias_en low the bias drew 3.4 µA at tt and 6.8 µA at ff_hot, because leakage lifted the gate node of the
+   Vgs/R cell and started it. A pull-down on that node brings the off current to 1.3 nA at tt and 246 nA of junction
+   leakage at ff_hot.
+
+Ramp output resistance
+   The plain cascoded source gave 25 MΩ at tt and 7.7 MΩ at ss_cold against 50 MΩ, because at 1.62 V the two PMOS
+   had only 0.31 V between them. The legs now share one cascode whose source is held at the reference drain voltage
+   by a small amplifier, and the top devices are W=8 L=2 units. The output resistance is 510 MΩ at tt, 86 MΩ at
+   ss_cold and 289 MΩ at ff_hot (ramp bench, schematic).
+
+Ramp current settling after enable
+   The reference gates carried about 30 pF fed by 4.3 µA, and the ramp current took 5.1 µs at tt to reach 0.1% of
+   its final value, beyond the 3 µs wait before the first frame. Units of a quarter of the gate area bring it to
+   1.56 µs at tt and 1.99 µs at ss and 85 C. The bias bench keeps this as the row ramp_settle.
+
+Slow trim legs at ss_cold
+   The first leg switches were pfet_01v8 with 0.92 V of source-gate voltage at ss_cold, so the leg gates charged
+   through megohms and the ramp current still crept at 10 µs. Low-threshold transmission gates switch them now.
+
+Switch leakage at ff_hot
+   Low-threshold gates of W=1 L=0.5 leaked from the parked leg gates into the reference node, and the step from code 0
+   to 1 grew to 5.07%. Gates of W=0.5 L=1 bring it back under 5%.
+
+Converter transient too slow
+   The first converter transient ran about 4 ns of circuit time a second, so 8 µs took half an hour. ngspice cuts
+   trtol to 1 when code models are present, and the d_cosim logic and its bridges are code models. The deck sets
+   xtrtol=7 and the KLU solver, which brings a 400 ns piece from 80 s to 29 s.

@@ -14,256 +14,268 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=rc2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=rc3}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=rc4}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ramp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=8 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=2 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=p101 lab=xr}
 C {lab_pin.sym} -20 0 0 0 {name=p102 lab=g}
 C {lab_pin.sym} 20 -30 0 0 {name=p103 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=p104 lab=vdd}
 T {reference, 12 units} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=32 L=2 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=40 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=p105 lab=g}
 C {lab_pin.sym} 380 0 0 0 {name=p106 lab=iramp}
 C {lab_pin.sym} 420 -30 0 0 {name=p107 lab=xr}
 C {lab_pin.sym} 420 0 0 0 {name=p108 lab=vdd}
-T {wide cascode, low vdsat} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=15 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {wide and weakly inverted, sets the vsd of the top devices} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=10 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=p109 lab=g}
 C {lab_pin.sym} 800 30 0 0 {name=p110 lab=iramp}
 C {lab_pin.sym} 780 0 0 0 {name=p111 lab=vss}
-T {60 mV keeps the cascode out of triode} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 W=8 L=8 nf=1 mult=22 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=p112 lab=xb}
+T {40 mV, splits the headroom between top and cascode} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 W=8 L=2 nf=1 mult=22 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=p112 lab=x}
 C {lab_pin.sym} 1180 0 0 0 {name=p113 lab=g}
 C {lab_pin.sym} 1220 -30 0 0 {name=p114 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=p115 lab=vdd}
-T {base, 22 units} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M4 W=32 L=2 nf=1 mult=22 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=p116 lab=ramp}
-C {lab_pin.sym} 1580 0 0 0 {name=p117 lab=iramp}
-C {lab_pin.sym} 1620 -30 0 0 {name=p118 lab=xb}
+T {base, 22 units, small gates for a fast start} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M20 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=p116 lab=x}
+C {lab_pin.sym} 1580 0 0 0 {name=p117 lab=g0}
+C {lab_pin.sym} 1620 -30 0 0 {name=p118 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=p119 lab=vdd}
-T {base cascode} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M5p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=p120 lab=rc0_b}
-C {lab_pin.sym} 1980 0 0 0 {name=p121 lab=rc0}
+T {leg of 1 unit} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=p120 lab=x}
+C {lab_pin.sym} 1980 0 0 0 {name=p121 lab=g1}
 C {lab_pin.sym} 2020 -30 0 0 {name=p122 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=p123 lab=vdd}
-T {complement of rc0} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=p124 lab=rc0_b}
-C {lab_pin.sym} -20 300 0 0 {name=p125 lab=rc0}
-C {lab_pin.sym} 20 330 0 0 {name=p126 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=p127 lab=vss}
-T {complement of rc0} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M10 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=p128 lab=c0}
-C {lab_pin.sym} 380 300 0 0 {name=p129 lab=rc0_b}
-C {lab_pin.sym} 420 270 0 0 {name=p130 lab=iramp}
+T {leg of 2 units} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M22 W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=p124 lab=x}
+C {lab_pin.sym} -20 300 0 0 {name=p125 lab=g2}
+C {lab_pin.sym} 20 270 0 0 {name=p126 lab=vdd}
+C {lab_pin.sym} 20 300 0 0 {name=p127 lab=vdd}
+T {leg of 4 units} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M23 W=8 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=p128 lab=x}
+C {lab_pin.sym} 380 300 0 0 {name=p129 lab=g3}
+C {lab_pin.sym} 420 270 0 0 {name=p130 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=p131 lab=vdd}
-T {long, low leakage at ff hot} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M30 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=p132 lab=c0}
-C {lab_pin.sym} 780 300 0 0 {name=p133 lab=rc0}
-C {lab_pin.sym} 820 330 0 0 {name=p134 lab=iramp}
-C {lab_pin.sym} 820 300 0 0 {name=p135 lab=vss}
-T {long, low leakage at ff hot} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=p136 lab=c0}
-C {lab_pin.sym} 1180 300 0 0 {name=p137 lab=rc0}
-C {lab_pin.sym} 1220 270 0 0 {name=p138 lab=vdd}
+T {leg of 8 units} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M24 W=8 L=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 330 0 0 {name=p132 lab=x}
+C {lab_pin.sym} 780 300 0 0 {name=p133 lab=g4}
+C {lab_pin.sym} 820 270 0 0 {name=p134 lab=vdd}
+C {lab_pin.sym} 820 300 0 0 {name=p135 lab=vdd}
+T {leg of 16 units} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M4 W=50 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=p136 lab=ramp}
+C {lab_pin.sym} 1180 300 0 0 {name=p137 lab=cb}
+C {lab_pin.sym} 1220 270 0 0 {name=p138 lab=x}
 C {lab_pin.sym} 1220 300 0 0 {name=p139 lab=vdd}
-T {parks the leg off} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=M20 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 0 {name=p140 lab=x0}
-C {lab_pin.sym} 1580 300 0 0 {name=p141 lab=g}
-C {lab_pin.sym} 1620 270 0 0 {name=p142 lab=vdd}
-C {lab_pin.sym} 1620 300 0 0 {name=p143 lab=vdd}
-T {leg of 1 units} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M25 W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 0 {name=p144 lab=ramp}
-C {lab_pin.sym} 1980 300 0 0 {name=p145 lab=c0}
-C {lab_pin.sym} 2020 270 0 0 {name=p146 lab=x0}
-C {lab_pin.sym} 2020 300 0 0 {name=p147 lab=vdd}
-T {leg cascode} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M6p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=p148 lab=rc1_b}
-C {lab_pin.sym} -20 600 0 0 {name=p149 lab=rc1}
+T {shared cascode, weakly inverted for headroom at 1.62 V} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M40 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=p140 lab=cb}
+C {lab_pin.sym} 1580 300 0 0 {name=p141 lab=x}
+C {lab_pin.sym} 1620 330 0 0 {name=p142 lab=tail}
+C {lab_pin.sym} 1620 300 0 0 {name=p143 lab=vss}
+T {long, a high vgs keeps cb clear of the tail} 1640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M41 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=p144 lab=db}
+C {lab_pin.sym} 1980 300 0 0 {name=p145 lab=xr}
+C {lab_pin.sym} 2020 330 0 0 {name=p146 lab=tail}
+C {lab_pin.sym} 2020 300 0 0 {name=p147 lab=vss}
+T {same as M40} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M42 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=p148 lab=cb}
+C {lab_pin.sym} -20 600 0 0 {name=p149 lab=db}
 C {lab_pin.sym} 20 570 0 0 {name=p150 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=p151 lab=vdd}
-T {complement of rc1} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M6n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=p152 lab=rc1_b}
-C {lab_pin.sym} 380 600 0 0 {name=p153 lab=rc1}
-C {lab_pin.sym} 420 630 0 0 {name=p154 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=p155 lab=vss}
-T {complement of rc1} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=p156 lab=c1}
-C {lab_pin.sym} 780 600 0 0 {name=p157 lab=rc1_b}
-C {lab_pin.sym} 820 570 0 0 {name=p158 lab=iramp}
-C {lab_pin.sym} 820 600 0 0 {name=p159 lab=vdd}
-T {long, low leakage at ff hot} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M31 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=p160 lab=c1}
-C {lab_pin.sym} 1180 600 0 0 {name=p161 lab=rc1}
-C {lab_pin.sym} 1220 630 0 0 {name=p162 lab=iramp}
+T {long, for loop gain} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M43 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=p152 lab=db}
+C {lab_pin.sym} 380 600 0 0 {name=p153 lab=db}
+C {lab_pin.sym} 420 570 0 0 {name=p154 lab=vdd}
+C {lab_pin.sym} 420 600 0 0 {name=p155 lab=vdd}
+T {long, for loop gain} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M44 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=p156 lab=tail}
+C {lab_pin.sym} 780 600 0 0 {name=p157 lab=nt}
+C {lab_pin.sym} 820 630 0 0 {name=p158 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=p159 lab=vss}
+T {tail, mirrors M45} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M45 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=p160 lab=nt}
+C {lab_pin.sym} 1180 600 0 0 {name=p161 lab=nt}
+C {lab_pin.sym} 1220 630 0 0 {name=p162 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=p163 lab=vss}
-T {long, low leakage at ff hot} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 630 0 0 {name=p164 lab=c1}
-C {lab_pin.sym} 1580 600 0 0 {name=p165 lab=rc1}
+T {takes the feed current} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=M46 W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 0 {name=p164 lab=nt}
+C {lab_pin.sym} 1580 600 0 0 {name=p165 lab=g}
 C {lab_pin.sym} 1620 570 0 0 {name=p166 lab=vdd}
 C {lab_pin.sym} 1620 600 0 0 {name=p167 lab=vdd}
-T {parks the leg off} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=M21 W=8 L=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 630 0 0 {name=p168 lab=x1}
-C {lab_pin.sym} 1980 600 0 0 {name=p169 lab=g}
+T {two units, about 0.8 uA} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=M5p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 0 {name=p168 lab=rc0_b}
+C {lab_pin.sym} 1980 600 0 0 {name=p169 lab=rc0}
 C {lab_pin.sym} 2020 570 0 0 {name=p170 lab=vdd}
 C {lab_pin.sym} 2020 600 0 0 {name=p171 lab=vdd}
-T {leg of 2 units} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M26 W=32 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=p172 lab=ramp}
-C {lab_pin.sym} -20 900 0 0 {name=p173 lab=c1}
-C {lab_pin.sym} 20 870 0 0 {name=p174 lab=x1}
-C {lab_pin.sym} 20 900 0 0 {name=p175 lab=vdd}
-T {leg cascode} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M7p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=p176 lab=rc2_b}
-C {lab_pin.sym} 380 900 0 0 {name=p177 lab=rc2}
-C {lab_pin.sym} 420 870 0 0 {name=p178 lab=vdd}
+T {complement of rc0} 2040 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M5n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=p172 lab=rc0_b}
+C {lab_pin.sym} -20 900 0 0 {name=p173 lab=rc0}
+C {lab_pin.sym} 20 930 0 0 {name=p174 lab=vss}
+C {lab_pin.sym} 20 900 0 0 {name=p175 lab=vss}
+T {complement of rc0} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=M10 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=p176 lab=g0}
+C {lab_pin.sym} 380 900 0 0 {name=p177 lab=rc0_b}
+C {lab_pin.sym} 420 870 0 0 {name=p178 lab=g}
 C {lab_pin.sym} 420 900 0 0 {name=p179 lab=vdd}
-T {complement of rc2} 440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M7n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=p180 lab=rc2_b}
-C {lab_pin.sym} 780 900 0 0 {name=p181 lab=rc2}
-C {lab_pin.sym} 820 930 0 0 {name=p182 lab=vss}
+T {lvt, only 0.9 V of vsg at ss cold} 440 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M30 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=p180 lab=g0}
+C {lab_pin.sym} 780 900 0 0 {name=p181 lab=rc0}
+C {lab_pin.sym} 820 930 0 0 {name=p182 lab=g}
 C {lab_pin.sym} 820 900 0 0 {name=p183 lab=vss}
-T {complement of rc2} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=p184 lab=c2}
-C {lab_pin.sym} 1180 900 0 0 {name=p185 lab=rc2_b}
-C {lab_pin.sym} 1220 870 0 0 {name=p186 lab=iramp}
+T {lvt, conducts when g is near vdd} 840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=p184 lab=g0}
+C {lab_pin.sym} 1180 900 0 0 {name=p185 lab=rc0}
+C {lab_pin.sym} 1220 870 0 0 {name=p186 lab=vdd}
 C {lab_pin.sym} 1220 900 0 0 {name=p187 lab=vdd}
-T {long, low leakage at ff hot} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=M32 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 0 {name=p188 lab=c2}
-C {lab_pin.sym} 1580 900 0 0 {name=p189 lab=rc2}
-C {lab_pin.sym} 1620 930 0 0 {name=p190 lab=iramp}
-C {lab_pin.sym} 1620 900 0 0 {name=p191 lab=vss}
-T {long, low leakage at ff hot} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 0 {name=p192 lab=c2}
-C {lab_pin.sym} 1980 900 0 0 {name=p193 lab=rc2}
-C {lab_pin.sym} 2020 870 0 0 {name=p194 lab=vdd}
-C {lab_pin.sym} 2020 900 0 0 {name=p195 lab=vdd}
-T {parks the leg off} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M22 W=8 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p196 lab=x2}
-C {lab_pin.sym} -20 1200 0 0 {name=p197 lab=g}
-C {lab_pin.sym} 20 1170 0 0 {name=p198 lab=vdd}
+T {parks the leg off} 1240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M6p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 0 {name=p188 lab=rc1_b}
+C {lab_pin.sym} 1580 900 0 0 {name=p189 lab=rc1}
+C {lab_pin.sym} 1620 870 0 0 {name=p190 lab=vdd}
+C {lab_pin.sym} 1620 900 0 0 {name=p191 lab=vdd}
+T {complement of rc1} 1640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=M6n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=p192 lab=rc1_b}
+C {lab_pin.sym} 1980 900 0 0 {name=p193 lab=rc1}
+C {lab_pin.sym} 2020 930 0 0 {name=p194 lab=vss}
+C {lab_pin.sym} 2020 900 0 0 {name=p195 lab=vss}
+T {complement of rc1} 2040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M11 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=p196 lab=g1}
+C {lab_pin.sym} -20 1200 0 0 {name=p197 lab=rc1_b}
+C {lab_pin.sym} 20 1170 0 0 {name=p198 lab=g}
 C {lab_pin.sym} 20 1200 0 0 {name=p199 lab=vdd}
-T {leg of 4 units} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M27 W=32 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 0 {name=p200 lab=ramp}
-C {lab_pin.sym} 380 1200 0 0 {name=p201 lab=c2}
-C {lab_pin.sym} 420 1170 0 0 {name=p202 lab=x2}
-C {lab_pin.sym} 420 1200 0 0 {name=p203 lab=vdd}
-T {leg cascode} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M8p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=p204 lab=rc3_b}
-C {lab_pin.sym} 780 1200 0 0 {name=p205 lab=rc3}
+T {lvt, only 0.9 V of vsg at ss cold} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=M31 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=p200 lab=g1}
+C {lab_pin.sym} 380 1200 0 0 {name=p201 lab=rc1}
+C {lab_pin.sym} 420 1230 0 0 {name=p202 lab=g}
+C {lab_pin.sym} 420 1200 0 0 {name=p203 lab=vss}
+T {lvt, conducts when g is near vdd} 440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=p204 lab=g1}
+C {lab_pin.sym} 780 1200 0 0 {name=p205 lab=rc1}
 C {lab_pin.sym} 820 1170 0 0 {name=p206 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=p207 lab=vdd}
-T {complement of rc3} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M8n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=p208 lab=rc3_b}
-C {lab_pin.sym} 1180 1200 0 0 {name=p209 lab=rc3}
-C {lab_pin.sym} 1220 1230 0 0 {name=p210 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=p211 lab=vss}
-T {complement of rc3} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1230 0 0 {name=p212 lab=c3}
-C {lab_pin.sym} 1580 1200 0 0 {name=p213 lab=rc3_b}
-C {lab_pin.sym} 1620 1170 0 0 {name=p214 lab=iramp}
-C {lab_pin.sym} 1620 1200 0 0 {name=p215 lab=vdd}
-T {long, low leakage at ff hot} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=M33 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=p216 lab=c3}
-C {lab_pin.sym} 1980 1200 0 0 {name=p217 lab=rc3}
-C {lab_pin.sym} 2020 1230 0 0 {name=p218 lab=iramp}
-C {lab_pin.sym} 2020 1200 0 0 {name=p219 lab=vss}
-T {long, low leakage at ff hot} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=p220 lab=c3}
-C {lab_pin.sym} -20 1500 0 0 {name=p221 lab=rc3}
-C {lab_pin.sym} 20 1470 0 0 {name=p222 lab=vdd}
-C {lab_pin.sym} 20 1500 0 0 {name=p223 lab=vdd}
-T {parks the leg off} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=M23 W=8 L=8 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=p224 lab=x3}
-C {lab_pin.sym} 380 1500 0 0 {name=p225 lab=g}
+T {parks the leg off} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M7p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 0 {name=p208 lab=rc2_b}
+C {lab_pin.sym} 1180 1200 0 0 {name=p209 lab=rc2}
+C {lab_pin.sym} 1220 1170 0 0 {name=p210 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 0 {name=p211 lab=vdd}
+T {complement of rc2} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M7n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=p212 lab=rc2_b}
+C {lab_pin.sym} 1580 1200 0 0 {name=p213 lab=rc2}
+C {lab_pin.sym} 1620 1230 0 0 {name=p214 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=p215 lab=vss}
+T {complement of rc2} 1640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=M12 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=p216 lab=g2}
+C {lab_pin.sym} 1980 1200 0 0 {name=p217 lab=rc2_b}
+C {lab_pin.sym} 2020 1170 0 0 {name=p218 lab=g}
+C {lab_pin.sym} 2020 1200 0 0 {name=p219 lab=vdd}
+T {lvt, only 0.9 V of vsg at ss cold} 2040 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M32 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=p220 lab=g2}
+C {lab_pin.sym} -20 1500 0 0 {name=p221 lab=rc2}
+C {lab_pin.sym} 20 1530 0 0 {name=p222 lab=g}
+C {lab_pin.sym} 20 1500 0 0 {name=p223 lab=vss}
+T {lvt, conducts when g is near vdd} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=p224 lab=g2}
+C {lab_pin.sym} 380 1500 0 0 {name=p225 lab=rc2}
 C {lab_pin.sym} 420 1470 0 0 {name=p226 lab=vdd}
 C {lab_pin.sym} 420 1500 0 0 {name=p227 lab=vdd}
-T {leg of 8 units} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=M28 W=32 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1530 0 0 {name=p228 lab=ramp}
-C {lab_pin.sym} 780 1500 0 0 {name=p229 lab=c3}
-C {lab_pin.sym} 820 1470 0 0 {name=p230 lab=x3}
+T {parks the leg off} 440 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=M8p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 0 {name=p228 lab=rc3_b}
+C {lab_pin.sym} 780 1500 0 0 {name=p229 lab=rc3}
+C {lab_pin.sym} 820 1470 0 0 {name=p230 lab=vdd}
 C {lab_pin.sym} 820 1500 0 0 {name=p231 lab=vdd}
-T {leg cascode} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M9p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 0 {name=p232 lab=rc4_b}
-C {lab_pin.sym} 1180 1500 0 0 {name=p233 lab=rc4}
-C {lab_pin.sym} 1220 1470 0 0 {name=p234 lab=vdd}
-C {lab_pin.sym} 1220 1500 0 0 {name=p235 lab=vdd}
-T {complement of rc4} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M9n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=p236 lab=rc4_b}
-C {lab_pin.sym} 1580 1500 0 0 {name=p237 lab=rc4}
-C {lab_pin.sym} 1620 1530 0 0 {name=p238 lab=vss}
-C {lab_pin.sym} 1620 1500 0 0 {name=p239 lab=vss}
-T {complement of rc4} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1530 0 0 {name=p240 lab=c4}
-C {lab_pin.sym} 1980 1500 0 0 {name=p241 lab=rc4_b}
-C {lab_pin.sym} 2020 1470 0 0 {name=p242 lab=iramp}
-C {lab_pin.sym} 2020 1500 0 0 {name=p243 lab=vdd}
-T {long, low leakage at ff hot} 2040 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M34 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=p244 lab=c4}
-C {lab_pin.sym} -20 1800 0 0 {name=p245 lab=rc4}
-C {lab_pin.sym} 20 1830 0 0 {name=p246 lab=iramp}
-C {lab_pin.sym} 20 1800 0 0 {name=p247 lab=vss}
-T {long, low leakage at ff hot} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1830 0 0 {name=p248 lab=c4}
+T {complement of rc3} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M8n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=p232 lab=rc3_b}
+C {lab_pin.sym} 1180 1500 0 0 {name=p233 lab=rc3}
+C {lab_pin.sym} 1220 1530 0 0 {name=p234 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=p235 lab=vss}
+T {complement of rc3} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=M13 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 0 {name=p236 lab=g3}
+C {lab_pin.sym} 1580 1500 0 0 {name=p237 lab=rc3_b}
+C {lab_pin.sym} 1620 1470 0 0 {name=p238 lab=g}
+C {lab_pin.sym} 1620 1500 0 0 {name=p239 lab=vdd}
+T {lvt, only 0.9 V of vsg at ss cold} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=M33 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 0 {name=p240 lab=g3}
+C {lab_pin.sym} 1980 1500 0 0 {name=p241 lab=rc3}
+C {lab_pin.sym} 2020 1530 0 0 {name=p242 lab=g}
+C {lab_pin.sym} 2020 1500 0 0 {name=p243 lab=vss}
+T {lvt, conducts when g is near vdd} 2040 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=p244 lab=g3}
+C {lab_pin.sym} -20 1800 0 0 {name=p245 lab=rc3}
+C {lab_pin.sym} 20 1770 0 0 {name=p246 lab=vdd}
+C {lab_pin.sym} 20 1800 0 0 {name=p247 lab=vdd}
+T {parks the leg off} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M9p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1830 0 0 {name=p248 lab=rc4_b}
 C {lab_pin.sym} 380 1800 0 0 {name=p249 lab=rc4}
 C {lab_pin.sym} 420 1770 0 0 {name=p250 lab=vdd}
 C {lab_pin.sym} 420 1800 0 0 {name=p251 lab=vdd}
-T {parks the leg off} 440 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=M24 W=8 L=8 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1830 0 0 {name=p252 lab=x4}
-C {lab_pin.sym} 780 1800 0 0 {name=p253 lab=g}
-C {lab_pin.sym} 820 1770 0 0 {name=p254 lab=vdd}
-C {lab_pin.sym} 820 1800 0 0 {name=p255 lab=vdd}
-T {leg of 16 units} 840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=M29 W=32 L=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 0 {name=p256 lab=ramp}
-C {lab_pin.sym} 1180 1800 0 0 {name=p257 lab=c4}
-C {lab_pin.sym} 1220 1770 0 0 {name=p258 lab=x4}
+T {complement of rc4} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M9n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 0 {name=p252 lab=rc4_b}
+C {lab_pin.sym} 780 1800 0 0 {name=p253 lab=rc4}
+C {lab_pin.sym} 820 1830 0 0 {name=p254 lab=vss}
+C {lab_pin.sym} 820 1800 0 0 {name=p255 lab=vss}
+T {complement of rc4} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=M14 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 0 {name=p256 lab=g4}
+C {lab_pin.sym} 1180 1800 0 0 {name=p257 lab=rc4_b}
+C {lab_pin.sym} 1220 1770 0 0 {name=p258 lab=g}
 C {lab_pin.sym} 1220 1800 0 0 {name=p259 lab=vdd}
-T {leg cascode} 1240 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 0 {name=p260 lab=ramp}
-C {lab_pin.sym} 1580 1800 0 0 {name=p261 lab=ramp_rst}
-C {lab_pin.sym} 1620 1830 0 0 {name=p262 lab=vss}
+T {lvt, only 0.9 V of vsg at ss cold} 1240 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=M34 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=p260 lab=g4}
+C {lab_pin.sym} 1580 1800 0 0 {name=p261 lab=rc4}
+C {lab_pin.sym} 1620 1830 0 0 {name=p262 lab=g}
 C {lab_pin.sym} 1620 1800 0 0 {name=p263 lab=vss}
-T {empties 6 pF in a few ns} 1640 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=C1 W=27.4 L=27.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=p264 lab=ramp}
-C {lab_pin.sym} 2000 1830 0 0 {name=p265 lab=vss}
-T {four of 1.5 pF} 2040 1840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2100 0 0 {name=Cw1 value=10f m=1}
-C {lab_pin.sym} 0 2070 0 0 {name=p266 lab=ramp}
-C {lab_pin.sym} 0 2130 0 0 {name=p267 lab=vss}
-T {ramp wire to the sampler, estimate} 40 2140 0 0 0.2 0.2 {}
+T {lvt, conducts when g is near vdd} 1640 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1830 0 0 {name=p264 lab=g4}
+C {lab_pin.sym} 1980 1800 0 0 {name=p265 lab=rc4}
+C {lab_pin.sym} 2020 1770 0 0 {name=p266 lab=vdd}
+C {lab_pin.sym} 2020 1800 0 0 {name=p267 lab=vdd}
+T {parks the leg off} 2040 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=p268 lab=ramp}
+C {lab_pin.sym} -20 2100 0 0 {name=p269 lab=ramp_rst}
+C {lab_pin.sym} 20 2130 0 0 {name=p270 lab=vss}
+C {lab_pin.sym} 20 2100 0 0 {name=p271 lab=vss}
+T {empties 6 pF in a few ns} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2100 0 0 {name=C1 W=27.4 L=27.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=p272 lab=ramp}
+C {lab_pin.sym} 400 2130 0 0 {name=p273 lab=vss}
+T {four of 1.5 pF} 440 2140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2100 0 0 {name=Cw1 value=10f m=1}
+C {lab_pin.sym} 800 2070 0 0 {name=p274 lab=ramp}
+C {lab_pin.sym} 800 2130 0 0 {name=p275 lab=vss}
+T {ramp wire to the sampler, estimate} 840 2140 0 0 0.2 0.2 {}
