@@ -83,3 +83,31 @@ Converter transient too slow
    The first converter transient ran about 4 ns of circuit time a second, so 8 µs took half an hour. ngspice cuts
    trtol to 1 when code models are present, and the d_cosim logic and its bridges are code models. The deck sets
    xtrtol=7 and the KLU solver, which brings a 400 ns piece from 80 s to 29 s.
+
+Vernier
+-------
+
+Always-on keepers
+   Long-channel keepers loaded the start line and fought the starved edge, and a latch cut mid-edge sat at 0.7 V for
+   more than 17 ns because a weak keeper resolves slowly. The keepers are now switched by the pair's own stop nodes,
+   on only in hold, at minimum length.
+
+Keeper against the reset device
+   After the reset devices were widened, a latch cut mid-edge could be held half-way by the next stage's reset device.
+   The hold keepers were widened to W=1.
+
+Slow reset of the start line
+   Minimum reset devices on the loaded start nodes took about 7 ns to clear 18 stages, so the next start ran into a
+   half-reset line. The reset devices are W=1.
+
+Edge-detector reset
+   The keepers on the enable and stop nodes were as strong as the reset devices, so vrst did not clear them and a stop
+   launched with no start. Keepers of L=1 and reset devices of W=0.84 mend it.
+
+Starving bias settling
+   The starving gate node carries about 3.4 pF, so the lines take about 100 ns to reach speed after bias_en. The
+   converter's 600-cycle wait covers this, and the Vernier bench holds bias_en high from the operating point.
+
+Start-to-stop offset
+   The start path was about 0.5 ns faster than the stop path, so an edge just ahead of a clock edge read F = 0. A
+   leading stop slice of two stages and a smaller stop driver move it back into the line.

@@ -1,0 +1,472 @@
+"""Vernier bench: stop-code search, code edges, the joint and the hold, measured at the block's ports."""
+
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from alkvern import measure
+from alkvern.measure import MeasureError
+from alkvern.ngspice import PDK_ROOT, Session, SpiceError, corner, deck, run_folder
+
+PERIOD_NS = 5.0
+FRAME_NS = 30.0
+SETTLE_NS = 10.0
+STEPS = 16
+STAGES = 18
+CODES = 16
+SPAN_TARGET_NS = 16 * 0.3125
+JOINT_WINDOW_STEPS = 2
+JOINT_SWEEP_NS = 0.02
+HOLD_CYCLES = 30
+EDGE_NS = 0.05
+PROBE_MARGIN_NS = 0.02
+FIRST_EDGE = 2
+LAST_PROBE_NS = 0.005
+KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+DRIVERS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
+LOAD_F = "3f"
+TMAX = "1n"
+BITS = [f"t{index}" for index in range(STAGES)]
+PORTS = ["cmp", "clk", "stop", *BITS]
+
+
+class VernierError(RuntimeError):
+    pass
+
+
+def kit_cells(names=DRIVERS, path=KIT_CELLS):
+    """The kit's own netlists of the driver and load cells."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise VernierError(f"no kit cell library: {error}") from None
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise VernierError(f"kit cell {name} not found in {path}")
+        found.append(match[0])
+    return "\n".join(found)
+
+
+def bench_body():
+    t = " ".join(BITS)
+    lines = [kit_cells(), "",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "",
+             "* logic levels through kit buffers, as the core receives them",
+             "vbias_en_in bias_en_in 0 {vdd}",
+             "xbias_en bias_en_in vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2",
+             "vvrst_in vrst_in 0 pwl(0 {vdd} 1 {vdd})", "xvrst vrst_in vss vss vdd vdd vrst sky130_fd_sc_hd__buf_2",
+             "varm_in arm_in 0 pwl(0 0 1 0)", "xarm arm_in vss vss vdd vdd arm sky130_fd_sc_hd__buf_2"]
+    for bit in range(4):
+        lines += [f"vsc{bit}_in sc{bit}_in 0 pwl(0 0 1 0)", f"xsc{bit} sc{bit}_in vss vss vdd vdd sc{bit} sky130_fd_sc_hd__buf_2"]
+    lines += ["", "* 200 MHz clock through a clock buffer",
+              f"vclk_in clk_in 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+              "xclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4", "",
+              "* comparator output stage estimate: an inverter driven by a slow edge",
+              "vcmp_in cmp_in 0 pwl(0 {vdd} 1 {vdd})", "xcmp cmp_in vss vss vdd vdd cmp sky130_fd_sc_hd__inv_2", "",
+              f"xdut vdd vss bias_en cmp clk arm vrst sc0 sc1 sc2 sc3 stop {t} vernier", "",
+              "* every output loaded with an estimate of a flip-flop data input and its wire"]
+    for name in ["stop", *BITS]:
+        lines.append(f"cload_{name} {name} vss {LOAD_F}")
+    lines += ["", ".save " + " ".join(f"v({name})" for name in PORTS)]
+    return "\n".join(lines)
+
+
+class Schedule:
+    """Frames of one transient: each frame resets, arms, raises cmp ahead of a clock edge and reads t."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.frames = []
+
+    def add(self, lead_ns, code, hold_cycles=0):
+        self.frames.append((float(lead_ns), int(code), int(hold_cycles)))
+
+    def starts(self):
+        starts, now = [], SETTLE_NS
+        for lead, code, hold in self.frames:
+            starts.append(now)
+            now += FRAME_NS + PERIOD_NS * hold
+        return starts, now
+
+    def sources(self):
+        """Pwl vectors of vrst, arm, cmp (inverted at the driver input) and the four trim bits."""
+        starts, end = self.starts()
+        high = self.vdd
+        waves = {name: [] for name in ("vrst", "arm", "cmp", "sc0", "sc1", "sc2", "sc3")}
+
+        def step(name, when, level):
+            wave = waves[name]
+            value = high if level else 0.0
+            if not wave:
+                wave += [(0.0, value)]
+            elif wave[-1][1] != value:
+                wave += [(when, wave[-1][1]), (when + EDGE_NS, value)]
+
+        for name, level in (("vrst", 1), ("arm", 0), ("cmp", 1), ("sc0", 0), ("sc1", 0), ("sc2", 0), ("sc3", 0)):
+            step(name, 0.0, level)
+        for start, (lead, code, hold) in zip(starts, self.frames):
+            for bit in range(4):
+                step(f"sc{bit}", start, (code >> bit) & 1)
+            step("vrst", start, 1)
+            step("arm", start, 0)
+            step("cmp", start, 1)
+            step("vrst", start + 2.5, 0)
+            step("arm", start + 3.0, 1)
+            step("cmp", start + 10.0 - lead, 0)
+            step("cmp", start + 27.0 + PERIOD_NS * hold, 1)
+        for name in waves:
+            waves[name] += [(end + 1.0, waves[name][-1][1])]
+        return waves, end
+
+
+def alter_lines(waves):
+    source = {"vrst": "vvrst_in", "arm": "varm_in", "cmp": "vcmp_in",
+              "sc0": "vsc0_in", "sc1": "vsc1_in", "sc2": "vsc2_in", "sc3": "vsc3_in"}
+    lines = []
+    for name, wave in waves.items():
+        values = " ".join(f"{when * 1e-9:.6g} {level:.6g}" for when, level in wave)
+        lines.append(f"alter @{source[name]}[pwl] = [ {values} ]")
+    return lines
+
+
+def frame_readings(table, starts, frames, vdd):
+    """(interval ns, F, launching edge index, read time) of every frame, from port waveforms only."""
+    time_ns = table["time"] * 1e9
+    cmp_rises = measure.crossings(time_ns, table["cmp"], vdd / 2, True)
+    clk_rises = measure.crossings(time_ns, table["clk"], vdd / 2, True)
+    stop_rises = measure.crossings(time_ns, table["stop"], vdd / 2, True)
+    readings = []
+    for start, (lead, code, hold) in zip(starts, frames):
+        end = start + FRAME_NS + PERIOD_NS * hold
+        rise = cmp_rises[(cmp_rises > start) & (cmp_rises < end)]
+        stop = stop_rises[(stop_rises > start) & (stop_rises < end)]
+        if len(rise) != 1 or len(stop) != 1:
+            raise MeasureError(f"frame at {start:g} ns: {len(rise)} cmp edges and {len(stop)} stop edges, one each due")
+        later = clk_rises[clk_rises > rise[0]]
+        before = clk_rises[clk_rises < stop[0]]
+        if not len(later) or not len(before):
+            raise MeasureError(f"frame at {start:g} ns: no clock edge around the start")
+        interval = later[0] - rise[0]
+        launch = int(np.searchsorted(clk_rises, before[-1]))
+        # the logic reads t four clock periods after the stop edge
+        read = before[-1] + 4 * PERIOD_NS - 0.3
+        readings.append((interval, thermometer(table, time_ns, read, vdd), launch - int(np.searchsorted(clk_rises, later[0])), read))
+    return readings
+
+
+def thermometer(table, time_ns, when, vdd):
+    """F, the number of delay latches the start passed; odd bits are inverted by the line."""
+    passed = []
+    for index, name in enumerate(BITS):
+        level = measure.level_at(time_ns, table[name], when)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"{name} is {level:.3f} V at {when:.2f} ns, neither low nor high")
+        passed.append((level > vdd / 2) != bool(index % 2))
+    return int(sum(passed))
+
+
+def span_from_edges(edges):
+    """Sixteen steps from the mean step between F edges 2 and 16.
+
+    Edge 1 is left out because at the slow trim codes it can fall within the edge detector's window.
+    """
+    if FIRST_EDGE not in edges or STEPS not in edges:
+        raise MeasureError(f"F edges {FIRST_EDGE} and {STEPS} are needed")
+    return (edges[STEPS] - edges[FIRST_EDGE]) * STEPS / (STEPS - FIRST_EDGE)
+
+
+def least_step(edges):
+    """Least code width between adjacent F edges, ns."""
+    widths = [edges[k + 1] - edges[k] for k in range(1, STEPS)]
+    return min(widths)
+
+
+def joint_error(points, edges):
+    """Largest distance, ns, from a reading (interval, G) to where the straight line through edges gives G.
+
+    G is F less 16 for each clock period that the stop came late. The line is fitted to the edges
+    given (the inner ones, away from the clock edges), so the edge detector's delay near a clock
+    edge shows as error.
+    """
+    keys = sorted(edges)
+    if len(keys) < 2:
+        raise MeasureError("two F edges at least are needed for the line")
+    slope, offset = np.polyfit(keys, [edges[k] for k in keys], 1)
+    worst = 0.0
+    for interval, count in points:
+        low = offset + slope * (count - 1)
+        high = offset + slope * count
+        worst = max(worst, low - interval, interval - high)
+    return worst
+
+
+class Bench:
+    """One ngspice session on the bench deck; each run simulates a schedule of frames."""
+
+    def __init__(self, folder=None, vdd=None):
+        self.folder = Path(folder) if folder else run_folder("vernier")
+        self.vdd = float(vdd if vdd is not None else corner()["vdd"])
+        text = deck("vernier bench", bench_body(), includes=["spice/vernier.spice"])
+        self.session = Session(self.folder, "vernier", text)
+        self.runs = 0
+        self.frames = 0
+        self.offset = 0.0
+
+    def run(self, frames):
+        """Readings [(interval ns, G)], the port table and frame starts, for frames [(interval, code, hold cycles)].
+
+        G is F less 16 for each clock period that the stop came late.
+        """
+        schedule = Schedule(self.vdd)
+        for interval, code, hold in frames:
+            schedule.add(interval - self.offset, code, hold)
+        waves, end = schedule.sources()
+        self.runs += 1
+        self.frames += len(frames)
+        path = self.folder / "ports.txt"
+        if path.exists():
+            path.unlink()
+        # alter without reset: reset would restore the deck's pwl sources
+        out = self.session.command(*alter_lines(waves), f"tran 100p {end:.4g}n 0 {TMAX}",
+                                   "wrdata ports.txt " + " ".join(f"v({name})" for name in PORTS))
+        if "non-increasing" in out:
+            raise VernierError("a frame schedule gave a pwl source times out of order")
+        table = measure.read_table(path, PORTS)
+        starts, _ = schedule.starts()
+        readings = frame_readings(table, starts, schedule.frames, self.vdd)
+        if self.runs == 1:
+            # the cmp driver and port thresholds shift the interval from the lead asked for
+            self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
+        found = [(interval, count - STEPS * late) for interval, count, late, read in readings]
+        if os.environ.get("VERNIER_TRACE"):
+            for (interval, count), (lead, code, hold) in zip(found, schedule.frames):
+                print(f"run {self.runs} code {code} interval {interval:.4f} G {count}", file=sys.stderr)
+        return found, table, starts
+
+    def close(self):
+        self.session.close()
+
+
+def locate(bench, wanted, tolerance, rounds=10, beyond=False):
+    """F edges by parallel search: wanted is [(code, k, guess ns, first half width ns)], returns {(code, k): ns}.
+
+    With beyond, an edge that lies past the last interval of one period is returned as infinite.
+
+    Every reading of a code narrows every bracket of that code, since F grows with the interval.
+    A wide bracket is split where the F counts at its ends place the edge, a narrow one in half.
+    """
+    state = {(code, k): {"low": None, "high": None, "guess": guess, "width": width}
+             for code, k, guess, width in wanted}
+    for _ in range(rounds):
+        probes = []
+        for (code, k), entry in state.items():
+            low, high = entry["low"], entry["high"]
+            if low is not None and high is not None:
+                if high[0] - low[0] <= tolerance:
+                    continue
+                if high[1] - low[1] > 1:
+                    share = (k + 0.5 - low[1]) / (high[1] - low[1])
+                    share = min(max(share, 0.1), 0.9)
+                else:
+                    share = 0.5
+                probes.append((low[0] + share * (high[0] - low[0]), code))
+            elif low is not None:
+                probes.append((low[0] + entry["width"], code))
+            elif high is not None:
+                probes.append((high[0] - entry["width"], code))
+            else:
+                probes.append((entry["guess"], code))
+        if not probes:
+            break
+        # a probe outside one period would refer to another clock edge
+        probes = [(min(max(interval, PROBE_MARGIN_NS), PERIOD_NS - LAST_PROBE_NS), code) for interval, code in probes]
+        readings, _, _ = bench.run([(interval, code, 0) for interval, code in probes])
+        for (_, code), (interval, count) in zip(probes, readings):
+            for (key_code, k), entry in state.items():
+                if key_code != code:
+                    continue
+                if count <= k and (entry["low"] is None or interval > entry["low"][0]):
+                    entry["low"] = (interval, count)
+                if count > k and (entry["high"] is None or interval < entry["high"][0]):
+                    entry["high"] = (interval, count)
+        for entry in state.values():
+            if entry["low"] is None or entry["high"] is None:
+                entry["width"] *= 2
+    found, unresolved = {}, []
+    for key, entry in state.items():
+        low, high = entry["low"], entry["high"]
+        if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
+            found[key] = math.inf
+            continue
+        # readings of one interval in different frames may disagree by a few ps at an edge
+        if low is None or high is None or abs(high[0] - low[0]) > tolerance:
+            unresolved.append(key)
+        else:
+            found[key] = (low[0] + high[0]) / 2
+    if unresolved:
+        raise MeasureError(f"F edges (code, k) {unresolved} not found within {rounds} runs")
+    return found
+
+
+class Line:
+    """F edges found so far at each code, for the guesses of the next search."""
+
+    def __init__(self):
+        self.edges = {}
+
+    def guess(self, code, k):
+        known = [c for c in self.edges if k in self.edges[c]]
+        if not known:
+            return 0.16 + (k - 1) * 0.3125
+        if len(known) == 1:
+            return self.edges[known[0]][k]
+        # the trim is linear in delay, so a straight line over every code seen
+        slope, offset = np.polyfit(known, [self.edges[c][k] for c in known], 1)
+        return offset + slope * code
+
+    def add(self, code, k, value):
+        self.edges.setdefault(code, {})[k] = value
+
+
+def span_at(bench, line, code, tolerance=0.04):
+    """Span of sixteen steps at a trim code; infinite if edge 16 lies past one period."""
+    width = 0.04 if line.edges else 0.3
+    edges = locate(bench, [(code, k, line.guess(code, k), width) for k in (FIRST_EDGE, STEPS)], tolerance,
+                   beyond=True)
+    for (c, k), value in edges.items():
+        if math.isfinite(value):
+            line.add(c, k, value)
+    return span_from_edges({FIRST_EDGE: edges[(code, FIRST_EDGE)], STEPS: edges[(code, STEPS)]})
+
+
+def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
+    """Binary search of sc[3:0] for the span nearest the target; the span grows with the code.
+
+    Returns (code, span ns, {code: span}). A search that ends on code 0 or 15 fails, because the
+    trim range then no longer covers the line.
+    """
+    line = line if line is not None else Line()
+    spans = {}
+
+    def span(code):
+        if code not in spans:
+            spans[code] = span_at(bench, line, code)
+        return spans[code]
+
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if span(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    if low in (0, CODES - 1):
+        raise VernierError(f"stop-code search ended on end code {low}, span {span(low):.3f} ns")
+    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
+    best = min(candidates, key=lambda code: abs(span(code) - target))
+    if best in (0, CODES - 1):
+        raise VernierError(f"stop-code search ended on end code {best}, span {spans[best]:.3f} ns")
+    return best, spans[best], spans
+
+
+def joint_intervals(step_ns):
+    """Intervals within two steps of a clock edge on either side, JOINT_SWEEP_NS apart."""
+    count = int(round(JOINT_WINDOW_STEPS * step_ns / JOINT_SWEEP_NS))
+    near = [JOINT_SWEEP_NS * (index + 0.5) for index in range(count)]
+    return near + [PERIOD_NS - value for value in near]
+
+
+def hold_check(table, vdd, launch_ns, cycles=HOLD_CYCLES):
+    """1 if stop and t[17:0] keep one resolved value at every clock period for the cycles after the stop."""
+    time_ns = table["time"]
+    first = None
+    for cycle in range(1, cycles + 1):
+        when = launch_ns + cycle * PERIOD_NS
+        if when > time_ns[-1]:
+            raise MeasureError(f"the hold record ends before cycle {cycle}")
+        levels = [measure.level_at(time_ns, table[name], when) for name in ["stop", *BITS]]
+        if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+            return 0
+        word = tuple(level > vdd / 2 for level in levels)
+        if first is None:
+            first = word
+        elif word != first:
+            return 0
+    return int(first[0])
+
+
+def measure_all(bench):
+    """Every figure of the bench, in print order."""
+    figures = {}
+    line = Line()
+    code, _, spans = search_stop_code(bench, line)
+    figures["stop_code"] = code
+    figures["code_margin"] = min(code, CODES - 1 - code)
+
+    # mean step at every code
+    known = {c: dict(line.edges.get(c, {})) for c in range(CODES)}
+    for c, span in spans.items():
+        if not math.isfinite(span):
+            known[c][STEPS] = math.inf
+    wanted = [(c, k, line.guess(c, k), 0.04) for c in range(CODES) for k in (FIRST_EDGE, STEPS) if k not in known[c]]
+    if wanted:
+        for (c, k), value in locate(bench, wanted, 0.06, beyond=True).items():
+            known[c][k] = value
+    steps = {c: (known[c][STEPS] - known[c][FIRST_EDGE]) / (STEPS - FIRST_EDGE) for c in range(CODES)}
+
+    # every edge at the chosen code
+    wanted = [(code, k, known[code][FIRST_EDGE] + steps[code] * (k - FIRST_EDGE), 0.04) for k in range(1, STEPS + 1)]
+    edges = {k: value for (_, k), value in locate(bench, wanted, 0.02).items()}
+
+    # joint sweep at the chosen code
+    readings, _, _ = bench.run([(interval, code, 0) for interval in joint_intervals(steps[code])])
+
+    figures["span_ns"] = span_from_edges(edges)
+    figures["min_step_ps"] = 1e3 * least_step(edges)
+    for c in range(CODES):
+        figures[f"step_ps_{c}"] = 1e3 * steps[c]
+    inner = {k: edges[k] for k in range(3, STEPS - 1)}
+    figures["joint_error_ps"] = 1e3 * joint_error(readings, inner)
+
+    # hold for thirty cycles after the stop
+    hold_readings, table, starts = bench.run([(PERIOD_NS / 2, code, HOLD_CYCLES + 2)])
+    time_ns = table["time"] * 1e9
+    clocks = measure.crossings(time_ns, table["clk"], bench.vdd / 2, True)
+    stops = measure.crossings(time_ns, table["stop"], bench.vdd / 2, True)
+    if len(stops) != 1:
+        raise MeasureError(f"{len(stops)} stop edges in the hold run, one due")
+    launch = clocks[clocks < stops[0]][-1]
+    table = dict(table, time=time_ns)
+    figures["hold_ok"] = hold_check(table, bench.vdd, launch)
+    return figures
+
+
+def main():
+    bench = None
+    try:
+        bench = Bench()
+        figures = measure_all(bench)
+    except (VernierError, MeasureError, SpiceError) as error:
+        print(f"vernier: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if bench is not None:
+            bench.close()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"runs = {bench.runs}")
+    print(f"frames = {bench.frames}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+import math
+
+import numpy as np
+import pytest
+
+from alkvern import vernier
+from alkvern.measure import MeasureError
+
+VDD = 1.8
+
+
+class FakeLine:
+    """A line whose F edges sit at offset + k * step(code), read the way the bench reads them."""
+
+    def __init__(self, step_of_code, offset=-0.1):
+        self.step_of_code, self.offset = step_of_code, offset
+        self.frames = 0
+
+    def edge(self, code, k):
+        return self.offset + k * self.step_of_code(code)
+
+    def run(self, frames):
+        self.frames += len(frames)
+        readings = []
+        for interval, code, hold in frames:
+            count = 1 + sum(1 for k in range(1, vernier.STAGES) if self.edge(code, k) < interval)
+            readings.append((interval, count))
+        return readings, None, None
+
+
+def table_of(time, columns):
+    return {"time": np.asarray(time, float), **{name: np.asarray(value, float) for name, value in columns.items()}}
+
+
+def bits_for(count):
+    """Port levels of t[17:0] with the first count latches passed; odd bits are inverted."""
+    levels = {}
+    for index in range(vernier.STAGES):
+        passed = index < count
+        levels[f"t{index}"] = VDD if passed != bool(index % 2) else 0.0
+    return levels
+
+
+def test_thermometer_counts_passed_latches():
+    for count in (0, 1, 7, 18):
+        time = np.array([0.0, 10.0])
+        table = table_of(time, {name: [level, level] for name, level in bits_for(count).items()})
+        assert vernier.thermometer(table, time, 5.0, VDD) == count
+
+
+def test_thermometer_odd_bits_inverted():
+    time = np.array([0.0, 10.0])
+    # every bit high reads as only the even latches passed
+    table = table_of(time, {f"t{index}": [VDD, VDD] for index in range(vernier.STAGES)})
+    assert vernier.thermometer(table, time, 5.0, VDD) == 9
+
+
+def test_thermometer_unresolved_bit_fails():
+    time = np.array([0.0, 10.0])
+    levels = bits_for(3)
+    levels["t5"] = 0.9
+    table = table_of(time, {name: [level, level] for name, level in levels.items()})
+    with pytest.raises(MeasureError):
+        vernier.thermometer(table, time, 5.0, VDD)
+
+
+def test_frame_reading_interval_and_late_launch():
+    time = np.arange(0.0, 60.0, 0.01)
+    clock = np.where((time % 5.0) < 2.5, VDD, 0.0)
+    start = 10.0
+    # cmp rises 1.3 ns ahead of the edge at 20 ns; the stop follows that edge, F = 4
+    cmp = np.where((time > 18.7) & (time < 27.0), VDD, 0.0)
+    stop = np.where(time > 20.3, VDD, 0.0)
+    levels = bits_for(4)
+    columns = {"cmp": cmp, "clk": clock, "stop": stop}
+    columns.update({name: np.full_like(time, level) for name, level in levels.items()})
+    table = table_of(time * 1e-9, columns)
+    table["time"] = time * 1e-9
+    (interval, count, late, read), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    assert interval == pytest.approx(1.3, abs=0.02)
+    assert count == 4 and late == 0
+    # the same stop one period later is a late launch
+    stop = np.where(time > 25.3, VDD, 0.0)
+    columns["stop"] = stop
+    table = table_of(time * 1e-9, columns)
+    (interval, count, late, read), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    assert late == 1
+
+
+def test_frame_without_stop_fails():
+    time = np.arange(0.0, 40.0, 0.01)
+    columns = {"cmp": np.where(time > 18.7, VDD, 0.0), "clk": np.where((time % 5.0) < 2.5, VDD, 0.0),
+               "stop": np.zeros_like(time)}
+    columns.update({name: np.full_like(time, level) for name, level in bits_for(2).items()})
+    with pytest.raises(MeasureError):
+        vernier.frame_readings(table_of(time * 1e-9, columns), [10.0], [(1.3, 8, 0)], VDD)
+
+
+def test_span_and_least_step():
+    edges = {k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)}
+    assert vernier.span_from_edges(edges) == pytest.approx(4.8)
+    with pytest.raises(MeasureError):
+        vernier.span_from_edges({1: 0.2, 16: 4.7})
+    edges[5] += 0.1
+    assert vernier.least_step(edges) == pytest.approx(0.2)
+    edges[5] -= 0.2
+    assert vernier.least_step(edges) == pytest.approx(0.2)
+    edges[10] += 0.25
+    assert vernier.least_step(edges) == pytest.approx(0.05)
+    with pytest.raises(MeasureError):
+        vernier.span_from_edges({1: 0.2})
+
+
+def test_joint_error_of_a_late_edge():
+    edges = {k: 0.15 + 0.3125 * (k - 1) for k in range(3, 15)}
+    on_line = [(0.05, 1), (0.3, 2), (4.9, 17)]
+    assert vernier.joint_error(on_line, edges) == pytest.approx(0.0, abs=1e-9)
+    # F = 1 read 80 ps beyond edge 1, and a stop one period late (G = 18 - 16)
+    assert vernier.joint_error(on_line + [(0.23, 1)], edges) == pytest.approx(0.08, abs=1e-6)
+    assert vernier.joint_error([(0.05, 2), (0.3, 2)], edges) == pytest.approx(0.1, abs=1e-6)
+    assert vernier.joint_error([(0.3, 2), (0.05, 2)], edges) == pytest.approx(0.1, abs=1e-6)
+    with pytest.raises(MeasureError):
+        vernier.joint_error(on_line, {3: 0.8})
+
+
+def test_hold_check():
+    time = np.arange(0.0, 200.0, 0.1)
+    columns = {"stop": np.full_like(time, VDD)}
+    columns.update({name: np.full_like(time, level) for name, level in bits_for(6).items()})
+    assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 1
+    columns["t3"] = np.where(time > 90.0, VDD, 0.0)
+    assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 0
+    with pytest.raises(MeasureError):
+        vernier.hold_check(table_of(time[:500], {name: value[:500] for name, value in columns.items()}), VDD, 10.0)
+
+
+def test_schedule_times_increase():
+    schedule = vernier.Schedule(VDD)
+    for lead, code in ((0.01, 0), (4.99, 15), (2.5, 7)):
+        schedule.add(lead, code)
+    waves, end = schedule.sources()
+    for wave in waves.values():
+        times = [when for when, _ in wave]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # cmp rises (its driver input falls) 4.99 ns ahead of the second frame's launching edge
+    starts, _ = schedule.starts()
+    falls = [when for (when, level), (_, before) in zip(waves["cmp"][1:], waves["cmp"]) if level == 0 and before > 0]
+    assert falls[1] == pytest.approx(starts[1] + 10.0 - 4.99 + vernier.EDGE_NS)
+
+
+def test_locate_finds_edges():
+    line = FakeLine(lambda code: 0.3)
+    found = vernier.locate(line, [(4, 1, 0.2, 0.3), (4, 12, 3.5, 0.3)], 0.01)
+    assert found[(4, 1)] == pytest.approx(0.2, abs=0.01)
+    assert found[(4, 12)] == pytest.approx(3.5, abs=0.01)
+
+
+def test_search_picks_code_nearest_target():
+    # span 4.0 ns at code 0, 0.1 ns more each code: 5.0 ns at code 10
+    line = FakeLine(lambda code: (4.0 + 0.1 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 10
+    assert span == pytest.approx(5.0, abs=0.03)
+    assert len(spans) <= 6
+
+
+def test_search_on_end_code_fails():
+    line = FakeLine(lambda code: (5.4 + 0.02 * code) / 16)
+    with pytest.raises(vernier.VernierError):
+        vernier.search_stop_code(line)
+    line = FakeLine(lambda code: (4.0 + 0.02 * code) / 16)
+    with pytest.raises(vernier.VernierError):
+        vernier.search_stop_code(line)
+
+
+def test_joint_intervals_cover_both_sides():
+    intervals = vernier.joint_intervals(0.3125)
+    assert min(intervals) == pytest.approx(0.01)
+    assert max(intervals) == pytest.approx(4.99)
+    assert len(intervals) == 2 * round(2 * 0.3125 / 0.02)
+    assert not any(0.7 < value < 4.3 for value in intervals)
+
+
+def test_kit_cell_missing(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    assert "buf_2" in vernier.kit_cells(["sky130_fd_sc_hd__buf_2"], path)
+    with pytest.raises(vernier.VernierError):
+        vernier.kit_cells(["sky130_fd_sc_hd__inv_2"], path)
+    with pytest.raises(vernier.VernierError):
+        vernier.kit_cells(["sky130_fd_sc_hd__inv_2"], tmp_path / "none.spice")
+
+
+def test_edge_past_one_period_is_infinite():
+    line = FakeLine(lambda code: 0.34)
+    found = vernier.locate(line, [(3, 1, 0.2, 0.3), (3, 16, 4.8, 0.1)], 0.01, beyond=True)
+    assert found[(3, 1)] == pytest.approx(0.24, abs=0.01)
+    assert math.isinf(found[(3, 16)])
+    with pytest.raises(MeasureError):
+        vernier.locate(line, [(3, 16, 4.8, 0.1)], 0.01)
+
+
+def test_search_with_edge_past_one_period():
+    # edge 16 lies past one period from code 11 on; 5.0 ns is reached at code 8
+    line = FakeLine(lambda code: (4.2 + 0.1 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 8
+    assert any(math.isinf(value) for value in spans.values())
