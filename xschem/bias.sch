@@ -146,3 +146,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=C2 W=31.6 L=31.6 MF=1 model
 C {lab_pin.sym} 2000 870 0 0 {name=p187 lab=vcm}
 C {lab_pin.sym} 2000 930 0 0 {name=p188 lab=vss}
 T {2 pF, tau 130 ns} 2040 940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 200 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 2300 170 0 0 {name=p300 lab=icmp}
+C {lab_pin.sym} 2300 230 0 0 {name=p301 lab=vss}
+T {wire estimate: icmp route to the comparator, about 150 um} 2330 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 320 0 0 {name=Cw2 value=20f}
+C {lab_pin.sym} 2300 290 0 0 {name=p302 lab=iramp}
+C {lab_pin.sym} 2300 350 0 0 {name=p303 lab=vss}
+T {wire estimate: iramp route to the ramp, about 150 um} 2330 310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 440 0 0 {name=Cw3 value=30f}
+C {lab_pin.sym} 2300 410 0 0 {name=p304 lab=vcm}
+C {lab_pin.sym} 2300 470 0 0 {name=p305 lab=vss}
+T {wire estimate: vcm route to the comparator, about 200 um} 2330 430 0 0 0.2 0.2 {}
