@@ -26,7 +26,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # one conversion at tt
 sim: deps netlist
-	$(PYTHON) -m alkvern.convert --vin $(VIN)
+	$(PYTHON) -m alkvern.converter --vin $(VIN)
 
 signoff: netlist
 	@for config in $(CONFIGS); do \

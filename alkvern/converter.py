@@ -1,0 +1,293 @@
+"""The whole converter at transistor level, with its logic in Icarus through d_cosim."""
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from alkvern import logic_power, measure, ngspice, trim
+from alkvern.ngspice import ROOT, SpiceError
+
+CLOCK_NS = 5.0
+FRAME_CYCLES = 200
+WAIT_CYCLES = 600
+EN_NS = 21.0
+WRITE_NS = 101.0
+STD_CELLS = Path(ngspice.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+USED_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
+COSIM_TOP = ROOT / "benches" / "converter_cosim.sv"
+
+CONTROLS = ["trk", "az", "conv", "ramp_rst", "arm", "vrst", "bias_en"]
+RAMP_CODE = [f"rc{bit}" for bit in range(5)]
+STOP_CODE = [f"sc{bit}" for bit in range(4)]
+THERMOMETER = [f"t{bit}" for bit in range(18)]
+REPORT = re.compile(r"^conversion raw=(\d+) data=(\d+) at=([0-9.]+)\s*$")
+ADDRESS = {"ramp": 0, "stop": 1, "offset": 2, "gain": 3}
+
+
+class ConverterError(RuntimeError):
+    pass
+
+
+def kit_cells(folder):
+    """The few standard cells the bench uses, cut from the kit's SPICE into the run folder."""
+    text = STD_CELLS.read_text()
+    found = []
+    for name in USED_CELLS:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
+        if not match:
+            raise ConverterError(f"{name} not found in {STD_CELLS}")
+        found.append(match.group(0))
+    path = folder / "std_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
+def compile_logic(folder):
+    """The logic and its cosimulation top, compiled for d_cosim."""
+    if not trim.RTL:
+        raise ConverterError("rtl/ holds no SystemVerilog")
+    target = folder / "logic.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(COSIM_TOP), *map(str, trim.RTL)],
+                            capture_output=True, text=True)
+    if result.returncode:
+        raise ConverterError(f"iverilog failed: {result.stderr.strip()[:400]}")
+    return target
+
+
+def bus(prefix, width):
+    """Digital nodes of a vector, MSB first as d_cosim wants for Icarus."""
+    return [f"{prefix}{bit}" for bit in reversed(range(width))]
+
+
+def frame_start_ns():
+    """Start of the first frame: en, then the bias wait."""
+    return EN_NS + CLOCK_NS * WAIT_CYCLES
+
+
+def input_pwl(volts):
+    """vin held for each frame, stepped in the middle of the frame before."""
+    points = [(0.0, volts[0])]
+    for index, value in enumerate(volts[1:], 1):
+        change = frame_start_ns() + (index - 0.5) * FRAME_CYCLES * CLOCK_NS
+        points += [(change, volts[index - 1]), (change + 1.0, value)]
+    return " ".join(f"{time:.3f}n {value:.6f}" for time, value in points)
+
+
+def writes_pwl(words):
+    """we, waddr and wdata for a sequence of (address, data) writes, one a cycle apart by four."""
+    we, address, data = [(0.0, 0)], [[(0.0, 0)] for _ in range(2)], [[(0.0, 0)] for _ in range(14)]
+    for index, (where, value) in enumerate(words):
+        start = WRITE_NS + 20 * CLOCK_NS * index + CLOCK_NS / 2
+        we += [(start, 0), (start + 0.05, 1), (start + CLOCK_NS, 1), (start + CLOCK_NS + 0.05, 0)]
+        for bit in range(2):
+            level = (where >> bit) & 1
+            address[bit] += [(start - 1.0, address[bit][-1][1]), (start - 0.95, level)]
+        for bit in range(14):
+            level = (value >> bit) & 1
+            data[bit] += [(start - 1.0, data[bit][-1][1]), (start - 0.95, level)]
+
+    def source(node, points):
+        text = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+        return f"v{node} {node} 0 pwl({text})"
+
+    lines = [source("we", we)]
+    lines += [source(f"waddr{bit}", points) for bit, points in enumerate(address)]
+    lines += [source(f"wdata{bit}", points) for bit, points in enumerate(data)]
+    return lines
+
+
+def body(volts, stop_code, ramp_code, logic, cells):
+    """Bench around alkvern_core: supplies, clock, input, trim writes, logic and its bridges."""
+    analog_in = ["clk_logic", "rst_n", "en", "we", "waddr1", "waddr0", *bus("wdata", 14),
+                 "stop_logic", *[f"{name}_logic" for name in reversed(THERMOMETER)]]
+    digital_in = ["d_" + name for name in analog_in]
+    digital_out = ([f"d_{name}" for name in CONTROLS] + bus("d_rc", 5) + bus("d_sc", 4)
+                   + bus("d_data", 10) + ["d_valid"] + bus("d_raw", 12))
+    driven = [f"d_{name}" for name in CONTROLS] + [f"d_rc{bit}" for bit in range(5)] + [f"d_sc{bit}" for bit in range(4)]
+
+    lines = [
+        f'.include "{cells}"',
+        f'.include "{ROOT / "spice" / "vernier.spice"}"',
+        f'.include "{ROOT / "spice" / "alkvern_core.spice"}"',
+        "",
+        "* supplies: the macro on vdd, bench drivers on vbench",
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "vss vss 0 0",
+        "",
+        "* clock and its buffer in the macro",
+        f"vclk clk_source 0 pulse(0 {{vdd}} 1n 50p 50p {CLOCK_NS / 2 - 0.05:.3f}n {CLOCK_NS}n)",
+        "rclk clk_source clk_pad 50",
+        "xclock clk_pad vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+        "xclock_logic clk vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_1",
+        "",
+        "* input through its source resistance",
+        f"vin vin_source 0 pwl({input_pwl(volts)})",
+        "rin vin_source vin 1k",
+        "",
+        "* reset, enable and trim writes",
+        "vrst_n rst_n 0 pwl(0 0 10n 0 10.05n {vdd})",
+        f"ven en 0 pwl(0 0 {EN_NS}n 0 {EN_NS + 0.05}n {{vdd}})",
+        *writes_pwl([(ADDRESS["ramp"], ramp_code), (ADDRESS["stop"], stop_code)]),
+        "",
+        "* core",
+        "xcore vdd vss vin clk bias_en trk az conv ramp_rst arm vrst " + " ".join(RAMP_CODE + STOP_CODE)
+        + " stop " + " ".join(THERMOMETER) + " alkvern_core",
+        "",
+        "* core outputs into logic inputs",
+        "xstop_logic stop vss vss vdd vdd stop_logic sky130_fd_sc_hd__buf_1",
+        *[f"x{name}_logic {name} vss vss vdd vdd {name}_logic sky130_fd_sc_hd__buf_1" for name in THERMOMETER],
+        "",
+        "* logic",
+        f"abridge_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] bridge_in",
+        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
+        f"abridge_out [{' '.join(driven)}] [{' '.join(name[2:] + '_drive' for name in driven)}] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        ".save i(vdd)",
+        "",
+        "* code models would cut trtol to 1, which triples the run time; KLU halves it again",
+        ".option klu xtrtol=7",
+        *[f"x{name[2:]}_buffer {name[2:]}_drive vss vss vdd vdd {name[2:]} sky130_fd_sc_hd__buf_2" for name in driven],
+    ]
+    return "\n".join(lines)
+
+
+def reports(text):
+    """(raw, data, time in ns) of each conversion the logic printed."""
+    found = []
+    for line in text.split("\n"):
+        if line.startswith("conversion"):
+            match = REPORT.match(line.strip())
+            if not match:
+                raise ConverterError(f"unparsed conversion line: {line!r}")
+            found.append((int(match[1]), int(match[2]), float(match[3])))
+    return found
+
+
+def run(volts, stop_code, ramp_code, folder, extra_ns=150.0):
+    """One transient converting the inputs in order; returns the conversions and the mean vdd current of a frame."""
+    cells = kit_cells(folder)
+    logic = compile_logic(folder)
+    stop_ns = frame_start_ns() + len(volts) * FRAME_CYCLES * CLOCK_NS + extra_ns
+    text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells))
+    (folder / "conversions.txt").unlink(missing_ok=True)
+    with ngspice.Session(folder, "converter", text, timeout=3600) as session:
+        session.command(f"tran 100p {stop_ns:.1f}n")
+        try:
+            conversions = reports((folder / "conversions.txt").read_text())
+        except OSError:
+            raise ConverterError("the logic wrote no conversions.txt") from None
+        if len(conversions) != len(volts):
+            raise ConverterError(f"{len(conversions)} conversions reported for {len(volts)} inputs")
+
+        # the frame before the last, whose logic inputs are flushed whole
+        start, stop = power_window(conversions)
+        found = session.measure(f"meas tran supply avg i(vdd) from={start:.3f}n to={stop:.3f}n")
+    if "supply" not in found:
+        raise ConverterError("the supply current was not measured")
+    logic = logic_power.logic_current_ma(folder / "logic_inputs.txt", folder / "logic_power", start, stop)
+    return conversions, -found["supply"] * 1e3, logic
+
+
+def power_window(conversions):
+    """Start and end (ns) of the frame before the last, between two valid strobes one frame apart."""
+    if len(conversions) < 3:
+        raise ConverterError("the supply current needs at least three conversions")
+    start, stop = conversions[-3][2], conversions[-2][2]
+    if abs(stop - start - FRAME_CYCLES * CLOCK_NS) > CLOCK_NS / 2:
+        raise ConverterError(f"valid strobes at {start} ns and {stop} ns are not one frame apart")
+    return start, stop
+
+
+def trims(folder):
+    """Stop code on the Vernier bench, ramp code on the ramp bench, each in its own session."""
+    from alkvern import ramp, vernier
+
+    bench = vernier.Bench(folder=folder / "vernier")
+    try:
+        stop_code, span_ns, _ = vernier.search_stop_code(bench)
+    finally:
+        bench.close()
+    ramp_bench = ramp.RampBench(folder=folder / "ramp")
+    try:
+        ramp_code, slope = ramp.search_code(ramp_bench.slope)
+    finally:
+        ramp_bench.close()
+    return stop_code, span_ns, ramp_code, slope
+
+
+def convert(volts, folder):
+    """Trim, then convert the two trim points and the given inputs; the logic corrects the raw codes."""
+    for name in ("vernier", "ramp", "transient"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    stop_code, span_ns, ramp_code, slope = trims(folder)
+    (code_low, volts_low), (code_high, volts_high) = trim.trim_points()
+    conversions, analog_ma, logic_ma = run([volts_low, volts_high, *volts], stop_code, ramp_code, folder / "transient")
+    raws = [raw for raw, _, _ in conversions]
+    offset, gain = trim.words_from(raws[0], raws[1])
+    data = trim.corrected(raws, offset, gain, folder / "transient")
+    return {
+        "stop_code": stop_code, "span_ns": span_ns, "ramp_code": ramp_code, "slope_v_per_us": slope,
+        "offset": offset, "gain": gain, "raws": raws, "data": data,
+        "analog_ma": analog_ma, "logic_ma": logic_ma,
+    }
+
+
+BENCH_FRACTIONS = (0.10, 0.50, 0.90)
+
+
+def bench():
+    """Signoff's converter bench: trims, five conversions, midscale error and supply current."""
+    folder = ngspice.run_folder("converter")
+    codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
+    result = convert([volts for _, volts in codes], folder)
+    errors = [measure.code_error(data, code) for data, (code, _) in zip(result["data"][2:], codes)]
+    figures = {
+        "midscale_error_lsb": errors[1],
+        "error_10_lsb": errors[0],
+        "error_90_lsb": errors[2],
+        "supply_current_ma": result["analog_ma"] + result["logic_ma"],
+        "analog_current_ma": result["analog_ma"],
+        "logic_current_ma": result["logic_ma"],
+        "stop_code": result["stop_code"],
+        "span_ns": result["span_ns"],
+        "ramp_code": result["ramp_code"],
+        "slope_v_per_us": result["slope_v_per_us"],
+        "offset_word": result["offset"],
+        "gain_word": result["gain"],
+    }
+    for name, raw in zip(("raw_5", "raw_95", "raw_10", "raw_50", "raw_90"), result["raws"]):
+        figures[name] = raw
+    for name, data in zip(("data_5", "data_95", "data_10", "data_50", "data_90"), result["data"]):
+        figures[name] = data
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the transistor-level converter: bench, or one conversion")
+    parser.add_argument("--vin", type=float, help="convert this input after the trim, and print its code")
+    args = parser.parse_args(argv)
+    try:
+        if args.vin is None:
+            figures = bench()
+        else:
+            result = convert([args.vin], ngspice.run_folder("convert"))
+            figures = {"raw": result["raws"][-1], "data": result["data"][-1], "stop_code": result["stop_code"],
+                       "ramp_code": result["ramp_code"], "offset_word": result["offset"], "gain_word": result["gain"]}
+    except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError, RuntimeError) as error:
+        print(f"converter: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
