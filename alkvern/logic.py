@@ -154,7 +154,7 @@ def synthesize(folder):
 
 
 def compile_bench(sources, output, top, folder, defines=()):
-    command = [tool("iverilog"), "-g2012", "-I", str(TESTS), "-s", top, "-o", str(output)]
+    command = [tool("iverilog"), "-g2012", "-I", str(TESTS), "-I", str(ROOT / "benches"), "-s", top, "-o", str(output)]
     command += [f"-D{define}" for define in defines]
     code, text = run(command + [str(source) for source in sources], folder)
     if code != 0 or not output.exists():

@@ -29,7 +29,7 @@ def words_from(raw_low, raw_high):
 def corrected(raws, offset, gain, folder):
     """Output codes of raw codes, computed by the logic itself in Icarus with the given words."""
     program = folder / "correction.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(CORRECTION_BENCH), *map(str, RTL)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(CORRECTION_BENCH.parent), "-o", str(program), str(CORRECTION_BENCH), *map(str, RTL)],
                             capture_output=True, text=True)
     if result.returncode:
         raise TrimError(f"iverilog failed on the correction replay: {result.stderr.strip()[:400]}")
