@@ -84,6 +84,12 @@ Converter transient too slow
    trtol to 1 when code models are present, and the d_cosim logic and its bridges are code models. The deck sets
    xtrtol=7 and the KLU solver, which brings a 400 ns piece from 80 s to 29 s.
 
+Ramp bow
+   With the boosted cascode the ramp's slope still falls by 2% between 0.05 V and 1.3 V at tt, although its DC
+   output resistance is 510 MΩ, so the midscale conversion reads 1 LSB to 2 LSB low after the two-point trim. The
+   fall is dynamic, most likely the voltage-dependent junction capacitance of the wide cascode's drain on the ramp
+   node.
+
 Vernier
 -------
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading and hand calculation against the specification, the locked limits and the kit's
 models before any circuit was drawn. A second reading of the plan and the specification followed. Each fault found is
 kept below with its failing case, severity, fix and the test or run that covers it. A test named as pending stands in
-``signoff/pending`` until its part exists.
+``signoff/pending`` until its part exists. The last table gives what the tests found at tt on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +101,34 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - serious
      - The analog configuration holds DRC, LVS, extraction and span only.
      - CI time per configuration, recorded in the design notes.
+
+What the tests show now
+-----------------------
+
+At tt, from ``signoff sim signoff/alkvern.toml BENCH --corner tt --samples 0`` on the schematics and from the logic
+tests in Icarus:
+
+======  =====================================================================================================
+No.     Result
+======  =====================================================================================================
+1       Auto-zero residual 0.173 LSB (0.229 LSB at ss_cold). In the converter run the 10% conversion follows
+        the 95% one and reads 102, its due code.
+2       The logic test sweeps the gain word over ±6% and finds no missing output code. The dnl row waits for the
+        model.
+3       Ramp code 11 at tt, 12 at ss_cold and 8 at ff_hot, each with a margin of at least 8 codes.
+4       Not shown yet: the Vernier bench fails (see ``signoff/pending``). The converter's search chose stop code 6
+        at tt.
+5       The converter's raw codes at tt are 495, 2025, 579, 1258 and 1939, none on a multiple of 16. The Vernier
+        hold check waits for the Vernier bench.
+6       Largest on-resistance 1.44 kΩ at tt and 5.86 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at
+        0.85 V to 1.0 V is not run yet.
+7       The logic test finds no valid within 600 cycles of en, after power-up and after a bias restart. The
+        converter converts after the wait.
+8       Supply current 0.419 mA at tt, of which the logic takes 0.284 mA from OpenSTA.
+9       Comparator noise 0.093 mV rms, estimate from .noise. The sndr rows wait for the model.
+10      Not shown yet: the joint sweep is in the Vernier bench, which fails.
+11      Not built: the Vernier is not drawn.
+12, 13  Not shown yet: the stop-code search ends on code 0 at ss_cold.
+14, 15  Not shown yet: no layout.
+16      Not shown yet: the CI time is recorded in ``doc/runs.rst`` once measured.
+======  =====================================================================================================

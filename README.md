@@ -16,14 +16,40 @@ next clock edge in steps of 312.5 ps. The span is 0.2 V to 1.2 V from a 1.62 V t
 
 ## Results
 
-Figures at tt (1.8 V, 25 C) unless stated. Each names the run that made it and whether it comes from the schematic,
-the extraction or the model.
+Figures at tt (1.8 V, 25 C) on the schematics, from `signoff sim signoff/alkvern.toml BENCH --corner tt --samples 0`
+unless stated. No block is drawn yet, so no figure comes from an extraction, and the real-number model is not written,
+so no figure comes from the model.
 
-| Row | Limit | Figure | Source and run |
+| Row | Limit | Figure at tt | Source and run |
 |---|---|---|---|
-| Every row | | not measured yet | |
+| midscale_typical | 2 LSB at tt, 3 mismatch samples | 2 LSB, worst of 3 samples (from 1 to 2) | schematic, `signoff sim ... converter --corner tt --samples 3` |
+| midscale | 3 LSB at every corner | 1 LSB at tt (10%: 0 LSB, 90%: 1 LSB), ss_cold not trimmed | schematic, bench `converter` |
+| supply_current | at most 0.8 mA | 0.419 mA (analog 0.135, logic 0.284) | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, bench `converter` |
+| model_agreement | 2 LSB | not measured | the model is not written |
+| vernier_span | 4.85 ns to 5.15 ns | not measured | bench `vernier` fails, see `signoff/pending` |
+| vernier_step_positive | above 0 ps | not measured | bench `vernier` fails |
+| gain_error, dnl, inl, sndr | 0.3%, 0.8 LSB, 1.5 LSB, 56 dB | not measured | the model is not written |
+| autozero_stability | at least 45 degrees | 93.6 degrees | schematic, bench `comparator` |
+| comparator_noise (stretch) | below 0.3 mV | 0.093 mV rms, estimate from .noise | schematic, bench `comparator` |
+| bias_settle | at most 2 µs | 0.69 µs | schematic, bench `bias` |
+| bias_startup | at most 1% | 9.2e-5 % | schematic, bench `bias` |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL and synthesised netlist in Icarus, bench `logic` |
+| flow_setup, flow_hold, flow_violations | no negative slack, no violation | not measured | the flow script is not written |
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`.
+The project's own rows at tt:
+
+| Row | Limit | Figure at tt | Source and run |
+|---|---|---|---|
+| autozero_residual | at most 0.5 LSB | 0.173 LSB | schematic, bench `comparator` |
+| sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44 kΩ, 1.44 kΩ | schematic, bench `sampler` |
+| ramp_code_margin | at least 1 | 11 (code 11) | schematic, bench `ramp` |
+| ramp_slope | 1.78 to 1.97 V/µs | 1.878 V/µs | schematic, bench `ramp` |
+| ramp_rout | at least 50 MΩ | 510 MΩ | schematic, bench `ramp` |
+| ramp_step | at most 5% | 4.54% | schematic, bench `ramp` |
+| ramp_settle | at most 3 µs | 1.56 µs | schematic, bench `bias` |
+
+Rows not met yet and parts not built yet are listed in `signoff/pending`. The trim codes, the figures at the other
+corners and the CPU time of each bench are in `doc/runs.rst`.
 
 ## Use
 
