@@ -14,19 +14,26 @@ from alkvern.measure import MeasureError
 from alkvern.ngspice import PDK_ROOT, Session, SpiceError, corner, deck, run_folder
 
 PERIOD_NS = 5.0
-FRAME_NS = 30.0
+FRAME_NS = 35.0
 SETTLE_NS = 10.0
 STEPS = 16
 STAGES = 18
 CODES = 16
 SPAN_TARGET_NS = 16 * 0.3125
 JOINT_WINDOW_STEPS = 2
-JOINT_SWEEP_NS = 0.02
+JOINT_SWEEP_NS = 0.05
 HOLD_CYCLES = 30
 EDGE_NS = 0.05
 PROBE_MARGIN_NS = 0.02
 FIRST_EDGE = 2
+LAST_EDGE = 15
 LAST_PROBE_NS = 0.005
+LATE_NS = 0.3
+SPAN_TOLERANCE_NS = 0.01
+EDGE_TOLERANCE_NS = 0.02
+READ_CYCLES = 5
+LOGIC_READ_CYCLES = 4
+READ_AHEAD_NS = 0.3
 KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 DRIVERS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
 LOAD_F = "3f"
@@ -74,7 +81,9 @@ def bench_body():
               "* every output loaded with an estimate of a flip-flop data input and its wire"]
     for name in ["stop", *BITS]:
         lines.append(f"cload_{name} {name} vss {LOAD_F}")
-    lines += ["", ".save " + " ".join(f"v({name})" for name in PORTS)]
+    # at the default trtol the same frame read up to 25 ps apart from one run to the next,
+    # because the step control of the slow starved edges depends on where the breakpoints fall
+    lines += ["", ".option trtol=1", ".save " + " ".join(f"v({name})" for name in PORTS)]
     return "\n".join(lines)
 
 
@@ -86,7 +95,9 @@ class Schedule:
         self.frames = []
 
     def add(self, lead_ns, code, hold_cycles=0):
-        self.frames.append((float(lead_ns), int(code), int(hold_cycles)))
+        # a start close to the clock edge may launch one period late, so its frame is longer
+        extra = int(hold_cycles) + (1 if lead_ns < LATE_NS else 0)
+        self.frames.append((float(lead_ns), int(code), extra))
 
     def starts(self):
         starts, now = [], SETTLE_NS
@@ -120,7 +131,7 @@ class Schedule:
             step("vrst", start + 2.5, 0)
             step("arm", start + 3.0, 1)
             step("cmp", start + 10.0 - lead, 0)
-            step("cmp", start + 27.0 + PERIOD_NS * hold, 1)
+            step("cmp", start + FRAME_NS - 3.0 + PERIOD_NS * hold, 1)
         for name in waves:
             waves[name] += [(end + 1.0, waves[name][-1][1])]
         return waves, end
@@ -137,7 +148,7 @@ def alter_lines(waves):
 
 
 def frame_readings(table, starts, frames, vdd):
-    """(interval ns, F, launching edge index, read time) of every frame, from port waveforms only."""
+    """(interval ns, F, periods late, read time, stop delay from its clock edge) of every frame, from the ports."""
     time_ns = table["time"] * 1e9
     cmp_rises = measure.crossings(time_ns, table["cmp"], vdd / 2, True)
     clk_rises = measure.crossings(time_ns, table["clk"], vdd / 2, True)
@@ -155,9 +166,11 @@ def frame_readings(table, starts, frames, vdd):
             raise MeasureError(f"frame at {start:g} ns: no clock edge around the start")
         interval = later[0] - rise[0]
         launch = int(np.searchsorted(clk_rises, before[-1]))
-        # the logic reads t four clock periods after the stop edge
-        read = before[-1] + 4 * PERIOD_NS - 0.3
-        readings.append((interval, thermometer(table, time_ns, read, vdd), launch - int(np.searchsorted(clk_rises, later[0])), read))
+        # at ss_cold and the slow codes the stop leaves the last stage close to the logic's read, so the
+        # search reads one period later and the hold run checks the logic's own read time
+        read = before[-1] + READ_CYCLES * PERIOD_NS - READ_AHEAD_NS
+        late = launch - int(np.searchsorted(clk_rises, later[0]))
+        readings.append((interval, thermometer(table, time_ns, read, vdd), late, read, stop[0] - before[-1]))
     return readings
 
 
@@ -173,18 +186,19 @@ def thermometer(table, time_ns, when, vdd):
 
 
 def span_from_edges(edges):
-    """Sixteen steps from the mean step between F edges 2 and 16.
+    """Sixteen steps from the mean step between F edges 2 and 15.
 
-    Edge 1 is left out because at the slow trim codes it can fall within the edge detector's window.
+    Edge 1 is left out because the edge detector pulls it in near a clock edge, and edge 16
+    because at the slow codes it lies past one period.
     """
-    if FIRST_EDGE not in edges or STEPS not in edges:
-        raise MeasureError(f"F edges {FIRST_EDGE} and {STEPS} are needed")
-    return (edges[STEPS] - edges[FIRST_EDGE]) * STEPS / (STEPS - FIRST_EDGE)
+    if FIRST_EDGE not in edges or LAST_EDGE not in edges:
+        raise MeasureError(f"F edges {FIRST_EDGE} and {LAST_EDGE} are needed")
+    return (edges[LAST_EDGE] - edges[FIRST_EDGE]) * STEPS / (LAST_EDGE - FIRST_EDGE)
 
 
 def least_step(edges):
-    """Least code width between adjacent F edges, ns."""
-    widths = [edges[k + 1] - edges[k] for k in range(1, STEPS)]
+    """Least code width between adjacent F edges found within one period, ns."""
+    widths = [edges[k + 1] - edges[k] for k in range(1, STEPS) if math.isfinite(edges[k] + edges[k + 1])]
     return min(widths)
 
 
@@ -218,6 +232,7 @@ class Bench:
         self.runs = 0
         self.frames = 0
         self.offset = 0.0
+        self.stop_delay = 0.0
 
     def run(self, frames):
         """Readings [(interval ns, G)], the port table and frame starts, for frames [(interval, code, hold cycles)].
@@ -244,7 +259,8 @@ class Bench:
         if self.runs == 1:
             # the cmp driver and port thresholds shift the interval from the lead asked for
             self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
-        found = [(interval, count - STEPS * late) for interval, count, late, read in readings]
+        found = [(interval, count - STEPS * late) for interval, count, late, read, delay in readings]
+        self.stop_delay = max([self.stop_delay] + [delay for *_, delay in readings])
         if os.environ.get("VERNIER_TRACE"):
             for (interval, count), (lead, code, hold) in zip(found, schedule.frames):
                 print(f"run {self.runs} code {code} interval {interval:.4f} G {count}", file=sys.stderr)
@@ -257,19 +273,26 @@ class Bench:
 def locate(bench, wanted, tolerance, rounds=10, beyond=False):
     """F edges by parallel search: wanted is [(code, k, guess ns, first half width ns)], returns {(code, k): ns}.
 
-    With beyond, an edge that lies past the last interval of one period is returned as infinite.
+    With beyond, an edge that lies past the last interval of one period is returned as infinite, and
+    one ahead of the first as minus infinite.
 
     Every reading of a code narrows every bracket of that code, since F grows with the interval.
     A wide bracket is split where the F counts at its ends place the edge, a narrow one in half.
     """
-    state = {(code, k): {"low": None, "high": None, "guess": guess, "width": width}
-             for code, k, guess, width in wanted}
+    state = {}
+    for code, k, guess, width, *own in wanted:
+        state[(code, k)] = {"low": None, "high": None, "guess": guess, "width": width,
+                            "tolerance": own[0] if own else tolerance}
     for _ in range(rounds):
         probes = []
         for (code, k), entry in state.items():
             low, high = entry["low"], entry["high"]
+            if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
+                continue
+            if beyond and low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
+                continue
             if low is not None and high is not None:
-                if high[0] - low[0] <= tolerance:
+                if high[0] - low[0] <= entry["tolerance"]:
                     continue
                 if high[1] - low[1] > 1:
                     share = (k + 0.5 - low[1]) / (high[1] - low[1])
@@ -305,8 +328,11 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False):
         if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
             found[key] = math.inf
             continue
+        if beyond and low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
+            found[key] = -math.inf
+            continue
         # readings of one interval in different frames may disagree by a few ps at an edge
-        if low is None or high is None or abs(high[0] - low[0]) > tolerance:
+        if low is None or high is None or abs(high[0] - low[0]) > entry["tolerance"]:
             unresolved.append(key)
         else:
             found[key] = (low[0] + high[0]) / 2
@@ -336,14 +362,14 @@ class Line:
 
 
 def span_at(bench, line, code, tolerance=0.04):
-    """Span of sixteen steps at a trim code; infinite if edge 16 lies past one period."""
+    """Span of sixteen steps at a trim code; infinite if edge 15 lies past one period."""
     width = 0.04 if line.edges else 0.3
-    edges = locate(bench, [(code, k, line.guess(code, k), width) for k in (FIRST_EDGE, STEPS)], tolerance,
+    edges = locate(bench, [(code, k, line.guess(code, k), width) for k in (FIRST_EDGE, LAST_EDGE)], tolerance,
                    beyond=True)
     for (c, k), value in edges.items():
         if math.isfinite(value):
             line.add(c, k, value)
-    return span_from_edges({FIRST_EDGE: edges[(code, FIRST_EDGE)], STEPS: edges[(code, STEPS)]})
+    return span_from_edges({FIRST_EDGE: edges[(code, FIRST_EDGE)], LAST_EDGE: edges[(code, LAST_EDGE)]})
 
 
 def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
@@ -384,11 +410,11 @@ def joint_intervals(step_ns):
 
 
 def hold_check(table, vdd, launch_ns, cycles=HOLD_CYCLES):
-    """1 if stop and t[17:0] keep one resolved value at every clock period for the cycles after the stop."""
+    """1 if stop and t[17:0] keep one resolved value from the logic's read for the cycles after it."""
     time_ns = table["time"]
     first = None
-    for cycle in range(1, cycles + 1):
-        when = launch_ns + cycle * PERIOD_NS
+    for cycle in range(LOGIC_READ_CYCLES, LOGIC_READ_CYCLES + cycles):
+        when = launch_ns + cycle * PERIOD_NS - READ_AHEAD_NS
         if when > time_ns[-1]:
             raise MeasureError(f"the hold record ends before cycle {cycle}")
         levels = [measure.level_at(time_ns, table[name], when) for name in ["stop", *BITS]]
@@ -414,16 +440,23 @@ def measure_all(bench):
     known = {c: dict(line.edges.get(c, {})) for c in range(CODES)}
     for c, span in spans.items():
         if not math.isfinite(span):
-            known[c][STEPS] = math.inf
-    wanted = [(c, k, line.guess(c, k), 0.04) for c in range(CODES) for k in (FIRST_EDGE, STEPS) if k not in known[c]]
+            known[c][LAST_EDGE] = math.inf
+    wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), 0.04) for c in range(CODES) if LAST_EDGE not in known[c]]
     if wanted:
-        for (c, k), value in locate(bench, wanted, 0.06, beyond=True).items():
+        for (c, k), value in locate(bench, wanted, 0.04, beyond=True).items():
             known[c][k] = value
-    steps = {c: (known[c][STEPS] - known[c][FIRST_EDGE]) / (STEPS - FIRST_EDGE) for c in range(CODES)}
+    # edge 2 moves with the code by about a seventh of edge 15, so where it was not searched it is
+    # taken from the straight line over the codes where it was
+    for c in range(CODES):
+        known[c].setdefault(FIRST_EDGE, line.guess(c, FIRST_EDGE))
+    steps = {c: (known[c][LAST_EDGE] - known[c][FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE) for c in range(CODES)}
 
-    # every edge at the chosen code
-    wanted = [(code, k, known[code][FIRST_EDGE] + steps[code] * (k - FIRST_EDGE), 0.04) for k in range(1, STEPS + 1)]
-    edges = {k: value for (_, k), value in locate(bench, wanted, 0.02).items()}
+    # every edge at the chosen code, the two that give the span finer
+    wanted = [(code, k, known[code][FIRST_EDGE] + steps[code] * (k - FIRST_EDGE), 0.03,
+               SPAN_TOLERANCE_NS if k in (FIRST_EDGE, LAST_EDGE) else EDGE_TOLERANCE_NS) for k in range(1, STEPS + 1)]
+    edges = {k: value for (_, k), value in locate(bench, wanted, EDGE_TOLERANCE_NS, beyond=True).items()}
+    if not all(math.isfinite(edges[k]) for k in range(FIRST_EDGE, LAST_EDGE + 1)):
+        raise MeasureError(f"an F edge from {FIRST_EDGE} to {LAST_EDGE} lies outside one period at code {code}")
 
     # joint sweep at the chosen code
     readings, _, _ = bench.run([(interval, code, 0) for interval in joint_intervals(steps[code])])
@@ -435,8 +468,9 @@ def measure_all(bench):
     inner = {k: edges[k] for k in range(3, STEPS - 1)}
     figures["joint_error_ps"] = 1e3 * joint_error(readings, inner)
 
-    # hold for thirty cycles after the stop
-    hold_readings, table, starts = bench.run([(PERIOD_NS / 2, code, HOLD_CYCLES + 2)])
+    # hold from the logic's read on, for a start caught near the end of the line, which settles last
+    far = min(edges[LAST_EDGE] + steps[code] / 2, PERIOD_NS - LATE_NS)
+    hold_readings, table, starts = bench.run([(far, code, HOLD_CYCLES + LOGIC_READ_CYCLES)])
     time_ns = table["time"] * 1e9
     clocks = measure.crossings(time_ns, table["clk"], bench.vdd / 2, True)
     stops = measure.crossings(time_ns, table["stop"], bench.vdd / 2, True)
@@ -445,6 +479,7 @@ def measure_all(bench):
     launch = clocks[clocks < stops[0]][-1]
     table = dict(table, time=time_ns)
     figures["hold_ok"] = hold_check(table, bench.vdd, launch)
+    figures["stop_delay_ns"] = bench.stop_delay
     return figures
 
 

@@ -117,3 +117,28 @@ Starving bias settling
 Start-to-stop offset
    The start path was about 0.5 ns faster than the stop path, so an edge just ahead of a clock edge read F = 0. A
    leading stop slice of two stages and a smaller stop driver move it back into the line.
+
+Vernier readings not repeatable
+   The default truncation-error control moved the delays of the slow starved edges by up to 25 ps from one frame to
+   the next, so F edges could not be located. The Vernier bench runs with trtol=1, which costs about 1.6 times the
+   time points.
+
+Vernier span blind above 5.0 ns
+   Edge 16 sits at the period end at tt, so spans just above the target read as infinite and the search stopped at a
+   low code. The span is now taken from edges 2 to 15, scaled by 16/13.
+
+Vernier step spread beyond the trim
+   Each stage's delay is partly set by its regular-threshold input device, and the low-threshold diode sits at
+   VGS 0.54 V to 0.59 V rather than 0.4 V, so the untrimmed step spreads over 0.91 to 1.41 of typical. Wider trim
+   units (0.57 µm) and a larger start-line load put tt at code 12 and ss_cold at code 2, but ff_hot needs about code
+   14 and the search ends on code 15. This stays open.
+
+Stop line slow at ss_cold
+   At about 1 ns a stage the last latch settles some 18 ns after the launch, close to the logic's read at stop + 4
+   periods. The Vernier bench reads at stop + 5 periods with 35 ns frames, and the hold check starts at the logic's
+   own read.
+
+Edge-detector offset moves with the corner
+   The leading stop slice delays the stop by two stop stages, and that delay against the step differs between
+   corners, so edge 1 is 0.37 ns after the clock edge at tt and ahead of it at ss_cold. The bench accepts edges 1 and
+   16 outside the period. The circuit is not mended yet.

@@ -76,14 +76,15 @@ def test_frame_reading_interval_and_late_launch():
     columns.update({name: np.full_like(time, level) for name, level in levels.items()})
     table = table_of(time * 1e-9, columns)
     table["time"] = time * 1e-9
-    (interval, count, late, read), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    (interval, count, late, read, delay), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
     assert interval == pytest.approx(1.3, abs=0.02)
     assert count == 4 and late == 0
+    assert delay == pytest.approx(0.3, abs=0.02)
     # the same stop one period later is a late launch
     stop = np.where(time > 25.3, VDD, 0.0)
     columns["stop"] = stop
     table = table_of(time * 1e-9, columns)
-    (interval, count, late, read), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    (interval, count, late, read, delay), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
     assert late == 1
 
 
@@ -111,6 +112,14 @@ def test_span_and_least_step():
         vernier.span_from_edges({1: 0.2})
 
 
+def test_least_step_skips_an_edge_past_one_period():
+    edges = {k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)}
+    edges[16] = math.inf
+    edges[4] += 0.1
+    assert vernier.least_step(edges) == pytest.approx(0.2)
+    assert vernier.span_from_edges(edges) == pytest.approx(4.8)
+
+
 def test_joint_error_of_a_late_edge():
     edges = {k: 0.15 + 0.3125 * (k - 1) for k in range(3, 15)}
     on_line = [(0.05, 1), (0.3, 2), (4.9, 17)]
@@ -132,6 +141,17 @@ def test_hold_check():
     assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 0
     with pytest.raises(MeasureError):
         vernier.hold_check(table_of(time[:500], {name: value[:500] for name, value in columns.items()}), VDD, 10.0)
+
+
+def test_hold_starts_at_the_logic_read():
+    time = np.arange(0.0, 200.0, 0.1)
+    columns = {"stop": np.full_like(time, VDD)}
+    columns.update({name: np.full_like(time, level) for name, level in bits_for(6).items()})
+    # launch at 10 ns: the logic reads at 29.7 ns
+    columns["t6"] = np.where(time > 25.0, VDD, 0.0)
+    assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 1
+    columns["t6"] = np.where(time > 31.0, VDD, 0.0)
+    assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 0
 
 
 def test_schedule_times_increase():
@@ -175,9 +195,10 @@ def test_search_on_end_code_fails():
 
 def test_joint_intervals_cover_both_sides():
     intervals = vernier.joint_intervals(0.3125)
-    assert min(intervals) == pytest.approx(0.01)
-    assert max(intervals) == pytest.approx(4.99)
-    assert len(intervals) == 2 * round(2 * 0.3125 / 0.02)
+    spacing = vernier.JOINT_SWEEP_NS
+    assert min(intervals) == pytest.approx(spacing / 2)
+    assert max(intervals) == pytest.approx(5.0 - spacing / 2)
+    assert len(intervals) == 2 * round(2 * 0.3125 / spacing)
     assert not any(0.7 < value < 4.3 for value in intervals)
 
 
@@ -201,8 +222,34 @@ def test_edge_past_one_period_is_infinite():
 
 
 def test_search_with_edge_past_one_period():
-    # edge 16 lies past one period from code 11 on; 5.0 ns is reached at code 8
-    line = FakeLine(lambda code: (4.2 + 0.1 * code) / 16)
+    # edge 15 lies past one period from code 11 on; 5.0 ns is reached at code 8
+    line = FakeLine(lambda code: (3.4 + 0.2 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
     assert code == 8
     assert any(math.isinf(value) for value in spans.values())
+
+
+def test_edge_past_one_period_stops_probing():
+    line = FakeLine(lambda code: 0.34)
+    found = vernier.locate(line, [(3, 16, 4.9, 0.1)], 0.01, rounds=10, beyond=True)
+    assert math.isinf(found[(3, 16)])
+    assert line.frames <= 3
+
+
+def test_locate_own_tolerance_per_edge():
+    line = FakeLine(lambda code: 0.3, offset=0.013)
+    found = vernier.locate(line, [(4, 2, 0.6, 0.04, 0.005), (4, 9, 2.7, 0.04, 0.08)], 0.02)
+    assert found[(4, 2)] == pytest.approx(0.613, abs=0.003)
+    assert found[(4, 9)] == pytest.approx(2.713, abs=0.04)
+
+
+def test_edge_ahead_of_the_period_is_minus_infinite():
+    line = FakeLine(lambda code: 0.3, offset=-0.35)
+    found = vernier.locate(line, [(3, 1, 0.2, 0.1), (3, 5, 1.2, 0.1)], 0.01, beyond=True)
+    assert found[(3, 1)] == -math.inf
+    assert found[(3, 5)] == pytest.approx(1.15, abs=0.01)
+    with pytest.raises(MeasureError):
+        vernier.locate(line, [(3, 1, 0.2, 0.1)], 0.01)
+    edges = {k: -0.35 + 0.3 * k for k in range(2, 17)}
+    edges[1] = -math.inf
+    assert vernier.least_step(edges) == pytest.approx(0.3)

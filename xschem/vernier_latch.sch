@@ -74,12 +74,12 @@ C {lab_pin.sym} 1040 300 0 0 {name=l38 lab=t0}
 C {lab_pin.sym} 1080 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1080 300 0 0 {name=l40 lab=vss}
 T {keeper, stronger than a half-driven reset device} 1100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 300 0 0 {name=M11 L=1.5 W=1.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 300 0 0 {name=M11 L=1.5 W=1.62 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1360 300 0 0 {name=l42 lab=a}
 C {lab_pin.sym} 1400 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1400 300 0 0 {name=l44 lab=vss}
-T {added load, sets tau1 against tau2 at equal current} 1420 340 0 0 0.2 0.2 {}
+T {added load, sets tau1 against tau2 at equal current, tt near code 12} 1420 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 300 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1700 270 0 0 {name=l45 lab=a}
 C {lab_pin.sym} 1700 330 0 0 {name=l46 lab=vss}
@@ -144,12 +144,12 @@ C {lab_pin.sym} 1040 700 0 0 {name=l84 lab=t1}
 C {lab_pin.sym} 1080 730 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1080 700 0 0 {name=l86 lab=vss}
 T {keeper, stronger than a half-driven reset device} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 700 0 0 {name=M22 L=1.5 W=1.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 700 0 0 {name=M22 L=1.5 W=1.62 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1360 700 0 0 {name=l88 lab=q}
 C {lab_pin.sym} 1400 730 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1400 700 0 0 {name=l90 lab=vss}
-T {added load, sets tau1 against tau2 at equal current} 1420 740 0 0 0.2 0.2 {}
+T {added load, sets tau1 against tau2 at equal current, tt near code 12} 1420 740 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 700 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1700 670 0 0 {name=l91 lab=q}
 C {lab_pin.sym} 1700 730 0 0 {name=l92 lab=vss}
