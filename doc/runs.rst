@@ -8,12 +8,12 @@ Trim at tt
 ----------
 
 The converter bench trims before it converts. At tt, 1.8 V and 25 C
-(``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``):
+(``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, second Vernier cut):
 
 ==================  ======  ============================================
 Trim                Value   Found by
 ==================  ======  ============================================
-stop code           6       binary search on the Vernier bench, span 4.90 ns
+stop code           12      binary search on the Vernier bench, span 5.049 ns
 ramp code           11      binary search on the ramp bench, 1.878 V/µs
 offset word         410     conversions at 5% and 95% of the span
 gain word           4937    the same conversions (0.6027 in 1.13 format)
@@ -27,13 +27,17 @@ Point    vin (V)    raw       data         due
 5%       0.25029    495       51           51
 95%      1.15068    2025      973          973
 10%      0.30029    579       102          102
-50%      0.70049    1258      511          512
-90%      1.10068    1939      921          922
+50%      0.70049    1259      512          512
+90%      1.10068    1941      923          922
 =======  =========  ========  ===========  ===========
 
+At ss_cold the same bench chose stop code 2 (span 4.980 ns) and ramp code 12 and read a midscale error of 1 LSB with
+0.384 mA of supply current. At ff_hot the stop-code search ends on code 15, so the bench fails there.
+
 With three mismatch samples at tt (``signoff sim signoff/alkvern.toml converter --corner tt --samples 3``) the
-midscale error was 1 LSB to 2 LSB, the stop code 5 to 10, the ramp code 10 to 11 and the supply current 0.417 mA to
-0.420 mA. The midscale code read 510 or 511 in every run. That systematic error is the ramp's bow: at tt its
+midscale error was 1 LSB in each sample, the stop code 12 to 13, the ramp code 10 to 11 and the supply current
+0.417 mA to 0.420 mA. With the first Vernier cut the same run read 1 LSB to 2 LSB, and the midscale code read 510 or
+511 in every run. Much of that systematic error is the ramp's bow: at tt its
 crossing of the midscale input comes 1.15 ns (3.7 raw codes) earlier than the line through the 5% and 95% crossings,
 because the slope falls from 1.899 V/µs at 0.05 V to 1.861 V/µs at 1.3 V.
 
@@ -97,7 +101,8 @@ bias        16 s         start-up from zero, slow supply ramp, ramp current sett
 sampler     1.3 s        on-resistance sweep of both gates
 ramp        80 s         ramp-code search, output resistance and step sizes
 logic       9.1 s        five Icarus testbenches on the RTL, four again on the netlist
-converter   827 s        stop-code and ramp-code searches, one 8.2 µs transient, power
+converter   889 s        stop-code and ramp-code searches, one 8.2 µs transient, power
+vernier     620 s        stop-code search, 16 edges at the chosen code, joint sweep, hold
 ==========  ===========  ===============================================================
 
 The converter's transient alone took 15 minutes of wall time. ngspice cuts trtol to 1 when code models are present,

@@ -22,12 +22,12 @@ so no figure comes from the model.
 
 | Row | Limit | Figure at tt | Source and run |
 |---|---|---|---|
-| midscale_typical | 2 LSB at tt, 3 mismatch samples | 2 LSB, worst of 3 samples (from 1 to 2) | schematic, `signoff sim ... converter --corner tt --samples 3` |
-| midscale | 3 LSB at every corner | 1 LSB at tt (10%: 0 LSB, 90%: 1 LSB), ss_cold not trimmed | schematic, bench `converter` |
-| supply_current | at most 0.8 mA | 0.419 mA (analog 0.135, logic 0.284) | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, bench `converter` |
+| midscale_typical | 2 LSB at tt, 3 mismatch samples | 1 LSB in each of 3 samples | schematic, `signoff sim ... converter --corner tt --samples 3` |
+| midscale | 3 LSB at every corner | 0 LSB at tt (10%: 0 LSB, 90%: 1 LSB), 1 LSB at ss_cold, ff_hot not trimmed | schematic, bench `converter` |
+| supply_current | at most 0.8 mA | 0.419 mA (analog 0.135, logic 0.284); 0.384 mA at ss_cold | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, bench `converter` |
 | model_agreement | 2 LSB | not measured | the model is not written |
-| vernier_span | 4.85 ns to 5.15 ns | not measured | bench `vernier` fails, see `signoff/pending` |
-| vernier_step_positive | above 0 ps | not measured | bench `vernier` fails |
+| vernier_span | 4.85 ns to 5.15 ns | 5.049 ns at code 12 (4.947 ns at ss_cold, code 2; ff_hot ends on code 15) | schematic, bench `vernier` |
+| vernier_step_positive | above 0 ps | 132 ps without mismatch (252 ps at ss_cold) | schematic, bench `vernier`, `--samples 0` |
 | gain_error, dnl, inl, sndr | 0.3%, 0.8 LSB, 1.5 LSB, 56 dB | not measured | the model is not written |
 | autozero_stability | at least 45 degrees | 93.6 degrees | schematic, bench `comparator` |
 | comparator_noise (stretch) | below 0.3 mV | 0.093 mV rms, estimate from .noise | schematic, bench `comparator` |
@@ -47,6 +47,9 @@ The project's own rows at tt:
 | ramp_rout | at least 50 MΩ | 510 MΩ | schematic, bench `ramp` |
 | ramp_step | at most 5% | 4.54% | schematic, bench `ramp` |
 | ramp_settle | at most 3 µs | 1.56 µs | schematic, bench `bias` |
+| vernier_stop_code_margin | at least 1 | 3 (ss_cold 2) | schematic, bench `vernier` |
+| vernier_joint_error | at most 156 ps | 82 ps (ss_cold 44 ps) | schematic, bench `vernier` |
+| vernier_hold | 1 | 1 | schematic, bench `vernier` |
 
 Rows not met yet and parts not built yet are listed in `signoff/pending`. The trim codes, the figures at the other
 corners and the CPU time of each bench are in `doc/runs.rst`.
