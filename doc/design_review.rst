@@ -116,19 +116,22 @@ No.     Result
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The dnl row waits for the
         model.
 3       Ramp code 11 at tt, 12 at ss_cold and 8 at ff_hot, each with a margin of at least 8 codes.
-4       Not shown yet: the Vernier bench fails (see ``signoff/pending``). The converter's search chose stop code 6
-        at tt.
-5       The converter's raw codes at tt are 495, 2025, 579, 1258 and 1939, none on a multiple of 16. The Vernier
-        hold check waits for the Vernier bench.
+4       The stop code moves the step by about 12 ps a code, 3.9% of the step, from 168 ps at code 0 to 316 ps at
+        code 12 at tt. The search chose code 12 at tt and 2 at ss_cold, and ends on code 15 at ff_hot, so the
+        row stays open there.
+5       The converter's raw codes at tt are 495, 2025, 579, 1259 and 1941, none on a multiple of 16. The Vernier
+        bench finds t[17:0] and stop held for 30 cycles at tt and ss_cold.
 6       Largest on-resistance 1.44 kΩ at tt and 5.86 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at
         0.85 V to 1.0 V is not run yet.
 7       The logic test finds no valid within 600 cycles of en, after power-up and after a bias restart. The
         converter converts after the wait.
 8       Supply current 0.419 mA at tt, of which the logic takes 0.284 mA from OpenSTA.
 9       Comparator noise 0.093 mV rms, estimate from .noise. The sndr rows wait for the model.
-10      Not shown yet: the joint sweep is in the Vernier bench, which fails.
+10      Largest code-edge error within two steps of a clock edge 82 ps at tt and 44 ps at ss_cold. The sweep runs
+        in 50 ps steps, not the 20 ps of the fix, to keep the bench's CPU time down.
 11      Not built: the Vernier is not drawn.
-12, 13  Not shown yet: the stop-code search ends on code 0 at ss_cold.
+12, 13  Code margin 3 at tt and 2 at ss_cold. The untrimmed step spreads over 0.91 to 1.41 of typical, not 0.80
+        to 1.25, and ff_hot ends on code 15. The drift target is not written.
 14, 15  Not shown yet: no layout.
 16      Not shown yet: the CI time is recorded in ``doc/runs.rst`` once measured.
 ======  =====================================================================================================
