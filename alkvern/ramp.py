@@ -1,8 +1,9 @@
 """Ramp bench and the ramp-code search of the production trim."""
 
+import math
 import sys
 
-from alkvern import ngspice
+from alkvern import measure, ngspice
 from alkvern.ngspice import Session, SpiceError
 
 TARGET_V_PER_US = 1.875
@@ -12,8 +13,12 @@ FLOOR_V = 0.2
 TOP_V = 1.2
 ROUT_V = (1.30, 1.32)
 STEP_V = 0.7
+VIN_V = 0.7
 RAMP_START = 190e-9
 RAMP_WINDOW = 2e-6
+BOW_ENDS = (0.05, 0.95)
+BOW_FRACTIONS = (0.10, 0.30, 0.50, 0.70, 0.90)
+BOW_WINDOW = 1e-6
 
 
 class TrimError(RuntimeError):
@@ -72,6 +77,26 @@ def output_resistance(volts, currents):
     return resistance
 
 
+def bow_lsb(low, high, inner):
+    """Largest deviation of crossing times from the line through two end crossings, in LSB.
+
+    Every point is (volts, seconds). One LSB is 1/1024 V at the slope of the line, and
+    a crossing later than the line counts positive. Returns the signed worst deviation.
+    """
+    points = [low, high, *inner]
+    if not inner:
+        raise TrimError("no inner crossings for the bow")
+    for volts, when in points:
+        if when is None or not math.isfinite(when):
+            raise TrimError(f"the ramp has no crossing of {volts} V")
+    (v_low, t_low), (v_high, t_high) = low, high
+    if not (v_high > v_low and t_high > t_low):
+        raise TrimError("the end crossings of the bow are out of order")
+    slope = (v_high - v_low) / (t_high - t_low)
+    deviations = [(when - t_low - (volts - v_low) / slope) * slope * 1024 for volts, when in inner]
+    return max(deviations, key=abs)
+
+
 def bench_deck(vdd):
     """Bias, ramp and sampler with the comparator on its top plate, plus a held copy for DC figures."""
     body = f"""
@@ -89,7 +114,7 @@ vconv convs 0 pwl(0 0 170n 0 170.1n {vdd})
 rconv convs conv 100
 vrst rsts 0 pwl(0 {vdd} {RAMP_START * 1e9:g}n {vdd} {RAMP_START * 1e9 + 0.1:g}n 0)
 rrst rsts ramp_rst 100
-vin vins 0 0.7
+vin vins 0 {VIN_V}
 rin vins vin 1k
 
 * trim code, altered by the search
@@ -136,6 +161,27 @@ class RampBench:
             raise TrimError(f"code {code}: crossings out of order")
         return (TOP_V - FLOOR_V) / interval * 1e-6
 
+    def crossing(self, volts):
+        """Time at which the ramp crosses an input held at volts, with that input on the sampler."""
+        stop = RAMP_START + BOW_WINDOW
+        found = self.session.measure(f"alter vin dc = {volts}", "delete all", "save v(ramp)",
+                                     f"tran 100p {stop * 1e9:g}n",
+                                     f"meas tran t_cross when v(ramp)={volts} rise=1 from={RAMP_START * 1e9:g}n",
+                                     "destroy all")
+        self.session.command(f"alter vin dc = {VIN_V}")
+        if "t_cross" not in found:
+            raise TrimError(f"the ramp did not cross {volts} V")
+        return found["t_cross"]
+
+    def bow(self, code):
+        """Bow of the ramp at a code, in LSB. Each input is applied on its own run, so the
+        comparator switches at that crossing as it does in a conversion."""
+        self.set_code(code)
+        low, high = (measure.code_centre(fraction)[1] for fraction in BOW_ENDS)
+        levels = [measure.code_centre(fraction)[1] for fraction in BOW_FRACTIONS]
+        return bow_lsb((low, self.crossing(low)), (high, self.crossing(high)),
+                       [(volts, self.crossing(volts)) for volts in levels])
+
     def held_current(self, volts):
         found = self.session.measure(f"alter vout dc = {volts}", "delete all", "save vout#branch", "op",
                                      "let held_current = vout#branch",
@@ -175,7 +221,8 @@ def main():
         code, slope = search_code(bench.slope)
         rout = bench.rout(code)
         step = largest_step_pct(bench.currents())
-    except (SpiceError, TrimError) as error:
+        bow = bench.bow(code)
+    except (SpiceError, TrimError, measure.MeasureError) as error:
         print(f"ramp bench failed: {error}", file=sys.stderr)
         return 1
     finally:
@@ -186,6 +233,7 @@ def main():
     print(f"slope_v_per_us = {slope:.6g}")
     print(f"rout_mohm = {rout / 1e6:.6g}")
     print(f"largest_step_pct = {step:.6g}")
+    print(f"bow_lsb = {bow:.4g}")
     return 0
 
 

@@ -85,10 +85,22 @@ Converter transient too slow
    xtrtol=7 and the KLU solver, which brings a 400 ns piece from 80 s to 29 s.
 
 Ramp bow
-   With the boosted cascode the ramp's slope still falls by 2% between 0.05 V and 1.3 V at tt, although its DC
-   output resistance is 510 MΩ, so the midscale conversion reads 1 LSB to 2 LSB low after the two-point trim. The
-   fall is dynamic, most likely the voltage-dependent junction capacitance of the wide cascode's drain on the ramp
-   node.
+   With the boosted cascode the ramp's slope still fell by 2% between 0.05 V and 1.3 V at tt, although its DC
+   output resistance was 510 MΩ, so the midscale conversion read 1 LSB to 2 LSB low after the two-point trim. Runs
+   with parts of the load removed in scratch copies showed that most of it scales with the cascode's width (its
+   bias-dependent overlap and edge capacitance), and about 0.5 LSB comes from the sampler's conversion gate as its
+   pfet turns on. The cascode is now 200 µm at L=0.5 with shared drains, and an n+ junction from vss to the ramp,
+   whose capacitance falls as the ramp rises, cancels the rest at tt (-0.15 LSB). It over-corrects at ff_hot
+   (+1.21 LSB) and under-corrects at ss_cold (-0.29 LSB), so the row stays open.
+
+Bow misread with a fixed input
+   A ramp run with the input held at one level sees the comparator's load change after it trips as a bow, and read
+   -2.2 LSB where one run per input, as a conversion does, reads -1.41 LSB. The ramp bench applies each input on
+   its own run.
+
+Narrow cascode out of headroom
+   Cutting the cascode to 80 µm at L=1 dropped the output resistance at ss_cold to 10.7 MΩ. 200 µm at L=0.5 keeps
+   W/L at 400.
 
 Vernier
 -------

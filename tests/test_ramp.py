@@ -66,3 +66,47 @@ def test_bench_fails_without_netlists(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ramp.main() == 1
     assert "ramp bench failed" in capsys.readouterr().err
+
+
+def ramp_points(slope, curve):
+    """Crossings of a ramp whose time runs off the line by curve * (v - 5% level) * (v - 95% level)."""
+    low, high = 0.25029, 1.15068
+    levels = [0.30010, 0.50029, 0.70049, 0.90068, 1.10088]
+
+    def when(volts):
+        return volts / slope + curve * (volts - low) * (volts - high)
+
+    return (low, when(low)), (high, when(high)), [(volts, when(volts)) for volts in levels]
+
+
+def test_bow_of_a_straight_ramp_is_zero():
+    assert ramp.bow_lsb(*ramp_points(1.875e6, 0.0)) == pytest.approx(0, abs=1e-9)
+
+
+def test_bow_of_a_parabola():
+    # 1 ns/V^2 gives -0.20267 ns at midscale, which is -0.3891 LSB at 1.875 V/us
+    assert ramp.bow_lsb(*ramp_points(1.875e6, 1e-9)) == pytest.approx(-0.3891, abs=1e-3)
+    assert ramp.bow_lsb(*ramp_points(1.875e6, -1e-9)) == pytest.approx(0.3891, abs=1e-3)
+    assert ramp.bow_lsb(*ramp_points(0.9375e6, 1e-9)) == pytest.approx(-0.1946, abs=1e-3)
+
+
+def test_bow_picks_the_larger_deviation_in_either_order():
+    step = 1 / 1024 / 1.875e6
+    low, high = (0.25, 0.0), (1.15, 0.9 / 1.875e6)
+    inner = [(0.5, 0.25 / 1.875e6 + 0.3 * step), (0.7, 0.45 / 1.875e6 - 0.5 * step)]
+    assert ramp.bow_lsb(low, high, inner) == pytest.approx(-0.5)
+    assert ramp.bow_lsb(low, high, inner[::-1]) == pytest.approx(-0.5)
+    inner = [(0.5, 0.25 / 1.875e6 + 0.6 * step), (0.7, 0.45 / 1.875e6 - 0.5 * step)]
+    assert ramp.bow_lsb(low, high, inner[::-1]) == pytest.approx(0.6)
+
+
+def test_bow_fails_on_a_missing_crossing():
+    low, high, inner = ramp_points(1.875e6, 1e-9)
+    with pytest.raises(TrimError, match="no crossing of 0.70049"):
+        ramp.bow_lsb(low, high, inner[:2] + [(0.70049, None)] + inner[3:])
+    with pytest.raises(TrimError, match="no crossing"):
+        ramp.bow_lsb(low, (high[0], float("nan")), inner)
+    with pytest.raises(TrimError, match="out of order"):
+        ramp.bow_lsb(high, low, inner)
+    with pytest.raises(TrimError):
+        ramp.bow_lsb(low, high, [])

@@ -67,12 +67,12 @@ C {lab_pin.sym} 780 300 0 0 {name=p133 lab=g4}
 C {lab_pin.sym} 820 270 0 0 {name=p134 lab=vdd}
 C {lab_pin.sym} 820 300 0 0 {name=p135 lab=vdd}
 T {leg of 16 units} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M4 W=50 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M4 W=25 L=0.5 nf=2 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=p136 lab=ramp}
 C {lab_pin.sym} 1180 300 0 0 {name=p137 lab=cb}
 C {lab_pin.sym} 1220 270 0 0 {name=p138 lab=x}
 C {lab_pin.sym} 1220 300 0 0 {name=p139 lab=vdd}
-T {shared cascode, weakly inverted for headroom at 1.62 V} 1240 340 0 0 0.2 0.2 {}
+T {shared cascode with shared drains, narrow for a small nonlinear load, weakly inverted for 1.62 V} 1240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M40 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=p140 lab=cb}
 C {lab_pin.sym} 1580 300 0 0 {name=p141 lab=x}
@@ -271,6 +271,10 @@ C {lab_pin.sym} -20 2100 0 0 {name=p269 lab=ramp_rst}
 C {lab_pin.sym} 20 2130 0 0 {name=p270 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=p271 lab=vss}
 T {empties 6 pF in a few ns} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1200 2100 0 0 {name=D1 model=diode_pw2nd_05v5 area=150 perim=49 spiceprefix=X}
+C {lab_pin.sym} 1200 2130 0 0 {name=p276 lab=vss}
+C {lab_pin.sym} 1200 2070 0 0 {name=p277 lab=ramp}
+T {n+ junction falls with the ramp, cancels the rising p+ and gate load} 1240 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2100 0 0 {name=C1 W=27.4 L=27.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 2070 0 0 {name=p272 lab=ramp}
 C {lab_pin.sym} 400 2130 0 0 {name=p273 lab=vss}
