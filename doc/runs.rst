@@ -66,6 +66,22 @@ ramp rout_mohm                         510         85.6        289
 ramp largest_step_pct                  4.54        4.54        4.52
 =====================================  ==========  ==========  ==========
 
+The ramp figures above are those of the boosted cascode before the bow was mended. With the narrower cascode and
+the compensating junction the ramp bench gave:
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          ss_cold     ff_hot
+=====================================  ==========  ==========  ==========
+ramp ramp_code                         11          13          8
+ramp slope_v_per_us                    1.871       1.900       1.851
+ramp rout_mohm                         199         64.0        58.0
+ramp largest_step_pct                  4.54        4.54        4.52
+ramp bow_lsb                           -0.147      -0.290      +1.214
+bias ramp_settle_us                    0.891       not run     not run
+=====================================  ==========  ==========  ==========
+
+The converter figures in this file were taken with the ramp before this change.
+
 The bias figures at ss_cold and ff_hot were taken before the estimated wire loads were added to the bias outputs.
 At tt the settling time moved from 0.680 µs to 0.690 µs with them.
 
@@ -99,7 +115,7 @@ Bench       CPU time     What it runs
 comparator  10 s         .ac, .noise and an auto-zero transient
 bias        16 s         start-up from zero, slow supply ramp, ramp current settling
 sampler     1.3 s        on-resistance sweep of both gates
-ramp        80 s         ramp-code search, output resistance and step sizes
+ramp        114 s        ramp-code search, output resistance, step sizes and one run per bow input
 logic       9.1 s        five Icarus testbenches on the RTL, four again on the netlist
 converter   889 s        stop-code and ramp-code searches, one 8.2 µs transient, power
 vernier     620 s        stop-code search, 16 edges at the chosen code, joint sweep, hold

@@ -43,10 +43,11 @@ The project's own rows at tt:
 | autozero_residual | at most 0.5 LSB | 0.173 LSB | schematic, bench `comparator` |
 | sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44 kΩ, 1.44 kΩ | schematic, bench `sampler` |
 | ramp_code_margin | at least 1 | 11 (code 11) | schematic, bench `ramp` |
-| ramp_slope | 1.78 to 1.97 V/µs | 1.878 V/µs | schematic, bench `ramp` |
-| ramp_rout | at least 50 MΩ | 510 MΩ | schematic, bench `ramp` |
+| ramp_slope | 1.78 to 1.97 V/µs | 1.871 V/µs | schematic, bench `ramp` |
+| ramp_rout | at least 50 MΩ | 199 MΩ (ss_cold 64, ff_hot 58) | schematic, bench `ramp` |
 | ramp_step | at most 5% | 4.54% | schematic, bench `ramp` |
-| ramp_settle | at most 3 µs | 1.56 µs | schematic, bench `bias` |
+| ramp_bow | -0.2 to 0.2 LSB | -0.15 LSB (ss_cold -0.29, ff_hot +1.21, open) | schematic, bench `ramp` |
+| ramp_settle | at most 3 µs | 0.89 µs | schematic, bench `bias` |
 | vernier_stop_code_margin | at least 1 | 3 (ss_cold 2) | schematic, bench `vernier` |
 | vernier_joint_error | at most 156 ps | 82 ps (ss_cold 44 ps) | schematic, bench `vernier` |
 | vernier_hold | 1 | 1 | schematic, bench `vernier` |
