@@ -24,7 +24,7 @@ so no figure comes from the model.
 |---|---|---|---|
 | midscale_typical | 2 LSB at tt, 3 mismatch samples | 0 LSB in each of 3 samples | schematic, bench `converter` in the CI run of `signoff run` |
 | midscale | 3 LSB at every corner | 0 LSB at tt and ss_cold, ff_hot not trimmed | schematic, bench `converter` in the CI run of `signoff run` |
-| supply_current | at most 0.8 mA | 0.420 mA (analog 0.135, logic 0.284) | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, CI run of `signoff run`
+| supply_current | at most 0.8 mA | 0.420 mA (analog 0.135, logic 0.284) | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, CI run of `signoff run` |
 | model_agreement | 2 LSB | not measured | the model is not written |
 | vernier_span | 4.85 ns to 5.15 ns | 5.049 ns at code 12 (4.947 ns at ss_cold, code 2; ff_hot ends on code 15) | schematic, bench `vernier` |
 | vernier_step_positive | above 0 ps | 132 ps without mismatch (252 ps at ss_cold) | schematic, bench `vernier`, `--samples 0` |
