@@ -44,6 +44,10 @@ because the slope falls from 1.899 V/µs at 0.05 V to 1.861 V/µs at 1.3 V.
 Note that the trim searches run in decks of their own, so their mismatch draws are not those of the converter
 transient in the same sample.
 
+``make sim`` converts one input at tt after the same trims. With the first Vernier cut and the ramp before the bow
+change it converted 0.7 V to raw 1257 and data 510 (stop code 6, ramp code 11, offset 410, gain 4937) in 670 s of
+CPU time.
+
 Block figures at the corners
 ----------------------------
 
