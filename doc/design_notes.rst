@@ -154,3 +154,15 @@ Edge-detector offset moves with the corner
    The leading stop slice delays the stop by two stop stages, and that delay against the step differs between
    corners, so edge 1 is 0.37 ns after the clock edge at tt and ahead of it at ss_cold. The bench accepts edges 1 and
    16 outside the period. The circuit is not mended yet.
+
+Logic power
+-----------
+
+Clock activity from the clock definition
+   OpenSTA takes the activity of pins fed straight from clk from create_clock, not from the VCD. The clock period is
+   measured from the recorded inputs, and a period warning fails the run.
+
+Input nets left out of the power
+   OpenSTA leaves out the switching of nets driven by input ports, 32 µA on the clock net alone, and ngspice does not
+   see it either, because a bridge drives those pins. The power adds half C·V² times the activity for every input net,
+   with C from the load pins' Liberty capacitance.

@@ -133,5 +133,6 @@ No.     Result
 12, 13  Code margin 3 at tt and 2 at ss_cold. The untrimmed step spreads over 0.91 to 1.41 of typical, not 0.80
         to 1.25, and ff_hot ends on code 15. The drift target is not written.
 14, 15  Not shown yet: no layout.
-16      Not shown yet: the CI time is recorded in ``doc/runs.rst`` once measured.
+16      The whole CI run took 48 min 54 s on 8 cores (``doc/runs.rst``), over the 30-minute aim. No layout
+        exists yet, so the analog configuration adds nothing so far.
 ======  =====================================================================================================

@@ -135,8 +135,8 @@ CI run
 The whole of ``.ci/run`` ran once on a clean clone with an empty HOME, on this machine's 8 cores. It took 48 min 54 s
 of wall time, of which the spec check of ``signoff run`` took 2932 s. That run ended SIGNOFF FAIL only because the
 pending key of vernier_stop_code_margin ran into its reason, and the make target stopped before pytest. The key was
-mended, pytest passed on the same clone (82 tests in 19 s), and the whole of ``.ci/run`` was started again on a new
-clone. Its figures at tt: midscale error 0 LSB in each of the three mismatch samples and 0 LSB at ss_cold, supply
+mended, pytest passed on the same clone (82 tests in 19 s), and the whole of ``.ci/run`` ran again on a new clone.
+It ended SIGNOFF OPEN, with every failing item in ``signoff/pending``, 82 tests passed and exit 0. Figures at tt: midscale error 0 LSB in each of the three mismatch samples and 0 LSB at ss_cold, supply
 current 0.420 mA. Most of the time goes to the Vernier bench (27 runs of about 10 minutes) and the converter bench
 (6 runs of about 15 to 25 minutes). On a machine with 2 cores the same run would take about four times as long,
 beyond CI's limit of 120 minutes, so the Vernier bench's CPU time must come down.
