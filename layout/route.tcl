@@ -1,0 +1,445 @@
+# placement and channel routing on top of the kit's device generators
+#
+# Coordinates are Magic internal units (5 nm) throughout. A cell is one row of
+# devices centred on y = 0. Gates are strapped up in metal1 to metal2 tracks
+# above the row, sources, drains and bodies down to tracks below it, and a net
+# found in both channels, or a port, gets a vertical metal3 bridge. Ports are
+# reached from the level above on metal4.
+
+namespace eval route {
+    variable um 200
+    variable strap 46
+    variable pad 64
+    variable ring_gap 100
+    variable via1 52
+    variable via2 56
+    variable via3 64
+    variable mcon 34
+    variable m2_width 64
+    variable m2_pitch 120
+    variable m3_width 80
+    variable m4_width 80
+    variable m4_pitch 160
+    variable channel_gap 120
+    variable group_gap 440
+    variable edge 200
+    variable devices [dict create]
+}
+
+proc route::u {microns} {
+    variable um
+    return [expr {int(round($microns * $um))}]
+}
+
+proc route::rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc route::square {layer x y size} {
+    set h [expr {$size / 2}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $size - $h}] [expr {$y + $size - $h}]
+}
+
+# via1 with the metal1 overlap that via.5a asks for along the strap
+proc route::via_pad {x y} {
+    variable via1; variable pad
+    set h [expr {$via1 / 2}]
+    set v [expr {$pad / 2}]
+    rect metal1 [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
+    square via1 $x $y $via1
+}
+
+proc route::mag_rects {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict set layers bbox [list [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    return $layers
+}
+
+# one generator cell per model and size, with its terminals read back from the
+# saved view (source/drain contacts in x order, gate contacts, guard ring)
+proc route::device {model w l nf} {
+    variable devices
+    set name [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
+    if {[dict exists $devices $name]} {return $name}
+    set full sky130_fd_pr__$model
+    if {[string match res* $model]} {
+        set params [dict merge [sky130::${full}_defaults] [list w $w l $l nx 1 m 1 guard 1]]
+        set type r
+    } else {
+        set params [dict merge [sky130::${full}_defaults] \
+            [list w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]]
+        set type [expr {[string match p* $model] ? "p" : "n"}]
+    }
+    load $name
+    box values 0 0 0 0
+    sky130::${full}_draw $params
+    save $name
+    set layers [mag_rects $name.mag]
+    set half [expr {int(round($w * 100))}]
+    set sd {}
+    set gates {}
+    foreach r [dict get $layers viali] {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set yc [expr {($y1 + $y2) / 2}]
+        if {$type eq "r"} {
+            # resistor heads: top on the first net, bottom on the second
+            if {$yc > 0} {lappend gates [list $xc $yc]} else {lappend sd [list $xc $yc]}
+        } elseif {abs($yc) < $half} {
+            lappend sd [list $xc 0]
+        } elseif {$yc > 0} {
+            lappend gates [list $xc $yc]
+        }
+    }
+    dict set devices $name [dict create sd [lsort -integer -index 0 $sd] gates $gates \
+        ring [lindex [dict get $layers bbox] 0] type $type]
+    return $name
+}
+
+proc route::terminals {name} {
+    variable devices
+    return [dict get $devices $name]
+}
+
+# devices: {instance model d g s b w l nf} each, a resistor as {instance model
+# top bottom - body w l 1}; options: left, right (ports
+# bridged at the cell edges), width (least cell width), probes (inner nets
+# labelled on their tracks)
+proc route::cell {name ports devices {options {}}} {
+    variable strap; variable pad; variable ring_gap; variable via1; variable via2; variable mcon
+    variable m2_width; variable m2_pitch; variable m3_width
+    variable channel_gap; variable group_gap; variable edge
+
+    set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
+    set right [expr {[dict exists $options right] ? [dict get $options right] : {}}]
+    set least [expr {[dict exists $options width] ? [dict get $options width] : 0}]
+    set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
+
+    # generator cells first, since load switches the edit cell
+    set placed {}
+    foreach dev $devices {
+        lassign $dev inst model d g s b w l nf
+        lappend placed [list $inst [device $model $w $l $nf] $d $g $s $b]
+    }
+    load $name
+
+    # place, sharing guard ring sides within an n or p group
+    set x [expr {$edge + 2 * $m3_width}]
+    set prev ""
+    set ymin 0
+    set ymax 0
+    set sides {}
+    set top_pins {}
+    set bottom_pins {}
+    foreach dev $placed {
+        lassign $dev inst cellname d g s b
+        set info [terminals $cellname]
+        lassign [dict get $info ring] rx1 ry1 rx2 ry2
+        if {$prev eq ""} {
+            set x [expr {$x - $rx1}]
+        } elseif {$prev eq [dict get $info type]} {
+            set x [expr {$x + $ring_gap - $rx1}]
+            lappend sides [expr {$x + $rx1 - $ring_gap / 2}]
+        } else {
+            set x [expr {$x + $group_gap - $rx1}]
+        }
+        set prev [dict get $info type]
+        box values $x 0 $x 0
+        getcell $cellname child 0 0
+        identify $inst
+        set ymin [expr {min($ymin, $ry1)}]
+        set ymax [expr {max($ymax, $ry2)}]
+
+        set i 0
+        set resistor [expr {[dict get $info type] eq "r"}]
+        foreach contact [dict get $info sd] {
+            lassign $contact xc yc
+            set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
+            lappend bottom_pins [list $net [expr {$x + $xc}] $yc sd]
+            incr i
+        }
+        foreach gate [dict get $info gates] {
+            lassign $gate xc yc
+            lappend top_pins [list [expr {$resistor ? $d : $g}] [expr {$x + $xc}] $yc gate]
+        }
+        lappend bottom_pins [list $b [expr {$x + $rx1}] $ry1 body]
+        lappend sides [expr {$x + $rx1}]
+        set x [expr {$x + $rx2}]
+        lappend sides $x
+    }
+    set row_right $x
+    set width [expr {max($row_right + $edge + 2 * $m3_width, $least)}]
+
+    # one track per net and channel
+    set top_nets [lsort -unique [lmap p $top_pins {lindex $p 0}]]
+    set bottom_nets [lsort -unique [lmap p $bottom_pins {lindex $p 0}]]
+    set top_y [dict create]
+    set y [expr {$ymax + $channel_gap + $m2_pitch / 2}]
+    foreach net $top_nets {
+        dict set top_y $net $y
+        incr y $m2_pitch
+    }
+    set cell_top [expr {$y}]
+    set bottom_y [dict create]
+    set y [expr {$ymin - $channel_gap - $m2_pitch / 2}]
+    foreach net $bottom_nets {
+        dict set bottom_y $net $y
+        incr y -$m2_pitch
+    }
+    set cell_bottom [expr {$y}]
+
+    # straps and their vias
+    set hw [expr {$strap / 2}]
+    set vias [dict create]
+    set spans [dict create]
+    foreach pin $top_pins {
+        lassign $pin net px py kind
+        set ty [dict get $top_y $net]
+        rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
+        via_pad $px $ty
+        dict lappend vias top,$net $px
+    }
+    foreach pin $bottom_pins {
+        lassign $pin net px py kind
+        set ty [dict get $bottom_y $net]
+        if {$kind eq "body"} {
+            square mcon $px $py $mcon
+            set py [expr {$py + $mcon / 2 + 12}]
+        }
+        rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
+        via_pad $px $ty
+        dict lappend vias bottom,$net $px
+    }
+
+    # bridges: edge slots first, then free ring sides
+    set bridged [lsort -unique [concat $ports [lmap n $top_nets {expr {$n in $bottom_nets ? $n : ""}}]]]
+    set bridged [lsearch -all -inline -not -exact $bridged ""]
+    set bridges [dict create]
+    set slot_left [expr {$edge + $m3_width / 2}]
+    set slot_right [expr {$width - $edge - $m3_width / 2}]
+    set slot_next [expr {$slot_left + 2 * $m3_width}]
+    foreach net $left {
+        dict set bridges $net $slot_left
+    }
+    foreach net $right {
+        dict set bridges $net $slot_right
+    }
+    set used [dict values $bridges]
+    foreach net $bridged {
+        if {[dict exists $bridges $net]} continue
+        set found ""
+        set grid {}
+        for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 40} {lappend grid $gx}
+        foreach cx [concat $sides $grid] {
+            set clash 0
+            foreach ux $used {
+                if {abs($ux - $cx) < 2 * $m3_width} {set clash 1}
+            }
+            foreach side {top bottom} {
+                if {[dict exists $vias $side,$net]} {
+                    foreach vx [dict get $vias $side,$net] {
+                        if {abs($vx - $cx) < 80} {set clash 1}
+                    }
+                }
+            }
+            if {!$clash} {set found $cx; break}
+        }
+        if {$found eq ""} {error "no room for a bridge of $net in $name"}
+        dict set bridges $net $found
+        lappend used $found
+    }
+
+    # tracks, stretched over their vias and bridge
+    set hw2 [expr {$m2_width / 2}]
+    foreach side {top bottom} {
+        set ys [expr {$side eq "top" ? $top_y : $bottom_y}]
+        dict for {net ty} $ys {
+            set xs [dict get $vias $side,$net]
+            if {[dict exists $bridges $net]} {lappend xs [dict get $bridges $net]}
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
+            rect metal2 $x1 [expr {$ty - $hw2}] $x2 [expr {$ty + $hw2}]
+            if {$net in $probes} {
+                box values $x1 [expr {$ty - $hw2}] $x2 [expr {$ty + $hw2}]
+                label $net c metal2
+            }
+        }
+    }
+    set hw3 [expr {$m3_width / 2}]
+    set pins {}
+    dict for {net bx} $bridges {
+        set ys {}
+        if {[dict exists $top_y $net]} {lappend ys [dict get $top_y $net]}
+        if {[dict exists $bottom_y $net]} {lappend ys [dict get $bottom_y $net]}
+        foreach ty $ys {square via2 $bx $ty $via2}
+        if {$net in $ports} {
+            set y1 $cell_bottom
+            set y2 $cell_top
+        } else {
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2 / 2 - 10}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2 / 2 + 10}]
+        }
+        rect metal3 [expr {$bx - $hw3}] $y1 [expr {$bx + $hw3}] $y2
+        if {$net in $ports} {
+            box values [expr {$bx - $hw3}] $y1 [expr {$bx + $hw3}] $y2
+            label $net c metal3
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+            lappend pins [list $net $bx]
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $bridges $net]} {error "port $net of $name has no device"}
+    }
+    save $name
+    return [dict create width $width bottom $cell_bottom top $cell_top pins $pins \
+        bottom_y $bottom_y bridges $bridges vias $vias]
+}
+
+# MIM capacitors below a routed cell, each {instance top_net bottom_net w l};
+# both plates come up on metal4 and change to metal3 2 um above the cap, which
+# keeps the metal3 stubs clear of the 1.34 um metal3 to capm spacing
+proc route::caps {name shape caps floor} {
+    variable m3_width; variable m4_width; variable via2; variable via3
+    set shape_vias [dict get $shape vias]
+    set bridges [dict values [dict get $shape bridges]]
+    set tracks [dict get $shape bottom_y]
+    set made {}
+    foreach cap $caps {
+        lassign $cap inst top_net bottom_net w l
+        set cell [string map {. p} "cap_mim_m3_1_w${w}_l${l}"]
+        if {$cell ni $made} {
+            load $cell
+            box values 0 0 0 0
+            sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+                [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+            save $cell
+            lappend made $cell
+        }
+    }
+    load $name
+    set x 400
+    set plate_top [expr {$floor - 600}]
+    foreach cap $caps {
+        lassign $cap inst top_net bottom_net w l
+        set cell [string map {. p} "cap_mim_m3_1_w${w}_l${l}"]
+        lassign [lindex [dict get [mag_rects $cell.mag] bbox] 0] bx1 by1 bx2 by2
+        set cy [expr {$plate_top - $by2}]
+        # slide right until both stubs miss every bridge and via
+        for {set tries 0} {$tries < 400} {incr tries} {
+            set cx [expr {$x - $bx1}]
+            set top_x [expr {$cx - 146}]
+            set bottom_x [expr {$cx + 1134}]
+            set clash 0
+            foreach {sx net} [list $top_x $top_net $bottom_x $bottom_net] {
+                foreach bx $bridges {if {abs($bx - $sx) < 2 * $m3_width} {set clash 1}}
+                if {[dict exists $shape_vias bottom,$net]} {
+                    foreach vx [dict get $shape_vias bottom,$net] {if {abs($vx - $sx) < 80} {set clash 1}}
+                }
+            }
+            if {!$clash} break
+            incr x 20
+        }
+        box values $cx $cy $cx $cy
+        getcell $cell child 0 0
+        identify $inst
+        set join_y [expr {$cy + 1000 + 400}]
+        set h4 [expr {$m4_width / 2}]
+        set h3 [expr {$m3_width / 2}]
+        foreach {sx net} [list $top_x $top_net $bottom_x $bottom_net] {
+            rect metal4 [expr {$sx - $h4}] [expr {$cy + 900}] [expr {$sx + $h4}] [expr {$join_y + $via3 / 2 + 10}]
+            square via3 $sx $join_y $via3
+            set ty [dict get $tracks $net]
+            rect metal3 [expr {$sx - $h3}] [expr {$join_y - $via3 / 2}] [expr {$sx + $h3}] [expr {$ty + $via2 / 2 + 10}]
+            square via2 $sx $ty $via2
+            set vx [lindex [dict get $shape_vias bottom,$net] 0]
+            rect metal2 [expr {min($sx, $vx) - 60}] [expr {$ty - 32}] [expr {max($sx, $vx) + 60}] [expr {$ty + 32}]
+        }
+        set x [expr {$cx - $bx1 + 400}]
+    }
+    save $name
+}
+
+# cells in one row, left to right, and their ports joined on metal4 tracks;
+# each entry is {instance cell net_of_port...}
+namespace eval route {variable shapes [dict create]}
+
+proc route::row {name ports entries shapes {extra_pins {}}} {
+    variable m3_width; variable m4_width; variable m4_pitch; variable via3
+    load $name
+    set x 0
+    set bottom 0
+    set top 0
+    dict for {cell shape} $shapes {
+        set bottom [expr {min($bottom, [dict get $shape bottom])}]
+        set top [expr {max($top, [dict get $shape top])}]
+    }
+    set hw3 [expr {$m3_width / 2}]
+    set nets [dict create]
+    foreach entry $entries {
+        lassign $entry inst cell map
+        set shape [dict get $shapes $cell]
+        box values $x 0 $x 0
+        getcell $cell child 0 0
+        identify $inst
+        foreach pin [dict get $shape pins] {
+            lassign $pin port bx
+            set net [dict get $map $port]
+            set px [expr {$x + $bx}]
+            # bridges are stretched to the tallest cell, so every track can reach them
+            rect metal3 [expr {$px - $hw3}] $bottom [expr {$px + $hw3}] $top
+            dict lappend nets $net $px
+        }
+        set x [expr {$x + [dict get $shape width]}]
+    }
+    foreach pin $extra_pins {
+        lassign $pin net px
+        dict lappend nets $net $px
+    }
+
+    # left-edge packing of the nets onto metal4 tracks
+    set intervals {}
+    dict for {net xs} $nets {
+        if {[llength $xs] < 2 && $net ni $ports} continue
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+        lappend intervals [list $net $x1 $x2]
+    }
+    set intervals [lsort -integer -index 1 $intervals]
+    set ends {}
+    set hw4 [expr {$m4_width / 2}]
+    foreach item $intervals {
+        lassign $item net x1 x2
+        set track -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + $m4_pitch < $x1} {set track $t; break}
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $track $x2
+        }
+        set ty [expr {$top - $m4_pitch / 2 - $track * $m4_pitch}]
+        if {$ty - $hw4 < $bottom} {error "row $name needs more than [llength $ends] tracks"}
+        rect metal4 $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
+        foreach px [dict get $nets $net] {square via3 $px $ty $via3}
+        box values $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
+        label $net c metal4
+        if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
+    }
+    save $name
+    return [dict create width $x bottom $bottom top $top tracks [llength $ends]]
+}

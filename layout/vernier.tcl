@@ -1,0 +1,250 @@
+# vernier: start line, stop line, edge detector and starving bias in one row
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vernier.tcl
+# run from build/layout; VERNIER_ROOT names the project root.
+
+set root $env(VERNIER_ROOT)
+source $root/layout/route.tcl
+snap internal
+drc off
+
+proc dev {args} {
+    upvar devices devices
+    lassign $args inst model d g s b w l nf
+    if {$nf eq ""} {set nf 1}
+    lappend devices [list $inst $model $d $g $s $b $w $l $nf]
+}
+
+# shorted copy of a cell for the ends of the row: every n device on vss and
+# every p device on vdd, so LVS drops it
+proc dummy_of {devices} {
+    lmap dev $devices {
+        lassign $dev inst model d g s b w l nf
+        set rail [expr {[string match p* $model] ? "vdd" : "vss"}]
+        list $inst $model $rail $rail $rail $b $w $l $nf
+    }
+}
+
+set lmin 0.15
+
+# delay latch, two stages
+set devices {}
+set in_n_w 0.84;      dev xm2 nfet_01v8 a d xa1 vss $in_n_w $lmin
+set en_n_w 0.84;      dev xm3 nfet_01v8 xa1 en0 xa2 vss $en_n_w $lmin
+set tail_w 5;   set tail_l 0.5;  set tail_nf 4
+                      dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
+set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
+set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
+set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
+set load_w 1.62; set load_l 1.5
+                      dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
+set out_n_w 1.0;      dev xm12 nfet_01v8 q a vss vss $out_n_w $lmin
+set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
+set hold2_n_w 1.0;    dev xm20 nfet_01v8 q en1 kd vss $hold2_n_w $lmin
+set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
+                      dev xm22 nfet_01v8 vss q vss vss $load_w $load_l
+set in_p_w 1.0;       dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
+set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
+set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
+set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
+set out_p_w 1.68;     dev xm13 pfet_01v8 q a xb1 vdd $out_p_w $lmin
+set en_p_w 1.68;      dev xm14 pfet_01v8 xb1 en1 xb2 vdd $en_p_w $lmin
+set head_w 5;   set head_l 0.5;  set head_nf 12
+                      dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
+set tap2_p_w 0.42;    dev xm16 pfet_01v8 t1 q vdd vdd $tap2_p_w $lmin
+set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
+set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
+set latch_devices $devices
+
+# stop stage pair
+set devices {}
+set stop_in_n_w 0.84;  dev xm2 nfet_01v8 p0 d xa1 vss $stop_in_n_w $lmin
+set stop_on_n_w 0.84;  dev xm3 nfet_01v8 xa1 vdd xa2 vss $stop_on_n_w $lmin
+                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
+set stop_out_n_w 1.0;  dev xm5 nfet_01v8 p1 p0 vss vss $stop_out_n_w $lmin
+set stop_in_p_w 1.0;   dev xm1 pfet_01v8 p0 d vdd vdd $stop_in_p_w $lmin
+set stop_out_p_w 1.68; dev xm6 pfet_01v8 p1 p0 xb1 vdd $stop_out_p_w $lmin
+set stop_on_p_w 1.68;  dev xm7 pfet_01v8 xb1 vss xb2 vdd $stop_on_p_w $lmin
+                       dev xm8 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
+set stop_devices $devices
+
+# stop-line trim load; the weights are repeated single fingers, because magic
+# extracts a two-finger gate with its source and drain joined as one finger
+set devices {}
+set trim_w 0.57
+foreach bit {0 1 2 3} {
+    for {set i 0} {$i < (1 << $bit)} {incr i} {
+        dev xm[expr {$bit + 1}]_$i nfet_01v8 sc$bit p sc$bit vss $trim_w $lmin
+    }
+}
+set trim_devices $devices
+
+# edge detector
+set devices {}
+set rst_n_w 0.42;    dev xm2 nfet_01v8 rstn vrst vss vss $rst_n_w $lmin
+set set_n_w 1.68;    dev xm5 nfet_01v8 setn cmp xs vss $set_n_w $lmin
+                     dev xm6 nfet_01v8 xs arm vss vss $set_n_w $lmin
+set start_n_w 1.68;  dev xm9 nfet_01v8 start startn xl vss $start_n_w $lmin
+                     dev xm10 nfet_01v8 xl setn vss vss $start_n_w $lmin
+set fb_n_w 0.84;     dev xm13 nfet_01v8 startn start xm vss $fb_n_w $lmin
+                     dev xm14 nfet_01v8 xm rstn vss vss $fb_n_w $lmin
+set clk_n_w 0.84;    dev xm16 nfet_01v8 clkb clk vss vss $clk_n_w $lmin
+                     dev xm18 nfet_01v8 clkd clkb vss vss $clk_n_w $lmin
+set arm_n_w 1.68;    dev xm20 nfet_01v8 enn start xe vss $arm_n_w $lmin
+                     dev xm21 nfet_01v8 xe clkb vss vss $arm_n_w $lmin
+set en_n_w 0.84;     dev xm23 nfet_01v8 en enn vss vss $en_n_w $lmin
+set weak_w 0.42; set weak_l 1
+                     dev xm25 nfet_01v8 enn en vss vss $weak_w $weak_l
+set launch_n_w 1.68; dev xm27 nfet_01v8 stopn clkd xt vss $launch_n_w $lmin
+                     dev xm28 nfet_01v8 xt en vss vss $launch_n_w $lmin
+set stop_n_w 0.42;   dev xm30 nfet_01v8 stop stopn vss vss $stop_n_w $lmin
+                     dev xm32 nfet_01v8 stopn stop vss vss $weak_w $weak_l
+set rst_p_w 0.84;    dev xm1 pfet_01v8 rstn vrst vdd vdd $rst_p_w $lmin
+set set_p_w 0.84;    dev xm3 pfet_01v8 setn cmp vdd vdd $set_p_w $lmin
+                     dev xm4 pfet_01v8 setn arm vdd vdd $set_p_w $lmin
+set start_p_w 1.68;  dev xm7 pfet_01v8 start setn vdd vdd $start_p_w $lmin
+set hold_p_w 0.84;   dev xm8 pfet_01v8 start startn vdd vdd $hold_p_w $lmin
+set fb_p_w 0.42;     dev xm11 pfet_01v8 startn start vdd vdd $fb_p_w $lmin
+                     dev xm12 pfet_01v8 startn rstn vdd vdd $fb_p_w $lmin
+set clk_p_w 1.68;    dev xm15 pfet_01v8 clkb clk vdd vdd $clk_p_w $lmin
+                     dev xm17 pfet_01v8 clkd clkb vdd vdd $clk_p_w $lmin
+set arm_p_w 0.84;    dev xm19 pfet_01v8 enn rstn vdd vdd $arm_p_w $lmin
+set en_p_w 1.68;     dev xm22 pfet_01v8 en enn vdd vdd $en_p_w $lmin
+                     dev xm24 pfet_01v8 enn en vdd vdd $weak_w $weak_l
+set launch_p_w 0.84; dev xm26 pfet_01v8 stopn rstn vdd vdd $launch_p_w $lmin
+set stop_p_w 0.84;   dev xm29 pfet_01v8 stop stopn vdd vdd $stop_p_w $lmin
+                     dev xm31 pfet_01v8 stopn stop vdd vdd $weak_w $weak_l
+set edge_devices $devices
+
+# starving bias
+set devices {}
+set inv_w 0.42;       dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
+set feed_w 1;         dev xm3 nfet_01v8 r bias_en vbn vss $feed_w $lmin
+set diode_w 5;  set diode_l 0.5;  set diode_nf 4
+                      dev xm4 nfet_01v8_lvt vbn vbn vss vss $diode_w $diode_l $diode_nf
+set clamp_w 0.42;     dev xm5 nfet_01v8 vbn enb vss vss $clamp_w $lmin
+                      dev xm6 nfet_01v8_lvt vbp vbn vss vss $diode_w $diode_l $diode_nf
+                      dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
+set mirror_w 5; set mirror_l 0.5; set mirror_nf 12
+                      dev xm7 pfet_01v8_lvt vbp vbp vdd vdd $mirror_w $mirror_l $mirror_nf
+set off_w 0.42;       dev xm8 pfet_01v8 vbp bias_en vdd vdd $off_w $lmin
+
+# the 66 um resistor is drawn as series segments to fit the row height
+set res_w 0.35; set res_l 66; set res_segments 6
+set nodes [list vdd]
+for {set i 1} {$i < $res_segments} {incr i} {lappend nodes r_$i}
+lappend nodes r
+for {set i 1} {$i <= $res_segments} {incr i} {
+    set a [lindex $nodes [expr {$i - 1}]]
+    set b [lindex $nodes $i]
+    if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
+    dev xr1_$i res_high_po_0p35 {*}$ends - vss $res_w [expr {double($res_l) / $res_segments}]
+}
+set bias_devices $devices
+
+# filter capacitors below the bias row: {instance top_plate bottom_plate w l}
+set cap_w 10; set cap_l 10
+set bias_caps [list [list xc1 vbn vss $cap_w $cap_l] [list xc2 vdd vbp $cap_w $cap_l]]
+
+# connectivity from the schematic
+proc read_subckts {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set subckts [dict create]
+    set instances {}
+    set inside ""
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [lindex $words 1]
+            dict set subckts $inside [lrange $words 2 end]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside ""
+        } elseif {$inside eq "vernier" && [string match x* [lindex $words 0]]} {
+            lappend instances [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+        }
+    }
+    return [list $subckts $instances]
+}
+
+lassign [read_subckts $root/spice/vernier.spice] top instances
+set top_ports [dict get $top vernier]
+set ports [dict create]
+set cells [lsort -unique [lmap instance $instances {lindex $instance 1}]]
+foreach cell $cells {
+    lassign [read_subckts $root/build/netlist/$cell.spice] leaf
+    dict set ports $cell [dict get $leaf $cell]
+}
+
+# stage cells at one width, so both lines have equal links
+set shapes [dict create]
+set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
+    {left d right q probes {a}}]
+set pitch [dict get $latch width]
+dict set shapes vernier_latch $latch
+dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
+    [list left d right p1 width $pitch]]
+if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
+dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
+    [list width $pitch]]
+dict set shapes vernier_stop_end [route::cell vernier_stop_end {vdd vss} [dummy_of $stop_devices] \
+    [list width $pitch]]
+if {"vernier_trim" in $cells} {
+    dict set shapes vernier_trim [route::cell vernier_trim [dict get $ports vernier_trim] $trim_devices \
+        {left p}]
+}
+dict set shapes vernier_edge [route::cell vernier_edge [dict get $ports vernier_edge] $edge_devices \
+    {right start}]
+set bias [route::cell vernier_bias [dict get $ports vernier_bias] $bias_devices]
+dict set shapes vernier_bias $bias
+set floor [tcl::mathfunc::min {*}[lmap shape [dict values $shapes] {dict get $shape bottom}]]
+route::caps vernier_bias $bias $bias_caps $floor
+
+# floor plan, left to right
+set order {xbias xedge end_latch_left end_stop_left xstoplead}
+for {set k 0} {$k < 10} {incr k} {lappend order xlatch$k xstop$k}
+lappend order end_latch_right end_stop_right
+
+# each trim load sits right after the stop stage that drives it
+set trims [lsearch -all -inline -exact -index 1 $instances vernier_trim]
+set slices {}
+foreach inst $order {
+    lappend slices $inst
+    set found [lsearch -exact -index 0 $instances $inst]
+    if {$found < 0 || [lindex $instances $found 1] ne "vernier_stop"} continue
+    foreach trim $trims {
+        if {[lindex $trim 2 1] in [lrange [lindex $instances $found 2] end-1 end]} {
+            lappend slices [lindex $trim 0]
+        }
+    }
+}
+
+set entries {}
+set placed {}
+foreach inst $slices {
+    if {[string match end_* $inst]} {
+        set cell [expr {[string match *latch* $inst] ? "vernier_latch_end" : "vernier_stop_end"}]
+        lappend entries [list $inst $cell {vdd vdd vss vss}]
+        continue
+    }
+    set found [lsearch -exact -index 0 $instances $inst]
+    if {$found < 0} {error "$inst is not in the schematic"}
+    lassign [lindex $instances $found] name cell nets
+    set map [dict create]
+    foreach port [dict get $ports $cell] net $nets {dict set map $port $net}
+    lappend entries [list $inst $cell $map]
+    lappend placed $inst
+}
+foreach instance $instances {
+    if {[lindex $instance 0] ni $placed} {error "[lindex $instance 0] has no place in the floor plan"}
+}
+
+set row [route::row vernier $top_ports $entries $shapes]
+load vernier
+select top cell
+set bbox [box values]
+puts "vernier: [dict get $row width] x [expr {[dict get $row top] - [dict get $row bottom]}] internal units,\
+ [dict get $row tracks] metal4 tracks, bbox $bbox"
+gds write vernier.gds
+quit -noprompt
