@@ -285,19 +285,19 @@ proc route::cell {name ports devices {options {}}} {
         if {[dict exists $top_y $net]} {lappend ys [dict get $top_y $net]}
         if {[dict exists $bottom_y $net]} {lappend ys [dict get $bottom_y $net]}
         foreach ty $ys {square via2 $bx $ty $via2}
-        if {$net in $ports} {
-            set y1 $cell_bottom
-            set y2 $cell_top
-        } else {
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2 / 2 - 10}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2 / 2 + 10}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2 / 2 - 10}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2 / 2 + 10}]
+        # met3.6 asks for 0.24 um2, more than one via's pad
+        if {$y2 - $y1 < 160} {
+            set y1 [expr {($y1 + $y2) / 2 - 80}]
+            set y2 [expr {$y1 + 160}]
         }
         rect metal3 [expr {$bx - $hw3}] $y1 [expr {$bx + $hw3}] $y2
         if {$net in $ports} {
             box values [expr {$bx - $hw3}] $y1 [expr {$bx + $hw3}] $y2
             label $net c metal3
             port make [expr {[lsearch -exact $ports $net] + 1}]
-            lappend pins [list $net $bx]
+            lappend pins [list $net $bx $y1 $y2]
         }
     }
     foreach net $ports {
@@ -376,7 +376,7 @@ proc route::caps {name shape caps floor} {
 # each entry is {instance cell net_of_port...}
 namespace eval route {variable shapes [dict create]}
 
-proc route::row {name ports entries shapes {extra_pins {}}} {
+proc route::row {name ports entries shapes} {
     variable m3_width; variable m4_width; variable m4_pitch; variable via3
     load $name
     set x 0
@@ -395,24 +395,18 @@ proc route::row {name ports entries shapes {extra_pins {}}} {
         getcell $cell child 0 0
         identify $inst
         foreach pin [dict get $shape pins] {
-            lassign $pin port bx
-            set net [dict get $map $port]
-            set px [expr {$x + $bx}]
-            # bridges are stretched to the tallest cell, so every track can reach them
-            rect metal3 [expr {$px - $hw3}] $bottom [expr {$px + $hw3}] $top
-            dict lappend nets $net $px
+            lassign $pin port bx y1 y2
+            dict lappend nets [dict get $map $port] [list [expr {$x + $bx}] $y1 $y2]
         }
         set x [expr {$x + [dict get $shape width]}]
-    }
-    foreach pin $extra_pins {
-        lassign $pin net px
-        dict lappend nets $net $px
     }
 
     # left-edge packing of the nets onto metal4 tracks
     set intervals {}
-    dict for {net xs} $nets {
-        if {[llength $xs] < 2 && $net ni $ports} continue
+    set lengths [dict create]
+    dict for {net pins} $nets {
+        if {[llength $pins] < 2 && $net ni $ports} continue
+        set xs [lmap pin $pins {lindex $pin 0}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
         lappend intervals [list $net $x1 $x2]
@@ -435,11 +429,20 @@ proc route::row {name ports entries shapes {extra_pins {}}} {
         set ty [expr {$top - $m4_pitch / 2 - $track * $m4_pitch}]
         if {$ty - $hw4 < $bottom} {error "row $name needs more than [llength $ends] tracks"}
         rect metal4 $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
-        foreach px [dict get $nets $net] {square via3 $px $ty $via3}
+        dict set lengths $net [expr {$x2 - $x1}]
+        # each bridge is stretched from its own tracks to the metal4 track
+        foreach pin [dict get $nets $net] {
+            lassign $pin px y1 y2
+            set y1 [expr {min($y1, $ty - $via3 / 2 - 10)}]
+            set y2 [expr {max($y2, $ty + $via3 / 2 + 10)}]
+            rect metal3 [expr {$px - $hw3}] $y1 [expr {$px + $hw3}] $y2
+            dict lappend lengths $net [expr {$y2 - $y1}]
+            square via3 $px $ty $via3
+        }
         box values $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
         label $net c metal4
         if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
     }
     save $name
-    return [dict create width $x bottom $bottom top $top tracks [llength $ends]]
+    return [dict create width $x bottom $bottom top $top tracks [llength $ends] lengths $lengths]
 }

@@ -131,15 +131,18 @@ set off_w 0.42;       dev xm8 pfet_01v8 vbp bias_en vdd vdd $off_w $lmin
 
 # the 66 um resistor is drawn as series segments to fit the row height
 set res_w 0.35; set res_l 66; set res_segments 6
+set seg_l [expr {double($res_l) / $res_segments}]
 set nodes [list vdd]
 for {set i 1} {$i < $res_segments} {incr i} {lappend nodes r_$i}
 lappend nodes r
+dev xr1_dummy_left res_high_po_0p35 vss vss - vss $res_w $seg_l
 for {set i 1} {$i <= $res_segments} {incr i} {
     set a [lindex $nodes [expr {$i - 1}]]
     set b [lindex $nodes $i]
     if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
-    dev xr1_$i res_high_po_0p35 {*}$ends - vss $res_w [expr {double($res_l) / $res_segments}]
+    dev xr1_$i res_high_po_0p35 {*}$ends - vss $res_w $seg_l
 }
+dev xr1_dummy_right res_high_po_0p35 vss vss - vss $res_w $seg_l
 set bias_devices $devices
 
 # filter capacitors below the bias row: {instance top_plate bottom_plate w l}
@@ -201,10 +204,12 @@ dict set shapes vernier_bias $bias
 set floor [tcl::mathfunc::min {*}[lmap shape [dict values $shapes] {dict get $shape bottom}]]
 route::caps vernier_bias $bias $bias_caps $floor
 
-# floor plan, left to right
-set order {xbias xedge end_latch_left end_stop_left xstoplead}
-for {set k 0} {$k < 10} {incr k} {lappend order xlatch$k xstop$k}
-lappend order end_latch_right end_stop_right
+# floor plan, left to right: each stop stage pair is followed by the latch
+# pair it clocks, so a stop node's tap to its latch lies inside its own link;
+# a dummy latch pair stands beside the lead stop pair for the same reason
+set order {xbias xedge end_stop_left end_latch_left xstoplead end_latch_lead}
+for {set k 0} {$k < 10} {incr k} {lappend order xstop$k xlatch$k}
+lappend order end_stop_right end_latch_right
 
 # each trim load sits right after the stop stage that drives it
 set trims [lsearch -all -inline -exact -index 1 $instances vernier_trim]
@@ -246,5 +251,13 @@ select top cell
 set bbox [box values]
 puts "vernier: [dict get $row width] x [expr {[dict get $row top] - [dict get $row bottom]}] internal units,\
  [dict get $row tracks] metal4 tracks, bbox $bbox"
+
+# link lengths of both lines, metal4 then each metal3 bridge, in um
+foreach net [dict keys [dict get $row lengths]] {
+    if {[regexp {^(s|p|pl)\d+$} $net]} {
+        set um [lmap length [dict get $row lengths $net] {format %.1f [expr {$length / 200.0}]}]
+        puts "link $net: $um"
+    }
+}
 gds write vernier.gds
 quit -noprompt
