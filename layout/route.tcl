@@ -16,7 +16,7 @@ namespace eval route {
     variable via3 64
     variable mcon 34
     variable m2_width 64
-    variable m2_pitch 120
+    variable m2_pitch 160
     variable m3_width 80
     variable m4_width 80
     variable m4_pitch 160
@@ -241,9 +241,18 @@ proc route::cell {name ports devices {options {}}} {
     foreach net $bridged {
         if {[dict exists $bridges $net]} continue
         set found ""
+        # nearest free place to the middle of the net's vias, so no track grows
+        set xs {}
+        foreach side {top bottom} {
+            if {[dict exists $vias $side,$net]} {lappend xs {*}[dict get $vias $side,$net]}
+        }
+        set xs [lsort -integer $xs]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
         set grid {}
-        for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 40} {lappend grid $gx}
-        foreach cx [concat $sides $grid] {
+        for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 20} {
+            lappend grid [list $gx [expr {abs($gx - $middle)}]]
+        }
+        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
             set clash 0
             foreach ux $used {
                 if {abs($ux - $cx) < 2 * $m3_width} {set clash 1}
@@ -413,7 +422,7 @@ proc route::row {name ports entries shapes} {
     }
     set intervals [lsort -integer -index 1 $intervals]
     set ends {}
-    set hw4 [expr {$m4_width / 2}]
+    set assigned {}
     foreach item $intervals {
         lassign $item net x1 x2
         set track -1
@@ -426,8 +435,17 @@ proc route::row {name ports entries shapes} {
         } else {
             lset ends $track $x2
         }
-        set ty [expr {$top - $m4_pitch / 2 - $track * $m4_pitch}]
-        if {$ty - $hw4 < $bottom} {error "row $name needs more than [llength $ends] tracks"}
+        lappend assigned [list $net $x1 $x2 $track]
+    }
+
+    # tracks spread over the whole height: long parallel runs at the least
+    # pitch couple the two lines to each other and to the trim code
+    set pitch [expr {max($m4_pitch, ($top - $bottom) / [llength $ends])}]
+    if {$pitch * [llength $ends] > $top - $bottom} {error "row $name needs [llength $ends] tracks"}
+    set hw4 [expr {$m4_width / 2}]
+    foreach item $assigned {
+        lassign $item net x1 x2 track
+        set ty [expr {$top - $pitch / 2 - $track * $pitch}]
         rect metal4 $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
         dict set lengths $net [expr {$x2 - $x1}]
         # each bridge is stretched from its own tracks to the metal4 track
