@@ -21,7 +21,12 @@ namespace eval route {
     variable m4_width 80
     variable m4_pitch 160
     variable channel_gap 120
-    variable group_gap 440
+    variable group_gap 200
+    variable device_gap 60
+    variable tap_every 8
+    variable tap_half 100
+    variable tap_gap 100
+    variable well_margin 60
     variable edge 200
     variable devices [dict create]
 }
@@ -80,7 +85,7 @@ proc route::device {model w l nf} {
         set type r
     } else {
         set params [dict merge [sky130::${full}_defaults] \
-            [list w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]]
+            [list w $w l $l nf $nf m 1 topc 1 botc 0 guard 0]]
         set type [expr {[string match p* $model] ? "p" : "n"}]
     }
     load $name
@@ -104,9 +109,40 @@ proc route::device {model w l nf} {
             lappend gates [list $xc $yc]
         }
     }
+    if {$type eq "r"} {
+        set extent [lindex [dict get $layers bbox] 0]
+    } else {
+        # no guard ring: the extent is that of the drawn layers, less the well
+        set boxes {}
+        dict for {layer rects} $layers {
+            if {$layer ni {checkpaint nwell pwell bbox}} {lappend boxes {*}$rects}
+        }
+        set extent [list [tcl::mathfunc::min {*}[lmap r $boxes {lindex $r 0}]] \
+            [tcl::mathfunc::min {*}[lmap r $boxes {lindex $r 1}]] \
+            [tcl::mathfunc::max {*}[lmap r $boxes {lindex $r 2}]] \
+            [tcl::mathfunc::max {*}[lmap r $boxes {lindex $r 3}]]]
+    }
     dict set devices $name [dict create sd [lsort -integer -index 0 $sd] gates $gates \
-        ring [lindex [dict get $layers bbox] 0] type $type]
+        extent $extent type $type]
     return $name
+}
+
+# body tap column, 1 um tall, centred on the row
+proc route::tap {type x} {
+    variable mcon; variable tap_half
+    set h [expr {$mcon / 2}]
+    box values [expr {$x - $h}] -$tap_half [expr {$x + $h}] $tap_half
+    if {$type eq "n"} {
+        sky130::subconn_draw
+    } else {
+        paint nsc
+        box grow n 0.08um
+        box grow s 0.08um
+        paint li
+        box grow n 0.04um
+        box grow s 0.04um
+        paint nsd
+    }
 }
 
 proc route::terminals {name} {
@@ -119,7 +155,8 @@ proc route::terminals {name} {
 # bridged at the cell edges), width (least cell width), probes (inner nets
 # labelled on their tracks)
 proc route::cell {name ports devices {options {}}} {
-    variable strap; variable pad; variable ring_gap; variable via1; variable via2; variable mcon
+    variable strap; variable pad; variable ring_gap; variable device_gap; variable tap_every
+    variable tap_half; variable tap_gap; variable well_margin; variable via1; variable via2; variable mcon
     variable m2_width; variable m2_pitch; variable m3_width
     variable channel_gap; variable group_gap; variable edge
 
@@ -136,27 +173,36 @@ proc route::cell {name ports devices {options {}}} {
     }
     load $name
 
-    # place, sharing guard ring sides within an n or p group
+    # place in groups of one type; n and p groups open with a body tap and
+    # take another every few devices, resistors bring their own guard rings
     set x [expr {$edge + 2 * $m3_width}]
     set prev ""
-    set ymin 0
-    set ymax 0
-    set sides {}
+    set count 0
+    set ymin -140
+    set ymax 140
     set top_pins {}
     set bottom_pins {}
+    set wells {}
     foreach dev $placed {
         lassign $dev inst cellname d g s b
         set info [terminals $cellname]
-        lassign [dict get $info ring] rx1 ry1 rx2 ry2
-        if {$prev eq ""} {
-            set x [expr {$x - $rx1}]
-        } elseif {$prev eq [dict get $info type]} {
-            set x [expr {$x + $ring_gap - $rx1}]
-            lappend sides [expr {$x + $rx1 - $ring_gap / 2}]
+        set type [dict get $info type]
+        lassign [dict get $info extent] rx1 ry1 rx2 ry2
+        if {$type ne $prev} {
+            if {$prev ne ""} {set x [expr {$x + $group_gap}]}
+            if {$type eq "p"} {lappend wells [list $x $x]}
+            set count 0
         } else {
-            set x [expr {$x + $group_gap - $rx1}]
+            set x [expr {$x + ($type eq "r" ? $ring_gap : $device_gap)}]
         }
-        set prev [dict get $info type]
+        if {$type ne "r" && $count % $tap_every == 0} {
+            tap $type [expr {$x + $mcon / 2}]
+            lappend bottom_pins [list $b [expr {$x + $mcon / 2}] [expr {-$tap_half + $mcon / 2}] body]
+            set x [expr {$x + $mcon + $tap_gap}]
+        }
+        incr count
+        set prev $type
+        set x [expr {$x - $rx1}]
         box values $x 0 $x 0
         getcell $cellname child 0 0
         identify $inst
@@ -164,7 +210,7 @@ proc route::cell {name ports devices {options {}}} {
         set ymax [expr {max($ymax, $ry2)}]
 
         set i 0
-        set resistor [expr {[dict get $info type] eq "r"}]
+        set resistor [expr {$type eq "r"}]
         foreach contact [dict get $info sd] {
             lassign $contact xc yc
             set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
@@ -175,10 +221,14 @@ proc route::cell {name ports devices {options {}}} {
             lassign $gate xc yc
             lappend top_pins [list [expr {$resistor ? $d : $g}] [expr {$x + $xc}] $yc gate]
         }
-        lappend bottom_pins [list $b [expr {$x + $rx1}] $ry1 body]
-        lappend sides [expr {$x + $rx1}]
+        if {$resistor} {lappend bottom_pins [list $b [expr {$x + $rx1}] $ry1 body]}
         set x [expr {$x + $rx2}]
-        lappend sides $x
+        if {$type eq "p"} {lset wells end 1 $x}
+    }
+    foreach well $wells {
+        lassign $well x1 x2
+        rect nwell [expr {$x1 - $well_margin}] [expr {$ymin - $well_margin}] \
+            [expr {$x2 + $well_margin}] [expr {$ymax + $well_margin}]
     }
     set row_right $x
     set width [expr {max($row_right + $edge + 2 * $m3_width, $least)}]
