@@ -1,13 +1,8 @@
-# placement and channel routing on top of the kit's device generators
-#
-# Coordinates are Magic internal units (5 nm) throughout. A cell is one row of
-# devices centred on y = 0. Gates are strapped up in metal1 to metal2 tracks
-# above the row, sources, drains and bodies down to tracks below it, and a net
-# found in both channels, or a port, gets a vertical metal3 bridge. Ports are
-# reached from the level above on metal4.
+# Coordinates are Magic internal units (5 nm). Gates are strapped up to metal2
+# tracks above the device row and sources, drains and bodies down to tracks
+# below it; metal3 bridges join the two channels and metal4 joins the cells.
 
 namespace eval route {
-    variable um 200
     variable strap 46
     variable pad 64
     variable ring_gap 100
@@ -29,11 +24,6 @@ namespace eval route {
     variable well_margin 60
     variable edge 200
     variable devices [dict create]
-}
-
-proc route::u {microns} {
-    variable um
-    return [expr {int(round($microns * $um))}]
 }
 
 proc route::rect {layer x1 y1 x2 y2} {
@@ -73,8 +63,7 @@ proc route::mag_rects {file} {
     return $layers
 }
 
-# one generator cell per model and size, with its terminals read back from the
-# saved view (source/drain contacts in x order, gate contacts, guard ring)
+# one generator cell per model and size, its contacts read back from the saved view
 proc route::device {model w l nf} {
     variable devices
     set name [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
@@ -150,10 +139,9 @@ proc route::terminals {name} {
     return [dict get $devices $name]
 }
 
-# devices: {instance model d g s b w l nf} each, a resistor as {instance model
-# top bottom - body w l 1}; options: left, right (ports
-# bridged at the cell edges), width (least cell width), probes (inner nets
-# labelled on their tracks)
+# devices are {instance model d g s b w l nf}, a resistor {instance model top
+# bottom - body w l 1}; options are left and right (ports bridged at the cell
+# edges), width (the least cell width) and probes (inner nets to label)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable pad; variable ring_gap; variable device_gap; variable tap_every
     variable tap_half; variable tap_gap; variable well_margin; variable via1; variable via2; variable mcon
@@ -274,7 +262,7 @@ proc route::cell {name ports devices {options {}}} {
         dict lappend vias bottom,$net $px
     }
 
-    # bridges: edge slots first, then free ring sides
+    # bridges: edge slots first, then the nearest free place
     set bridged [lsort -unique [concat $ports [lmap n $top_nets {expr {$n in $bottom_nets ? $n : ""}}]]]
     set bridged [lsearch -all -inline -not -exact $bridged ""]
     set bridges [dict create]
@@ -431,8 +419,7 @@ proc route::caps {name shape caps floor} {
     save $name
 }
 
-# cells in one row, left to right, and their ports joined on metal4 tracks;
-# each entry is {instance cell net_of_port...}
+# cells in one row, left to right, each entry {instance cell port_to_net}
 namespace eval route {variable shapes [dict create]}
 
 proc route::row {name ports entries shapes} {

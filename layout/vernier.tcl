@@ -1,7 +1,4 @@
-# vernier: start line, stop line, edge detector and starving bias in one row
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vernier.tcl
-# run from build/layout; VERNIER_ROOT names the project root.
+# run from build/layout with VERNIER_ROOT set to the project root (make layout)
 
 set root $env(VERNIER_ROOT)
 source $root/layout/route.tcl
