@@ -15,6 +15,7 @@ namespace eval route {
     variable m3_width 80
     variable m4_width 80
     variable m4_pitch 160
+    variable slot_pitch 240
     variable channel_gap 120
     variable group_gap 200
     variable device_gap 60
@@ -423,7 +424,7 @@ proc route::caps {name shape caps floor} {
 namespace eval route {variable shapes [dict create]}
 
 proc route::row {name ports entries shapes} {
-    variable m3_width; variable m4_width; variable m4_pitch; variable via3
+    variable m3_width; variable m4_width; variable m4_pitch; variable slot_pitch; variable via3
     load $name
     set x 0
     set bottom 0
@@ -447,7 +448,8 @@ proc route::row {name ports entries shapes} {
         set x [expr {$x + [dict get $shape width]}]
     }
 
-    # left-edge packing of the nets onto metal4 tracks
+    # metal4 tracks: the longest nets first, each on the free slot nearest to
+    # the middle of its bridges, so bridges stay short and runs stay apart
     set intervals {}
     set lengths [dict create]
     dict for {net pins} $nets {
@@ -455,34 +457,39 @@ proc route::row {name ports entries shapes} {
         set xs [lmap pin $pins {lindex $pin 0}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
-        lappend intervals [list $net $x1 $x2]
+        set middles [lsort -integer [lmap pin $pins {expr {([lindex $pin 1] + [lindex $pin 2]) / 2}}]]
+        lappend intervals [list $net $x1 $x2 [lindex $middles [expr {[llength $middles] / 2}]]]
     }
-    set intervals [lsort -integer -index 1 $intervals]
-    set ends {}
+    set intervals [lsort -integer -decreasing -index 2 [lsort -integer -index 1 $intervals]]
+    set slots {}
+    for {set y [expr {$top - $slot_pitch / 2}]} {$y > $bottom + $slot_pitch / 2} {incr y -$slot_pitch} {
+        lappend slots $y
+    }
+    set taken [dict create]
     set assigned {}
     foreach item $intervals {
-        lassign $item net x1 x2
-        set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + $m4_pitch < $x1} {set track $t; break}
+        lassign $item net x1 x2 ideal
+        set order [lsort -integer -index 1 [lmap y $slots {list $y [expr {abs($y - $ideal)}]}]]
+        set found ""
+        foreach slot $order {
+            set y [lindex $slot 0]
+            set free 1
+            if {[dict exists $taken $y]} {
+                foreach span [dict get $taken $y] {
+                    lassign $span a1 a2
+                    if {$x1 < $a2 + $m4_pitch && $a1 < $x2 + $m4_pitch} {set free 0}
+                }
+            }
+            if {$free} {set found $y; break}
         }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $track $x2
-        }
-        lappend assigned [list $net $x1 $x2 $track]
+        if {$found eq ""} {error "row $name has no metal4 slot for $net"}
+        dict lappend taken $found [list $x1 $x2]
+        lappend assigned [list $net $x1 $x2 $found]
     }
 
-    # tracks spread over the whole height: long parallel runs at the least
-    # pitch couple the two lines to each other and to the trim code
-    set pitch [expr {max($m4_pitch, ($top - $bottom) / [llength $ends])}]
-    if {$pitch * [llength $ends] > $top - $bottom} {error "row $name needs [llength $ends] tracks"}
     set hw4 [expr {$m4_width / 2}]
     foreach item $assigned {
-        lassign $item net x1 x2 track
-        set ty [expr {$top - $pitch / 2 - $track * $pitch}]
+        lassign $item net x1 x2 ty
         rect metal4 $x1 [expr {$ty - $hw4}] $x2 [expr {$ty + $hw4}]
         dict set lengths $net [expr {$x2 - $x1}]
         # each bridge is stretched from its own tracks to the metal4 track
@@ -499,5 +506,5 @@ proc route::row {name ports entries shapes} {
         if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
     }
     save $name
-    return [dict create width $x bottom $bottom top $top tracks [llength $ends] lengths $lengths]
+    return [dict create width $x bottom $bottom top $top tracks [dict size $taken] lengths $lengths]
 }
