@@ -117,11 +117,11 @@ proc route::device {model w l nf} {
     return $name
 }
 
-# body tap column, 1 um tall, centred on the row
-proc route::tap {type x} {
+# body tap column, 1 um tall
+proc route::tap {type x y} {
     variable mcon; variable tap_half
     set h [expr {$mcon / 2}]
-    box values [expr {$x - $h}] -$tap_half [expr {$x + $h}] $tap_half
+    box values [expr {$x - $h}] [expr {$y - $tap_half}] [expr {$x + $h}] [expr {$y + $tap_half}]
     if {$type eq "n"} {
         sky130::subconn_draw
     } else {
@@ -142,166 +142,163 @@ proc route::terminals {name} {
 
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), width (the least cell width) and probes (inner nets to label)
+# edges), width (the least cell width), probes (inner nets to label) and
+# bottom (nets that must also have a track in the bottom channel)
 proc route::cell {name ports devices {options {}}} {
-    variable strap; variable pad; variable ring_gap; variable device_gap; variable tap_every
-    variable tap_half; variable tap_gap; variable well_margin; variable via1; variable via2; variable mcon
+    variable strap; variable mcon; variable via2
     variable m2_width; variable m2_pitch; variable m3_width
-    variable channel_gap; variable group_gap; variable edge
+    variable channel_gap; variable edge; variable tap_half; variable well_margin
 
     set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
     set right [expr {[dict exists $options right] ? [dict get $options right] : {}}]
     set least [expr {[dict exists $options width] ? [dict get $options width] : 0}]
     set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
+    set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
 
     # generator cells first, since load switches the edit cell
-    set placed {}
+    set lower {}
+    set upper {}
     foreach dev $devices {
         lassign $dev inst model d g s b w l nf
-        lappend placed [list $inst [device $model $w $l $nf] $d $g $s $b]
+        set cellname [device $model $w $l $nf]
+        set entry [list $inst $cellname $d $g $s $b]
+        if {[dict get [terminals $cellname] type] eq "p"} {lappend upper $entry} else {lappend lower $entry}
     }
     load $name
 
-    # place in groups of one type; n and p groups open with a body tap and
-    # take another every few devices, resistors bring their own guard rings
-    set x [expr {$edge + 2 * $m3_width}]
-    set prev ""
-    set count 0
-    set ymin -140
-    set ymax 140
-    set top_pins {}
-    set bottom_pins {}
-    set wells {}
-    foreach dev $placed {
-        lassign $dev inst cellname d g s b
-        set info [terminals $cellname]
-        set type [dict get $info type]
-        lassign [dict get $info extent] rx1 ry1 rx2 ry2
-        if {$type ne $prev} {
-            if {$prev ne ""} {set x [expr {$x + $group_gap}]}
-            if {$type eq "p"} {lappend wells [list $x $x]}
-            set count 0
-        } else {
-            set x [expr {$x + ($type eq "r" ? $ring_gap : $device_gap)}]
+    # n devices and resistors in the lower row, p devices flipped in the upper
+    # row, so both rows bring their gates to the middle channel
+    set start [expr {$edge + 2 * $m3_width}]
+    lassign [place_row $lower $start {}] lower_placed lower_end lo_min lo_max
+    set lower_gates [lsearch -all -inline -not -exact [lmap item $lower_placed {lindex $item 4}] ""]
+    lassign [place_row $upper $start $lower_gates] upper_placed upper_end up_min up_max
+
+    set pins {}
+    foreach item $lower_placed {
+        lassign $item kind cellname x net_list gate_x inst
+        if {$kind eq "tap"} {
+            lappend pins [list $net_list $x [expr {-$tap_half + $mcon / 2}] bottom body]
+            continue
         }
-        if {$type ne "r" && $count % $tap_every == 0} {
-            tap $type [expr {$x + $mcon / 2}]
-            lappend bottom_pins [list $b [expr {$x + $mcon / 2}] [expr {-$tap_half + $mcon / 2}] body]
-            set x [expr {$x + $mcon + $tap_gap}]
-        }
-        incr count
-        set prev $type
-        set x [expr {$x - $rx1}]
+        lassign $net_list d g s b
         box values $x 0 $x 0
         getcell $cellname child 0 0
         identify $inst
-        set ymin [expr {min($ymin, $ry1)}]
-        set ymax [expr {max($ymax, $ry2)}]
-
-        set i 0
-        set resistor [expr {$type eq "r"}]
-        foreach contact [dict get $info sd] {
-            lassign $contact xc yc
-            set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
-            lappend bottom_pins [list $net [expr {$x + $xc}] $yc sd]
-            incr i
-        }
-        foreach gate [dict get $info gates] {
-            lassign $gate xc yc
-            lappend top_pins [list [expr {$resistor ? $d : $g}] [expr {$x + $xc}] $yc gate]
-        }
-        if {$resistor} {lappend bottom_pins [list $b [expr {$x + $rx1}] $ry1 body]}
-        set x [expr {$x + $rx2}]
-        if {$type eq "p"} {lset wells end 1 $x}
+        foreach pin [device_pins $cellname $x 0 1 $d $g $s $b] {lappend pins $pin}
     }
-    foreach well $wells {
-        lassign $well x1 x2
-        rect nwell [expr {$x1 - $well_margin}] [expr {$ymin - $well_margin}] \
-            [expr {$x2 + $well_margin}] [expr {$ymax + $well_margin}]
+    set middle_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "middle" ? [lindex $pin 0] : ""}}]]
+    foreach item $upper_placed {
+        lassign $item kind cellname x net_list gate_x inst
+        if {$kind ne "tap"} {
+            lassign $net_list d g s b
+            if {$g ni $middle_nets} {lappend middle_nets $g}
+        }
     }
-    set row_right $x
-    set width [expr {max($row_right + $edge + 2 * $m3_width, $least)}]
+    set middle_nets [lsearch -all -inline -not -exact $middle_nets ""]
 
-    # one track per net and channel
-    set top_nets [lsort -unique [lmap p $top_pins {lindex $p 0}]]
-    set bottom_nets [lsort -unique [lmap p $bottom_pins {lindex $p 0}]]
-    set top_y [dict create]
-    set y [expr {$ymax + $channel_gap + $m2_pitch / 2}]
-    foreach net $top_nets {
-        dict set top_y $net $y
+    # middle channel, then the upper row above it
+    set middle_y [dict create]
+    set y [expr {$lo_max + $channel_gap + $m2_pitch / 2}]
+    foreach net $middle_nets {
+        dict set middle_y $net $y
         incr y $m2_pitch
     }
-    set cell_top [expr {$y}]
+    set upper_y [expr {$y - $m2_pitch / 2 + $channel_gap + $up_max}]
+    set upper_top [expr {$upper_y - $up_min}]
+    foreach item $upper_placed {
+        lassign $item kind cellname x net_list gate_x inst
+        if {$kind eq "tap"} {
+            tap p $x $upper_y
+            lappend pins [list $net_list $x [expr {$upper_y + $tap_half - $mcon / 2}] top body]
+            continue
+        }
+        lassign $net_list d g s b
+        box values $x $upper_y $x $upper_y
+        getcell $cellname v child 0 0
+        identify $inst
+        foreach pin [device_pins $cellname $x $upper_y -1 $d $g $s $b] {lappend pins $pin}
+    }
+    if {[llength $upper_placed]} {
+        rect nwell [expr {$start - $well_margin}] [expr {$upper_y - $up_max - $well_margin}] \
+            [expr {$upper_end + $well_margin}] [expr {$upper_top + $well_margin}]
+    }
+    set width [expr {max(max($lower_end, $upper_end) + $edge + 2 * $m3_width, $least)}]
+
+    # outer channels
+    set tracks [dict create middle $middle_y]
     set bottom_y [dict create]
-    set y [expr {$ymin - $channel_gap - $m2_pitch / 2}]
-    foreach net $bottom_nets {
+    set y [expr {$lo_min - $channel_gap - $m2_pitch / 2}]
+    foreach net [lsort -unique [concat [lmap pin $pins {expr {[lindex $pin 3] eq "bottom" ? [lindex $pin 0] : ""}}] $forced]] {
+        if {$net eq ""} continue
         dict set bottom_y $net $y
         incr y -$m2_pitch
     }
-    set cell_bottom [expr {$y}]
+    set cell_bottom $y
+    dict set tracks bottom $bottom_y
+    set top_y [dict create]
+    set y [expr {max($upper_top, [dict size $middle_y] ? $y : 0) + $channel_gap + $m2_pitch / 2}]
+    set y [expr {max($y, $lo_max + $channel_gap + $m2_pitch / 2 + [dict size $middle_y] * $m2_pitch)}]
+    foreach net [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "top" ? [lindex $pin 0] : ""}}]] {
+        if {$net eq ""} continue
+        dict set top_y $net $y
+        incr y $m2_pitch
+    }
+    set cell_top $y
+    dict set tracks top $top_y
 
     # straps and their vias
     set hw [expr {$strap / 2}]
     set vias [dict create]
-    set spans [dict create]
-    foreach pin $top_pins {
-        lassign $pin net px py kind
-        set ty [dict get $top_y $net]
-        rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
-        via_pad $px $ty
-        dict lappend vias top,$net $px
-    }
-    foreach pin $bottom_pins {
-        lassign $pin net px py kind
-        set ty [dict get $bottom_y $net]
+    foreach pin $pins {
+        lassign $pin net px py channel kind
+        set ty [dict get $tracks $channel $net]
+        set dir [expr {$ty > $py ? 1 : -1}]
         if {$kind eq "body"} {
             square mcon $px $py $mcon
-            set py [expr {$py + $mcon / 2 + 12}]
+            set py [expr {$py - $dir * ($mcon / 2 + 12)}]
         }
         rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
         via_pad $px $ty
-        dict lappend vias bottom,$net $px
+        dict lappend vias $channel,$net $px
     }
 
     # bridges: edge slots first, then the nearest free place
-    set bridged [lsort -unique [concat $ports [lmap n $top_nets {expr {$n in $bottom_nets ? $n : ""}}]]]
-    set bridged [lsearch -all -inline -not -exact $bridged ""]
+    set bridged $ports
+    foreach net [lsort -unique [lmap pin $pins {lindex $pin 0}]] {
+        set count 0
+        foreach channel {bottom middle top} {
+            if {[dict exists $tracks $channel $net]} {incr count}
+        }
+        if {$count > 1 && $net ni $bridged} {lappend bridged $net}
+    }
     set bridges [dict create]
     set slot_left [expr {$edge + $m3_width / 2}]
     set slot_right [expr {$width - $edge - $m3_width / 2}]
     set slot_next [expr {$slot_left + 2 * $m3_width}]
-    foreach net $left {
-        dict set bridges $net $slot_left
-    }
-    foreach net $right {
-        dict set bridges $net $slot_right
-    }
+    foreach net $left {dict set bridges $net $slot_left}
+    foreach net $right {dict set bridges $net $slot_right}
     set used [dict values $bridges]
     foreach net $bridged {
         if {[dict exists $bridges $net]} continue
-        set found ""
-        # nearest free place to the middle of the net's vias, so no track grows
         set xs {}
-        foreach side {top bottom} {
-            if {[dict exists $vias $side,$net]} {lappend xs {*}[dict get $vias $side,$net]}
+        foreach channel {bottom middle top} {
+            if {[dict exists $vias $channel,$net]} {lappend xs {*}[dict get $vias $channel,$net]}
         }
+        if {![llength $xs]} {set xs [list $slot_next]}
         set xs [lsort -integer $xs]
-        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set center [lindex $xs [expr {[llength $xs] / 2}]]
         set grid {}
         for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 20} {
-            lappend grid [list $gx [expr {abs($gx - $middle)}]]
+            lappend grid [list $gx [expr {abs($gx - $center)}]]
         }
+        set found ""
         foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
             set clash 0
             foreach ux $used {
                 if {abs($ux - $cx) < 2 * $m3_width} {set clash 1}
             }
-            foreach side {top bottom} {
-                if {[dict exists $vias $side,$net]} {
-                    foreach vx [dict get $vias $side,$net] {
-                        if {abs($vx - $cx) < 80} {set clash 1}
-                    }
-                }
+            foreach vx $xs {
+                if {abs($vx - $cx) < 80} {set clash 1}
             }
             if {!$clash} {set found $cx; break}
         }
@@ -312,10 +309,10 @@ proc route::cell {name ports devices {options {}}} {
 
     # tracks, stretched over their vias and bridge
     set hw2 [expr {$m2_width / 2}]
-    foreach side {top bottom} {
-        set ys [expr {$side eq "top" ? $top_y : $bottom_y}]
+    dict for {channel ys} $tracks {
         dict for {net ty} $ys {
-            set xs [dict get $vias $side,$net]
+            set xs {}
+            if {[dict exists $vias $channel,$net]} {set xs [dict get $vias $channel,$net]}
             if {[dict exists $bridges $net]} {lappend xs [dict get $bridges $net]}
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
@@ -327,11 +324,13 @@ proc route::cell {name ports devices {options {}}} {
         }
     }
     set hw3 [expr {$m3_width / 2}]
-    set pins {}
+    set port_pins {}
     dict for {net bx} $bridges {
         set ys {}
-        if {[dict exists $top_y $net]} {lappend ys [dict get $top_y $net]}
-        if {[dict exists $bottom_y $net]} {lappend ys [dict get $bottom_y $net]}
+        foreach channel {bottom middle top} {
+            if {[dict exists $tracks $channel $net]} {lappend ys [dict get $tracks $channel $net]}
+        }
+        if {![llength $ys]} {error "port $net of $name has no device"}
         foreach ty $ys {square via2 $bx $ty $via2}
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2 / 2 - 10}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2 / 2 + 10}]
@@ -345,15 +344,96 @@ proc route::cell {name ports devices {options {}}} {
             box values [expr {$bx - $hw3}] $y1 [expr {$bx + $hw3}] $y2
             label $net c metal3
             port make [expr {[lsearch -exact $ports $net] + 1}]
-            lappend pins [list $net $bx $y1 $y2]
+            lappend port_pins [list $net $bx $y1 $y2]
         }
     }
-    foreach net $ports {
-        if {![dict exists $bridges $net]} {error "port $net of $name has no device"}
-    }
     save $name
-    return [dict create width $width bottom $cell_bottom top $cell_top pins $pins \
+    return [dict create width $width bottom $cell_bottom top $cell_top pins $port_pins \
         bottom_y $bottom_y bridges $bridges vias $vias]
+}
+
+# x places of one row: groups of one type, each opened by a body tap and given
+# another every few devices; a device whose gate strap would meet one of the
+# other row's (avoid) slides right. Items are {kind cell x nets gate_x inst}.
+proc route::place_row {row x avoid} {
+    variable ring_gap; variable device_gap; variable group_gap; variable tap_every
+    variable tap_gap; variable mcon; variable tap_half
+    set items {}
+    set prev ""
+    set count 0
+    set ymin -$tap_half
+    set ymax $tap_half
+    foreach dev $row {
+        lassign $dev inst cellname d g s b
+        set info [terminals $cellname]
+        set type [dict get $info type]
+        lassign [dict get $info extent] rx1 ry1 rx2 ry2
+        if {$type ne $prev} {
+            if {$prev ne ""} {set x [expr {$x + $group_gap}]}
+            set count 0
+        } else {
+            set x [expr {$x + ($type eq "r" ? $ring_gap : $device_gap)}]
+        }
+        if {$type ne "r" && $count % $tap_every == 0} {
+            set tx [expr {$x + $mcon / 2}]
+            if {$type eq "n"} {tap n $tx 0}
+            lappend items [list tap "" $tx $b "" ""]
+            set x [expr {$x + $mcon + $tap_gap}]
+        }
+        incr count
+        set prev $type
+        set gx [gate_x $info]
+        for {set tries 0} {$tries < 100} {incr tries} {
+            set clash 0
+            foreach ax $avoid {
+                if {abs($x - $rx1 + $gx - $ax) < 100} {set clash 1}
+            }
+            if {!$clash} break
+            incr x 20
+        }
+        set x [expr {$x - $rx1}]
+        lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst]
+        set ymin [expr {min($ymin, $ry1)}]
+        set ymax [expr {max($ymax, $ry2)}]
+        set x [expr {$x + $rx2}]
+    }
+    return [list $items $x $ymin $ymax]
+}
+
+proc route::gate_x {info} {
+    set gates [lsort -integer -index 0 [dict get $info gates]]
+    return [lindex $gates [expr {[llength $gates] / 2}] 0]
+}
+
+# pins of one placed device: {net x y channel kind}; flip -1 for the upper
+# row. The gate fingers are joined by a metal1 bar and strapped once.
+proc route::device_pins {cellname x y flip d g s b} {
+    variable strap
+    set info [terminals $cellname]
+    set resistor [expr {[dict get $info type] eq "r"}]
+    set outer [expr {$flip > 0 ? "bottom" : "top"}]
+    set pins {}
+    set i 0
+    foreach contact [dict get $info sd] {
+        lassign $contact xc yc
+        set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
+        lappend pins [list $net [expr {$x + $xc}] [expr {$y + $flip * $yc}] $outer sd]
+        incr i
+    }
+    set gates [lsort -integer -index 0 [dict get $info gates]]
+    set yc [lindex $gates 0 1]
+    set gy [expr {$y + $flip * $yc}]
+    if {[llength $gates] > 1} {
+        set h [expr {$strap / 2}]
+        rect metal1 [expr {$x + [lindex $gates 0 0] - $h}] [expr {$gy - $h}] \
+            [expr {$x + [lindex $gates end 0] + $h}] [expr {$gy + $h}]
+    }
+    lappend pins [list [expr {$resistor ? $d : $g}] [expr {$x + [gate_x $info]}] $gy middle gate]
+    if {$resistor} {
+        lassign [dict get $info extent] rx1 ry1
+        lappend pins [list $b [expr {$x + $rx1}] $ry1 bottom body]
+    }
+    return $pins
 }
 
 # MIM capacitors below a routed cell, each {instance top_net bottom_net w l};
@@ -412,7 +492,11 @@ proc route::caps {name shape caps floor} {
             set ty [dict get $tracks $net]
             rect metal3 [expr {$sx - $h3}] [expr {$join_y - $via3 / 2}] [expr {$sx + $h3}] [expr {$ty + $via2 / 2 + 10}]
             square via2 $sx $ty $via2
-            set vx [lindex [dict get $shape_vias bottom,$net] 0]
+            if {[dict exists $shape_vias bottom,$net]} {
+                set vx [lindex [dict get $shape_vias bottom,$net] 0]
+            } else {
+                set vx [dict get $shape bridges $net]
+            }
             rect metal2 [expr {min($sx, $vx) - 60}] [expr {$ty - 32}] [expr {max($sx, $vx) + 60}] [expr {$ty + 32}]
         }
         set x [expr {$cx - $bx1 + 400}]

@@ -197,7 +197,8 @@ if {"vernier_trim" in $cells} {
 }
 dict set shapes vernier_edge [route::cell vernier_edge [dict get $ports vernier_edge] $edge_devices \
     {right start}]
-set bias [route::cell vernier_bias [dict get $ports vernier_bias] $bias_devices]
+set bias [route::cell vernier_bias [dict get $ports vernier_bias] $bias_devices \
+    [list bottom [lsort -unique [concat {*}[lmap cap $bias_caps {lrange $cap 1 2}]]]]]
 dict set shapes vernier_bias $bias
 set floor [tcl::mathfunc::min {*}[lmap shape [dict values $shapes] {dict get $shape bottom}]]
 route::caps vernier_bias $bias $bias_caps $floor
