@@ -1,3 +1,4 @@
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VERNIER_LEAVES := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/vernier_*.sch))
 
