@@ -35,18 +35,18 @@ C {lab_pin.sym} 1180 0 0 0 {name=p114 lab=top}
 C {lab_pin.sym} 1220 30 0 0 {name=p115 lab=tail}
 C {lab_pin.sym} 1220 0 0 0 {name=p116 lab=vss}
 T {inverting input, auto-zeroed} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=p117 lab=d1}
 C {lab_pin.sym} 1580 0 0 0 {name=p118 lab=d1}
 C {lab_pin.sym} 1620 -30 0 0 {name=p119 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=p120 lab=vdd}
-T {lvt, headroom at 1.62 V} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for headroom, L=2 holds gain at high icmp} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=p121 lab=pre}
 C {lab_pin.sym} 1980 0 0 0 {name=p122 lab=d1}
 C {lab_pin.sym} 2020 -30 0 0 {name=p123 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=p124 lab=vdd}
-T {lvt, headroom at 1.62 V} 2040 40 0 0 0.2 0.2 {}
+T {lvt for headroom, L=2 holds gain at high icmp} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=p125 lab=pre}
 C {lab_pin.sym} -20 300 0 0 {name=p126 lab=az}
