@@ -6,6 +6,9 @@ vconv conv 0 {vdd}
 vramp ramp 0 0.2
 vdiff vin ramp 10m
 ctop top 0 1p
+* rtop gives the top plate a DC path, without which the operating point fell back to a transient.
+* Only capacitors join the plate to the gates, so rtop carries no current in the DC sweep.
+rtop top 0 1g
 
 xsampler vdd 0 vin ramp trk conv top sampler
 
