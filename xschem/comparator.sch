@@ -53,12 +53,12 @@ C {lab_pin.sym} -20 300 0 0 {name=p126 lab=az}
 C {lab_pin.sym} 20 330 0 0 {name=p127 lab=top}
 C {lab_pin.sym} 20 300 0 0 {name=p128 lab=vss}
 T {small to limit injection} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M8 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=p129 lab=pre}
 C {lab_pin.sym} 380 300 0 0 {name=p130 lab=az_b}
 C {lab_pin.sym} 420 270 0 0 {name=p131 lab=top}
 C {lab_pin.sym} 420 300 0 0 {name=p132 lab=vdd}
-T {lvt passes vcm at ss cold} 440 340 0 0 0.2 0.2 {}
+T {lvt passes vcm at ss cold, long and narrow for leakage at ff hot} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M9p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=p133 lab=az_b}
 C {lab_pin.sym} 780 300 0 0 {name=p134 lab=az}
