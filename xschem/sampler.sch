@@ -53,12 +53,12 @@ C {lab_pin.sym} -20 300 0 0 {name=p126 lab=conv}
 C {lab_pin.sym} 20 330 0 0 {name=p127 lab=bot}
 C {lab_pin.sym} 20 300 0 0 {name=p128 lab=vss}
 T {same as the track gate} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M6 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M6 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=p129 lab=ramp}
 C {lab_pin.sym} 380 300 0 0 {name=p130 lab=conv_b}
 C {lab_pin.sym} 420 270 0 0 {name=p131 lab=bot}
 C {lab_pin.sym} 420 300 0 0 {name=p132 lab=vdd}
-T {same as the track gate} 440 340 0 0 0.2 0.2 {}
+T {narrower than the track gate, its channel charge bows the ramp} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C1 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=p133 lab=top}
 C {lab_pin.sym} 800 330 0 0 {name=p134 lab=bot}
