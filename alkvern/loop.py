@@ -1,6 +1,7 @@
 """Loop gain of the ramp's boosted cascode by double injection in .ac."""
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -146,7 +147,6 @@ vin vin 0 0.7
 
 def cell_netlist():
     """The ramp cell's text: signoff's netlist file, or build/netlist by hand."""
-    import os
     path = Path(os.environ["SIGNOFF_NETLIST"]) if "SIGNOFF_NETLIST" in os.environ \
         else ngspice.ROOT / "build" / "netlist" / f"{CELL}.spice"
     if not path.exists():
