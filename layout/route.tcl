@@ -19,7 +19,7 @@ namespace eval route {
     variable channel_gap 120
     variable group_gap 200
     variable device_gap 60
-    variable tap_every 8
+    variable tap_reach 2000
     variable tap_half 100
     variable tap_gap 100
     variable well_margin 60
@@ -353,12 +353,13 @@ proc route::cell {name ports devices {options {}}} {
 }
 
 # x places of one row: groups of one type, each opened by a body tap and given
-# another every few devices; a device whose gate strap would meet one of the
+# another within every 10 um; a device whose gate strap would meet one of the
 # other row's (avoid) slides right. Items are {kind cell x nets gate_x inst}.
 proc route::place_row {row x avoid} {
-    variable ring_gap; variable device_gap; variable group_gap; variable tap_every
-    variable tap_gap; variable mcon; variable tap_half
+    variable ring_gap; variable device_gap; variable group_gap; variable tap_reach
+    variable tap_gap; variable mcon; variable tap_half; variable tap_reach
     set items {}
+    set last_tap $x
     set prev ""
     set count 0
     set ymin -$tap_half
@@ -374,8 +375,10 @@ proc route::place_row {row x avoid} {
         } else {
             set x [expr {$x + ($type eq "r" ? $ring_gap : $device_gap)}]
         }
-        if {$type ne "r" && $count % $tap_every == 0} {
+        # LU.2 and LU.3 want every diffusion within 15 um of a tap
+        if {$type ne "r" && ($count == 0 || $x + $rx2 - $rx1 - $last_tap > $tap_reach)} {
             set tx [expr {$x + $mcon / 2}]
+            set last_tap $tx
             if {$type eq "n"} {tap n $tx 0}
             lappend items [list tap "" $tx $b "" ""]
             set x [expr {$x + $mcon + $tap_gap}]

@@ -27,21 +27,23 @@ set lmin 0.15
 # delay latch, two stages, placed in the order listed: stage one, stage two,
 # then the head, so each line node's tracks stay inside its own stage
 set devices {}
-set tail_w 5;   set tail_l 0.5;  set tail_nf 4
+set tail_w 5;   set tail_l 0.5;  set tail_nf 1
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
-set en_n_w 0.84;      dev xm3 nfet_01v8 xa1 en0 xa2 vss $en_n_w $lmin
-set in_n_w 0.84;      dev xm2 nfet_01v8 a d xa1 vss $in_n_w $lmin
+set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
+set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
 set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
 set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
 set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
-set load_w 1.62; set load_l 1.5
+set load_w 1.0; set load_l 0.65
                       dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
 set in_p_w 1.0;       dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
 set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
 set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
 set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
-set out_p_w 1.68;     dev xm13 pfet_01v8 q a xb1 vdd $out_p_w $lmin
-set en_p_w 1.68;      dev xm14 pfet_01v8 xb1 en1 xb2 vdd $en_p_w $lmin
+set out_p_w 1.68; set out_p_l 0.35
+                      dev xm13 pfet_01v8_lvt q a xb1 vdd $out_p_w $out_p_l
+set en_p_w 1.68; set en_p_l 0.35
+                      dev xm14 pfet_01v8_lvt xb1 en1 xb2 vdd $en_p_w $en_p_l
 set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
 set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
 set tap2_p_w 0.42;    dev xm16 pfet_01v8 t1 q vdd vdd $tap2_p_w $lmin
@@ -49,33 +51,23 @@ set out_n_w 1.0;      dev xm12 nfet_01v8 q a vss vss $out_n_w $lmin
 set hold2_n_w 1.0;    dev xm20 nfet_01v8 q en1 kd vss $hold2_n_w $lmin
 set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
-                      dev xm22 nfet_01v8 vss q vss vss $load_w $load_l
-set head_w 5;   set head_l 0.5;  set head_nf 12
+set load2_w 1.2; set load2_l 1.8
+                      dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
+set head_w 5;   set head_l 0.5;  set head_nf 3
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
 
 # stop stage pair, in the same order
 set devices {}
                        dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
-set stop_on_n_w 0.84;  dev xm3 nfet_01v8 xa1 vdd xa2 vss $stop_on_n_w $lmin
-set stop_in_n_w 0.84;  dev xm2 nfet_01v8 p0 d xa1 vss $stop_in_n_w $lmin
+set stop_on_n_w 0.84;  dev xm3 nfet_01v8_lvt xa1 vdd xa2 vss $stop_on_n_w $lmin
+set stop_in_n_w 0.84;  dev xm2 nfet_01v8_lvt p0 d xa1 vss $stop_in_n_w $lmin
 set stop_in_p_w 1.0;   dev xm1 pfet_01v8 p0 d vdd vdd $stop_in_p_w $lmin
-set stop_out_p_w 1.68; dev xm6 pfet_01v8 p1 p0 xb1 vdd $stop_out_p_w $lmin
-set stop_on_p_w 1.68;  dev xm7 pfet_01v8 xb1 vss xb2 vdd $stop_on_p_w $lmin
+set stop_out_p_w 1.68; dev xm6 pfet_01v8_lvt p1 p0 xb1 vdd $stop_out_p_w $out_p_l
+set stop_on_p_w 1.68;  dev xm7 pfet_01v8_lvt xb1 vss xb2 vdd $stop_on_p_w $en_p_l
 set stop_out_n_w 1.0;  dev xm5 nfet_01v8 p1 p0 vss vss $stop_out_n_w $lmin
                        dev xm8 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set stop_devices $devices
-
-# stop-line trim load; the weights are repeated single fingers, because magic
-# extracts a two-finger gate with its source and drain joined as one finger
-set devices {}
-set trim_w 0.57
-foreach bit {0 1 2 3} {
-    for {set i 0} {$i < (1 << $bit)} {incr i} {
-        dev xm[expr {$bit + 1}]_$i nfet_01v8 sc$bit p sc$bit vss $trim_w $lmin
-    }
-}
-set trim_devices $devices
 
 # edge detector
 set devices {}
@@ -114,38 +106,71 @@ set stop_p_w 0.84;   dev xm29 pfet_01v8 stop stopn vdd vdd $stop_p_w $lmin
                      dev xm31 pfet_01v8 stopn stop vdd vdd $weak_w $weak_l
 set edge_devices $devices
 
-# starving bias
+# starving bias: a start and a stop branch, the diodes side by side and the
+# stop code's unit resistors in one array between dummies
 set devices {}
-set inv_w 0.42;       dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
-set feed_w 1;         dev xm3 nfet_01v8 r bias_en vbn vss $feed_w $lmin
-set diode_w 5;  set diode_l 0.5;  set diode_nf 4
-                      dev xm4 nfet_01v8_lvt vbn vbn vss vss $diode_w $diode_l $diode_nf
-set clamp_w 0.42;     dev xm5 nfet_01v8 vbn enb vss vss $clamp_w $lmin
-                      dev xm6 nfet_01v8_lvt vbp vbn vss vss $diode_w $diode_l $diode_nf
-                      dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
-set mirror_w 5; set mirror_l 0.5; set mirror_nf 12
-                      dev xm7 pfet_01v8_lvt vbp vbp vdd vdd $mirror_w $mirror_l $mirror_nf
-set off_w 0.42;       dev xm8 pfet_01v8 vbp bias_en vdd vdd $off_w $lmin
+set inv_w 0.42;        dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
+set clamp_w 0.42;      dev xm5 nfet_01v8 vbn_start enb vss vss $clamp_w $lmin
+                       dev xm15 nfet_01v8 vbn_stop enb vss vss $clamp_w $lmin
+set diode_w 5;  set diode_l 0.5
+                       dev xm6 nfet_01v8_lvt vbp_start vbn_start vss vss $diode_w $diode_l
+                       dev xm4 nfet_01v8_lvt vbn_start vbn_start vss vss $diode_w $diode_l
+                       dev xm14 nfet_01v8_lvt vbn_stop vbn_stop vss vss $diode_w $diode_l
+                       dev xm16 nfet_01v8_lvt vbp_stop vbn_stop vss vss $diode_w $diode_l
+                       dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
+set feed_w 2;          dev xm3 pfet_01v8 ta enb vdd vdd $feed_w $lmin
+set off_w 0.42;        dev xm8 pfet_01v8 vbp_start bias_en vdd vdd $off_w $lmin
+set mirror_w 5; set mirror_l 0.5; set mirror_nf 3
+                       dev xm7 pfet_01v8_lvt vbp_start vbp_start vdd vdd $mirror_w $mirror_l $mirror_nf
+                       dev xm17 pfet_01v8_lvt vbp_stop vbp_stop vdd vdd $mirror_w $mirror_l $mirror_nf
+                       dev xm18 pfet_01v8 vbp_stop bias_en vdd vdd $off_w $lmin
+                       dev xm9 pfet_01v8 s4 enb vdd vdd $feed_w $lmin
+set bypass_w 5; set bypass_l 0.35; set bypass_nf 8
+                       dev xm10 pfet_01v8_lvt s3 sc3 s4 vdd $bypass_w $bypass_l $bypass_nf
+                       dev xm11 pfet_01v8_lvt s2 sc2 s3 vdd $bypass_w $bypass_l $bypass_nf
+                       dev xm12 pfet_01v8_lvt s1 sc1 s2 vdd $bypass_w $bypass_l $bypass_nf
+                       dev xm13 pfet_01v8_lvt s0 sc0 s1 vdd $bypass_w $bypass_l $bypass_nf
 
-# the 66 um resistor is drawn as series segments to fit the row height
-set res_w 0.35; set res_l 66; set res_segments 6
-set seg_l [expr {double($res_l) / $res_segments}]
-set nodes [list vdd]
-for {set i 1} {$i < $res_segments} {incr i} {lappend nodes r_$i}
-lappend nodes r
-dev xr1_dummy_left res_high_po_0p35 vss vss - vss $res_w $seg_l
-for {set i 1} {$i <= $res_segments} {incr i} {
-    set a [lindex $nodes [expr {$i - 1}]]
-    set b [lindex $nodes $i]
-    if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
-    dev xr1_$i res_high_po_0p35 {*}$ends - vss $res_w $seg_l
+# series resistors, top and bottom heads alternating along each chain
+proc chain {prefix nodes w l} {
+    upvar devices devices
+    for {set i 1} {$i < [llength $nodes]} {incr i} {
+        set a [lindex $nodes [expr {$i - 1}]]
+        set b [lindex $nodes $i]
+        if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
+        dev ${prefix}_$i res_high_po_0p35 {*}$ends - vss $w $l
+    }
 }
-dev xr1_dummy_right res_high_po_0p35 vss vss - vss $res_w $seg_l
+proc chain_nodes {name from to count} {
+    set nodes [list $from]
+    for {set i 1} {$i < $count} {incr i} {lappend nodes ${name}_$i}
+    lappend nodes $to
+}
+
+# the long fixed resistors are cut so that they stand no taller than the diodes
+set res_w 0.35
+set start_res_l 77; set start_res_cuts 14
+chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
+
+set unit_l 2.1
+dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $unit_l
+set code_nodes {s4 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3 s2_1 s2_2 s2_3 s2 s1_1 s1 s0}
+for {set i 1} {$i < [llength $code_nodes]} {incr i} {
+    set a [lindex $code_nodes [expr {$i - 1}]]
+    set b [lindex $code_nodes $i]
+    if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
+    dev xr[expr {$i + 1}] res_high_po_0p35 {*}$ends - vss $res_w $unit_l
+}
+dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $unit_l
+
+set stop_res_l 53; set stop_res_cuts 10
+chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
 # filter capacitors below the bias row: {instance top_plate bottom_plate w l}
 set cap_w 10; set cap_l 10
-set bias_caps [list [list xc1 vbn vss $cap_w $cap_l] [list xc2 vdd vbp $cap_w $cap_l]]
+set bias_caps [list [list xc1 vbn_start vss $cap_w $cap_l] [list xc2 vdd vbp_start $cap_w $cap_l] \
+    [list xc3 vbn_stop vss $cap_w $cap_l] [list xc4 vdd vbp_stop $cap_w $cap_l]]
 
 # connectivity from the schematic
 proc read_subckts {file} {
@@ -191,10 +216,6 @@ dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dumm
     [list width $pitch]]
 dict set shapes vernier_stop_end [route::cell vernier_stop_end {vdd vss} [dummy_of $stop_devices] \
     [list width $pitch]]
-if {"vernier_trim" in $cells} {
-    dict set shapes vernier_trim [route::cell vernier_trim [dict get $ports vernier_trim] $trim_devices \
-        {left p}]
-}
 dict set shapes vernier_edge [route::cell vernier_edge [dict get $ports vernier_edge] $edge_devices \
     {right start}]
 set bias [route::cell vernier_bias [dict get $ports vernier_bias] $bias_devices \
@@ -204,29 +225,15 @@ set floor [tcl::mathfunc::min {*}[lmap shape [dict values $shapes] {dict get $sh
 route::caps vernier_bias $bias $bias_caps $floor
 
 # floor plan, left to right: each stop stage pair is followed by the latch
-# pair it clocks, so a stop node's tap to its latch lies inside its own link;
-# a dummy latch pair stands beside the lead stop pair for the same reason
-set order {xbias xedge end_stop_left end_latch_left xstoplead end_latch_lead}
+# pair it clocks, so a stop node's tap to its latch lies inside its own link,
+# and the crossed lead slices keep the same alternation
+set order {xbias xedge end_stop_left end_latch_left xleadstop xleadstart}
 for {set k 0} {$k < 10} {incr k} {lappend order xstop$k xlatch$k}
 lappend order end_stop_right end_latch_right
 
-# each trim load sits right after the stop stage that drives it
-set trims [lsearch -all -inline -exact -index 1 $instances vernier_trim]
-set slices {}
-foreach inst $order {
-    lappend slices $inst
-    set found [lsearch -exact -index 0 $instances $inst]
-    if {$found < 0 || [lindex $instances $found 1] ne "vernier_stop"} continue
-    foreach trim $trims {
-        if {[lindex $trim 2 1] in [lrange [lindex $instances $found 2] end-1 end]} {
-            lappend slices [lindex $trim 0]
-        }
-    }
-}
-
 set entries {}
 set placed {}
-foreach inst $slices {
+foreach inst $order {
     if {[string match end_* $inst]} {
         set cell [expr {[string match *latch* $inst] ? "vernier_latch_end" : "vernier_stop_end"}]
         lappend entries [list $inst $cell {vdd vdd vss vss}]
@@ -253,7 +260,7 @@ puts "vernier: [dict get $row width] x [expr {[dict get $row top] - [dict get $r
 
 # link lengths of both lines, metal4 then each metal3 bridge, in um
 foreach net [dict keys [dict get $row lengths]] {
-    if {[regexp {^(s|p|pl)\d+$} $net]} {
+    if {[regexp {^(s\d+|p\d+|l\d|lq)$} $net]} {
         set um [lmap length [dict get $row lengths $net] {format %.1f [expr {$length / 200.0}]}]
         puts "link $net: $um"
     }
