@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1600
-LEFT_END_UM = 420.0
+LEFT_END_UM = 260.0
 
 
 def render(view, box, width, height):

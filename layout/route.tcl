@@ -1,6 +1,6 @@
-# Coordinates are Magic internal units (5 nm). Gates are strapped up to metal2
-# tracks above the device row and sources, drains and bodies down to tracks
-# below it; metal3 bridges join the two channels and metal4 joins the cells.
+# Coordinates are Magic internal units (5 nm). A cell has an n row below and a
+# flipped p row above a shared gate channel, with source and drain channels
+# outside; metal3 bridges join the channels and metal4 joins the cells.
 
 namespace eval route {
     variable strap 46
