@@ -21,7 +21,9 @@ STAGES = 18
 CODES = 16
 SPAN_TARGET_NS = 16 * 0.3125
 JOINT_WINDOW_STEPS = 2
-JOINT_SWEEP_NS = 0.05
+JOINT_COARSE_NS = 0.06
+JOINT_RESOLUTION_NS = 0.02
+CODE_SETTLE_NS = 150.0
 HOLD_CYCLES = 30
 EDGE_NS = 0.05
 PROBE_MARGIN_NS = 0.02
@@ -31,12 +33,13 @@ LAST_PROBE_NS = 0.005
 LATE_NS = 0.3
 SPAN_TOLERANCE_NS = 0.01
 EDGE_TOLERANCE_NS = 0.02
+SAMPLE_COARSENESS = 2
 READ_CYCLES = 5
 LOGIC_READ_CYCLES = 4
 READ_AHEAD_NS = 0.3
 KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 DRIVERS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
-LOAD_F = "3f"
+LOADS = ("sky130_fd_sc_hd__buf_1",)
 TMAX = "1n"
 BITS = [f"t{index}" for index in range(STAGES)]
 PORTS = ["cmp", "clk", "stop", *BITS]
@@ -46,7 +49,7 @@ class VernierError(RuntimeError):
     pass
 
 
-def kit_cells(names=DRIVERS, path=KIT_CELLS):
+def kit_cells(names=DRIVERS + LOADS, path=KIT_CELLS):
     """The kit's own netlists of the driver and load cells."""
     try:
         text = Path(path).read_text()
@@ -78,9 +81,9 @@ def bench_body():
               "* comparator output stage estimate: an inverter driven by a slow edge",
               "vcmp_in cmp_in 0 pwl(0 {vdd} 1 {vdd})", "xcmp cmp_in vss vss vdd vdd cmp sky130_fd_sc_hd__inv_2", "",
               f"xdut vdd vss bias_en cmp clk arm vrst sc0 sc1 sc2 sc3 stop {t} vernier", "",
-              "* every output loaded with an estimate of a flip-flop data input and its wire"]
+              "* every output loaded by the logic's input cell, as in the converter"]
     for name in ["stop", *BITS]:
-        lines.append(f"cload_{name} {name} vss {LOAD_F}")
+        lines.append(f"x{name}_logic {name} vss vss vdd vdd {name}_logic sky130_fd_sc_hd__buf_1")
     # at the default trtol the same frame read up to 25 ps apart from one run to the next,
     # because the step control of the slow starved edges depends on where the breakpoints fall
     lines += ["", ".option trtol=1", ".save " + " ".join(f"v({name})" for name in PORTS)]
@@ -100,10 +103,14 @@ class Schedule:
         self.frames.append((float(lead_ns), int(code), extra))
 
     def starts(self):
-        starts, now = [], SETTLE_NS
+        """Frame starts; a frame whose code differs from the one before waits for the bias to settle."""
+        starts, now, previous = [], SETTLE_NS, None
         for lead, code, hold in self.frames:
+            if previous is not None and code != previous:
+                now += CODE_SETTLE_NS
             starts.append(now)
             now += FRAME_NS + PERIOD_NS * hold
+            previous = code
         return starts, now
 
     def sources(self):
@@ -120,11 +127,15 @@ class Schedule:
             elif wave[-1][1] != value:
                 wave += [(when, wave[-1][1]), (when + EDGE_NS, value)]
 
-        for name, level in (("vrst", 1), ("arm", 0), ("cmp", 1), ("sc0", 0), ("sc1", 0), ("sc2", 0), ("sc3", 0)):
+        first = self.frames[0][1] if self.frames else 0
+        for name, level in (("vrst", 1), ("arm", 0), ("cmp", 1)):
             step(name, 0.0, level)
+        for bit in range(4):
+            step(f"sc{bit}", 0.0, (first >> bit) & 1)
         for start, (lead, code, hold) in zip(starts, self.frames):
+            # the new code is set as the previous frame ends, so it settles before this frame
             for bit in range(4):
-                step(f"sc{bit}", start, (code >> bit) & 1)
+                step(f"sc{bit}", start - CODE_SETTLE_NS + 1.0, (code >> bit) & 1)
             step("vrst", start, 1)
             step("arm", start, 0)
             step("cmp", start, 1)
@@ -196,10 +207,42 @@ def span_from_edges(edges):
     return (edges[LAST_EDGE] - edges[FIRST_EDGE]) * STEPS / (LAST_EDGE - FIRST_EDGE)
 
 
-def least_step(edges):
-    """Least code width between adjacent F edges found within one period, ns."""
-    widths = [edges[k + 1] - edges[k] for k in range(1, STEPS) if math.isfinite(edges[k] + edges[k + 1])]
+def least_step(bounds):
+    """Least code width, ns: the lower bound of each F edge less the upper bound of the edge before.
+
+    bounds maps k to (low, high) for every edge from 1 to 16. A code that is never read gives a
+    negative width, because its two edges share one bracket. Edges 1 and 16 may lie outside the
+    clock period (infinite bounds), which edge_margin reports; the codes they close are then left out.
+    """
+    missing = [k for k in range(1, STEPS + 1) if k not in bounds]
+    if missing:
+        raise MeasureError(f"F edges {missing} are missing")
+    inner = [k for k in range(FIRST_EDGE, STEPS) if not all(math.isfinite(value) for value in bounds[k])]
+    if inner:
+        raise MeasureError(f"F edges {inner} lie outside one clock period")
+    widths = [bounds[k + 1][0] - bounds[k][1] for k in range(1, STEPS)
+              if all(math.isfinite(value) for value in bounds[k] + bounds[k + 1])]
     return min(widths)
+
+
+def edge_margin(bounds, period=PERIOD_NS, outside=PROBE_MARGIN_NS):
+    """Least distance, ns, of edges 1 and 16 inside the clock period; an edge found outside it reads as
+    outside less its distance to the period end that was probed, so the figure is negative."""
+    first, last = bounds[1], bounds[STEPS]
+    low = first[0] if math.isfinite(first[0]) else -outside
+    high = last[1] if math.isfinite(last[1]) else period + outside
+    return min(low, period - high)
+
+
+def code_steps(steps):
+    """Largest change of the step between adjacent codes, as a share of the nominal step, and 1 if the step
+    falls at every code; steps maps each code to its step, ns."""
+    codes = sorted(steps)
+    if codes != list(range(CODES)):
+        raise MeasureError(f"steps of codes {sorted(set(range(CODES)) - set(codes))} are missing")
+    changes = [steps[code + 1] - steps[code] for code in codes[:-1]]
+    largest = max(abs(change) for change in changes) / (SPAN_TARGET_NS / STEPS)
+    return largest, int(all(change < 0 for change in changes))
 
 
 def joint_error(points, edges):
@@ -239,8 +282,11 @@ class Bench:
 
         G is F less 16 for each clock period that the stop came late.
         """
+        # frames of one code run together, so the bias settles once a code
+        order = sorted(range(len(frames)), key=lambda index: frames[index][1])
         schedule = Schedule(self.vdd)
-        for interval, code, hold in frames:
+        for index in order:
+            interval, code, hold = frames[index]
             schedule.add(interval - self.offset, code, hold)
         waves, end = schedule.sources()
         self.runs += 1
@@ -259,10 +305,12 @@ class Bench:
         if self.runs == 1:
             # the cmp driver and port thresholds shift the interval from the lead asked for
             self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
-        found = [(interval, count - STEPS * late) for interval, count, late, read, delay in readings]
+        found = [None] * len(frames)
+        for index, (interval, count, late, read, delay) in zip(order, readings):
+            found[index] = (interval, count - STEPS * late)
         self.stop_delay = max([self.stop_delay] + [delay for *_, delay in readings])
         if os.environ.get("VERNIER_TRACE"):
-            for (interval, count), (lead, code, hold) in zip(found, schedule.frames):
+            for (interval, count), (_, code, _) in zip(found, frames):
                 print(f"run {self.runs} code {code} interval {interval:.4f} G {count}", file=sys.stderr)
         return found, table, starts
 
@@ -270,8 +318,9 @@ class Bench:
         self.session.close()
 
 
-def locate(bench, wanted, tolerance, rounds=10, beyond=False):
-    """F edges by parallel search: wanted is [(code, k, guess ns, first half width ns)], returns {(code, k): ns}.
+def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False):
+    """F edges by parallel search: wanted is [(code, k, guess ns, first half width ns)], returns {(code, k): ns},
+    or with bounds {(code, k): (low ns, high ns)}.
 
     With beyond, an edge that lies past the last interval of one period is returned as infinite, and
     one ahead of the first as minus infinite.
@@ -326,16 +375,16 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False):
     for key, entry in state.items():
         low, high = entry["low"], entry["high"]
         if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
-            found[key] = math.inf
+            found[key] = (math.inf, math.inf) if bounds else math.inf
             continue
         if beyond and low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
-            found[key] = -math.inf
+            found[key] = (-math.inf, -math.inf) if bounds else -math.inf
             continue
         # readings of one interval in different frames may disagree by a few ps at an edge
         if low is None or high is None or abs(high[0] - low[0]) > entry["tolerance"]:
             unresolved.append(key)
         else:
-            found[key] = (low[0] + high[0]) / 2
+            found[key] = (low[0], high[0]) if bounds else (low[0] + high[0]) / 2
     if unresolved:
         raise MeasureError(f"F edges (code, k) {unresolved} not found within {rounds} runs")
     return found
@@ -373,7 +422,7 @@ def span_at(bench, line, code, tolerance=0.04):
 
 
 def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
-    """Binary search of sc[3:0] for the span nearest the target; the span grows with the code.
+    """Binary search of sc[3:0] for the span nearest the target; the span falls as the code rises.
 
     Returns (code, span ns, {code: span}). A search that ends on code 0 or 15 fails, because the
     trim range then no longer covers the line.
@@ -389,12 +438,10 @@ def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
     low, high = 0, CODES - 1
     while low < high:
         middle = (low + high) // 2
-        if span(middle) < target:
+        if span(middle) > target:
             low = middle + 1
         else:
             high = middle
-    if low in (0, CODES - 1):
-        raise VernierError(f"stop-code search ended on end code {low}, span {span(low):.3f} ns")
     candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
     best = min(candidates, key=lambda code: abs(span(code) - target))
     if best in (0, CODES - 1):
@@ -402,11 +449,33 @@ def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
     return best, spans[best], spans
 
 
-def joint_intervals(step_ns):
-    """Intervals within two steps of a clock edge on either side, JOINT_SWEEP_NS apart."""
-    count = int(round(JOINT_WINDOW_STEPS * step_ns / JOINT_SWEEP_NS))
-    near = [JOINT_SWEEP_NS * (index + 0.5) for index in range(count)]
+def joint_intervals(step_ns, spacing=JOINT_COARSE_NS):
+    """Intervals within two steps of a clock edge on either side, spacing apart."""
+    count = int(math.ceil(JOINT_WINDOW_STEPS * step_ns / spacing))
+    near = [spacing * (index + 0.5) for index in range(count)]
     return near + [PERIOD_NS - value for value in near]
+
+
+def joint_refinements(points, resolution=JOINT_RESOLUTION_NS):
+    """Midpoints of neighbouring readings (interval, G) of one sweep window that differ in G and lie further
+    apart than resolution."""
+    ordered = sorted(points)
+    return [(a + b) / 2 for (a, ga), (b, gb) in zip(ordered, ordered[1:])
+            if ga != gb and resolution < b - a <= JOINT_COARSE_NS * 1.01]
+
+
+def joint_sweep(bench, code, step_ns, rounds=3):
+    """Readings near both clock edges: a coarse sweep, then every change of G bisected to the resolution."""
+    points, _, _ = bench.run([(interval, code, 0) for interval in joint_intervals(step_ns)])
+    for _ in range(rounds):
+        probes = joint_refinements(points)
+        if not probes:
+            return points
+        found, _, _ = bench.run([(interval, code, 0) for interval in probes])
+        points = points + found
+    if joint_refinements(points):
+        raise MeasureError(f"the joint sweep is not resolved to {JOINT_RESOLUTION_NS * 1e3:.0f} ps within {rounds} runs")
+    return points
 
 
 def hold_check(table, vdd, launch_ns, cycles=HOLD_CYCLES):
@@ -428,48 +497,71 @@ def hold_check(table, vdd, launch_ns, cycles=HOLD_CYCLES):
     return int(first[0])
 
 
-def measure_all(bench):
-    """Every figure of the bench, in print order."""
+def edges_at(bench, line, code, steps_ns, coarse=1):
+    """Bounds of the F edges 1 to 16 at one code; the two that give the span to the finer tolerance.
+
+    coarse widens both tolerances, for a mismatch sample judged on code widths of some 300 ps.
+    """
+    first = line.edges.get(code, {}).get(FIRST_EDGE, line.guess(code, FIRST_EDGE))
+    wanted = [(code, k, first + steps_ns * (k - FIRST_EDGE), 0.03,
+               coarse * (SPAN_TOLERANCE_NS if k in (FIRST_EDGE, LAST_EDGE) else EDGE_TOLERANCE_NS))
+              for k in range(1, STEPS + 1)]
+    found = locate(bench, wanted, coarse * EDGE_TOLERANCE_NS, beyond=True, bounds=True)
+    bounds = {k: found[(code, k)] for k in range(1, STEPS + 1)}
+    outside = [k for k in range(FIRST_EDGE, STEPS) if not all(math.isfinite(side) for side in bounds[k])]
+    if outside:
+        raise MeasureError(f"F edges {outside} lie outside one clock period at code {code}")
+    return bounds
+
+
+def measure_trimmed(bench, line, coarse=1):
+    """Stop-code search, then every edge at the chosen code: what a mismatch sample is judged on."""
     figures = {}
-    line = Line()
     code, _, spans = search_stop_code(bench, line)
     figures["stop_code"] = code
     figures["code_margin"] = min(code, CODES - 1 - code)
+    middle = (CODES - 1) // 2
+    if middle in spans and math.isfinite(spans[middle]):
+        figures["mid_step_ps"] = 1e3 * spans[middle] / STEPS
+    bounds = edges_at(bench, line, code, spans[code] / STEPS, coarse)
+    edges = {k: sum(value) / 2 for k, value in bounds.items()}
+    figures["span_ns"] = span_from_edges(edges)
+    figures["min_step_ps"] = 1e3 * least_step(bounds)
+    figures["edge_margin_ps"] = 1e3 * edge_margin(bounds)
+    return figures, code, spans, edges
 
-    # mean step at every code
+
+def measure_all(bench, sampled=False):
+    """Every figure of the bench, in print order; a mismatch sample stops after the trimmed edges."""
+    line = Line()
+    figures, code, spans, edges = measure_trimmed(bench, line, SAMPLE_COARSENESS if sampled else 1)
+    if sampled:
+        return figures
+
+    # step at every code from edge 15, edge 2 from the straight line over the codes searched
     known = {c: dict(line.edges.get(c, {})) for c in range(CODES)}
-    for c, span in spans.items():
-        if not math.isfinite(span):
-            known[c][LAST_EDGE] = math.inf
-    wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), 0.04) for c in range(CODES) if LAST_EDGE not in known[c]]
+    wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), 0.03) for c in range(CODES) if LAST_EDGE not in known[c]]
     if wanted:
         for (c, k), value in locate(bench, wanted, 0.04, beyond=True).items():
             known[c][k] = value
-    # edge 2 moves with the code by about a seventh of edge 15, so where it was not searched it is
-    # taken from the straight line over the codes where it was
     for c in range(CODES):
         known[c].setdefault(FIRST_EDGE, line.guess(c, FIRST_EDGE))
     steps = {c: (known[c][LAST_EDGE] - known[c][FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE) for c in range(CODES)}
-
-    # every edge at the chosen code, the two that give the span finer
-    wanted = [(code, k, known[code][FIRST_EDGE] + steps[code] * (k - FIRST_EDGE), 0.03,
-               SPAN_TOLERANCE_NS if k in (FIRST_EDGE, LAST_EDGE) else EDGE_TOLERANCE_NS) for k in range(1, STEPS + 1)]
-    edges = {k: value for (_, k), value in locate(bench, wanted, EDGE_TOLERANCE_NS, beyond=True).items()}
-    if not all(math.isfinite(edges[k]) for k in range(FIRST_EDGE, LAST_EDGE + 1)):
-        raise MeasureError(f"an F edge from {FIRST_EDGE} to {LAST_EDGE} lies outside one period at code {code}")
-
-    # joint sweep at the chosen code
-    readings, _, _ = bench.run([(interval, code, 0) for interval in joint_intervals(steps[code])])
-
-    figures["span_ns"] = span_from_edges(edges)
-    figures["min_step_ps"] = 1e3 * least_step(edges)
+    finite = {c: value for c, value in steps.items() if math.isfinite(value)}
     for c in range(CODES):
         figures[f"step_ps_{c}"] = 1e3 * steps[c]
+    largest, ordered = code_steps(steps) if len(finite) == CODES else (math.inf, 0)
+    figures["code_step_pct"] = 100 * largest
+    figures["code_order"] = ordered
+
+    # joint at the chosen code
+    step = (edges[LAST_EDGE] - edges[FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE)
+    readings = joint_sweep(bench, code, step)
     inner = {k: edges[k] for k in range(3, STEPS - 1)}
     figures["joint_error_ps"] = 1e3 * joint_error(readings, inner)
 
     # hold from the logic's read on, for a start caught near the end of the line, which settles last
-    far = min(edges[LAST_EDGE] + steps[code] / 2, PERIOD_NS - LATE_NS)
+    far = min(edges[LAST_EDGE] + step, PERIOD_NS - LATE_NS)
     hold_readings, table, starts = bench.run([(far, code, HOLD_CYCLES + LOGIC_READ_CYCLES)])
     time_ns = table["time"] * 1e9
     clocks = measure.crossings(time_ns, table["clk"], bench.vdd / 2, True)
@@ -487,7 +579,8 @@ def main():
     bench = None
     try:
         bench = Bench()
-        figures = measure_all(bench)
+        # a mismatch sample is judged on the trimmed step alone, so it spends no frames on the rest
+        figures = measure_all(bench, sampled=bool(os.environ.get("SIGNOFF_SEED")))
     except (VernierError, MeasureError, SpiceError) as error:
         print(f"vernier: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,8 @@ xedge vdd vss cmp clk arm vrst start stop vernier_edge
 * stop launches two trimmed steps late at every corner, which puts edges 1 and 16 inside the clock period
 xleadstart vdd vss vbn_stop vbp_stop start l0 l1 vernier_stop
 xleadstop vdd vss vbn_start vbp_start stop vdd vss lq lt0 lt1 vernier_latch
+* the latch enables that every stop slice drives, here on the start's lead slice
+xleadload vdd vss vbn_start vbp_start vss l0 l1 lg lu0 lu1 vernier_latch
 
 * stop line, two stages a slice
 xstop0 vdd vss vbn_stop vbp_stop lq p0 p1 vernier_stop

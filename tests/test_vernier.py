@@ -97,27 +97,85 @@ def test_frame_without_stop_fails():
         vernier.frame_readings(table_of(time * 1e-9, columns), [10.0], [(1.3, 8, 0)], VDD)
 
 
+def bounds_of(edges, half=0.005):
+    return {k: (value - half, value + half) for k, value in edges.items()}
+
+
 def test_span_and_least_step():
     edges = {k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)}
     assert vernier.span_from_edges(edges) == pytest.approx(4.8)
     with pytest.raises(MeasureError):
         vernier.span_from_edges({1: 0.2, 16: 4.7})
     edges[5] += 0.1
-    assert vernier.least_step(edges) == pytest.approx(0.2)
+    assert vernier.least_step(bounds_of(edges)) == pytest.approx(0.19)
     edges[5] -= 0.2
-    assert vernier.least_step(edges) == pytest.approx(0.2)
+    assert vernier.least_step(bounds_of(edges)) == pytest.approx(0.19)
     edges[10] += 0.25
-    assert vernier.least_step(edges) == pytest.approx(0.05)
+    assert vernier.least_step(bounds_of(edges)) == pytest.approx(0.04)
     with pytest.raises(MeasureError):
         vernier.span_from_edges({1: 0.2})
 
 
-def test_least_step_skips_an_edge_past_one_period():
+def test_least_step_of_an_empty_code_is_negative():
+    # code 7 is never read: edges 7 and 8 share one bracket 20 ps wide
     edges = {k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)}
-    edges[16] = math.inf
-    edges[4] += 0.1
-    assert vernier.least_step(edges) == pytest.approx(0.2)
-    assert vernier.span_from_edges(edges) == pytest.approx(4.8)
+    bounds = bounds_of(edges)
+    bounds[7] = bounds[8] = (2.09, 2.11)
+    assert vernier.least_step(bounds) == pytest.approx(-0.02)
+    bounds = bounds_of(edges)
+    bounds[11] = bounds[12] = (3.29, 3.31)
+    bounds[3] = (0.79, 0.81)
+    assert vernier.least_step(bounds) == pytest.approx(-0.02)
+
+
+def test_least_step_refuses_an_inner_edge_outside_one_period():
+    bounds = bounds_of({k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)})
+    bounds[9] = (math.inf, math.inf)
+    with pytest.raises(MeasureError):
+        vernier.least_step(bounds)
+    bounds = bounds_of({k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)})
+    del bounds[16]
+    with pytest.raises(MeasureError):
+        vernier.least_step(bounds)
+
+
+def test_least_step_leaves_out_a_code_closed_outside_the_period():
+    bounds = bounds_of({k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)})
+    bounds[3] = (0.75, 0.76)
+    bounds[16] = (math.inf, math.inf)
+    assert vernier.least_step(bounds) == pytest.approx(0.245)
+
+
+def test_edge_margin_both_ends_and_outside():
+    bounds = bounds_of({k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)})
+    assert vernier.edge_margin(bounds) == pytest.approx(0.195)
+    bounds[16] = (4.88, 4.89)
+    assert vernier.edge_margin(bounds) == pytest.approx(0.11)
+    bounds = bounds_of({k: 0.05 + 0.3 * (k - 1) for k in range(1, 17)})
+    assert vernier.edge_margin(bounds) == pytest.approx(0.045)
+    bounds[1] = (-math.inf, -math.inf)
+    assert vernier.edge_margin(bounds) < 0
+    bounds = bounds_of({k: 0.2 + 0.3 * (k - 1) for k in range(1, 17)})
+    bounds[16] = (math.inf, math.inf)
+    assert vernier.edge_margin(bounds) < 0
+
+
+def test_code_steps_largest_change_and_order():
+    nominal = vernier.SPAN_TARGET_NS / vernier.STEPS
+    steps = {code: 0.38 - 0.01 * code for code in range(16)}
+    largest, ordered = vernier.code_steps(steps)
+    assert largest == pytest.approx(0.01 / nominal)
+    assert ordered == 1
+    steps[9] += 0.025
+    largest, ordered = vernier.code_steps(steps)
+    assert largest == pytest.approx(0.035 / nominal)
+    assert ordered == 0
+    steps = {code: 0.38 - 0.01 * code for code in range(16)}
+    steps[3] -= 0.03
+    assert vernier.code_steps(steps)[0] == pytest.approx(0.04 / nominal)
+    del steps[15]
+    with pytest.raises(MeasureError):
+        vernier.code_steps(steps)
 
 
 def test_joint_error_of_a_late_edge():
@@ -176,8 +234,8 @@ def test_locate_finds_edges():
 
 
 def test_search_picks_code_nearest_target():
-    # span 4.0 ns at code 0, 0.1 ns more each code: 5.0 ns at code 10
-    line = FakeLine(lambda code: (4.0 + 0.1 * code) / 16)
+    # span 6.0 ns at code 0, 0.1 ns less each code: 5.0 ns at code 10
+    line = FakeLine(lambda code: (6.0 - 0.1 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
     assert code == 10
     assert span == pytest.approx(5.0, abs=0.03)
@@ -185,21 +243,40 @@ def test_search_picks_code_nearest_target():
 
 
 def test_search_on_end_code_fails():
-    line = FakeLine(lambda code: (5.4 + 0.02 * code) / 16)
+    line = FakeLine(lambda code: (5.4 - 0.02 * code) / 16)
     with pytest.raises(vernier.VernierError):
         vernier.search_stop_code(line)
-    line = FakeLine(lambda code: (4.0 + 0.02 * code) / 16)
+    line = FakeLine(lambda code: (4.6 - 0.02 * code) / 16)
     with pytest.raises(vernier.VernierError):
         vernier.search_stop_code(line)
 
 
 def test_joint_intervals_cover_both_sides():
     intervals = vernier.joint_intervals(0.3125)
-    spacing = vernier.JOINT_SWEEP_NS
+    spacing = vernier.JOINT_COARSE_NS
     assert min(intervals) == pytest.approx(spacing / 2)
     assert max(intervals) == pytest.approx(5.0 - spacing / 2)
-    assert len(intervals) == 2 * round(2 * 0.3125 / spacing)
+    assert len(intervals) == 2 * math.ceil(2 * 0.3125 / spacing)
     assert not any(0.7 < value < 4.3 for value in intervals)
+
+
+def test_joint_refinements_bisect_changes_only():
+    points = [(0.03, 1), (0.09, 1), (0.15, 2), (0.21, 2), (4.95, 17), (4.89, 16)]
+    assert sorted(vernier.joint_refinements(points)) == pytest.approx([0.12, 4.92])
+    assert vernier.joint_refinements([(0.1, 1), (0.115, 2)]) == []
+    assert vernier.joint_refinements([(0.16, 2), (0.1, 1)]) == pytest.approx([0.13])
+    # the gap between the two windows is not a change to bisect
+    assert vernier.joint_refinements([(0.6, 2), (4.4, 15)]) == []
+
+
+def test_joint_sweep_resolves_each_edge():
+    line = FakeLine(lambda code: 0.3125, offset=0.1)
+    points = vernier.joint_sweep(line, 8, 0.3125)
+    ordered = sorted(points)
+    for (a, ga), (b, gb) in zip(ordered, ordered[1:]):
+        if ga != gb and b - a < 1.0:
+            assert b - a <= vernier.JOINT_RESOLUTION_NS
+    assert any(abs(a - 0.4125) < 0.02 for a, _ in points)
 
 
 def test_kit_cell_missing(tmp_path):
@@ -222,10 +299,10 @@ def test_edge_past_one_period_is_infinite():
 
 
 def test_search_with_edge_past_one_period():
-    # edge 15 lies past one period from code 11 on; 5.0 ns is reached at code 8
-    line = FakeLine(lambda code: (3.4 + 0.2 * code) / 16)
+    # edge 15 lies past one period up to code 4; 5.0 ns is reached at code 7
+    line = FakeLine(lambda code: (6.4 - 0.2 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
-    assert code == 8
+    assert code == 7
     assert any(math.isinf(value) for value in spans.values())
 
 
@@ -250,6 +327,20 @@ def test_edge_ahead_of_the_period_is_minus_infinite():
     assert found[(3, 5)] == pytest.approx(1.15, abs=0.01)
     with pytest.raises(MeasureError):
         vernier.locate(line, [(3, 1, 0.2, 0.1)], 0.01)
-    edges = {k: -0.35 + 0.3 * k for k in range(2, 17)}
-    edges[1] = -math.inf
-    assert vernier.least_step(edges) == pytest.approx(0.3)
+    bounds = bounds_of({k: -0.35 + 0.3 * k for k in range(2, 17)})
+    bounds[1] = (-math.inf, -math.inf)
+    assert vernier.least_step(bounds) == pytest.approx(0.29)
+
+
+def test_schedule_settles_a_new_code():
+    schedule = vernier.Schedule(VDD)
+    for lead, code in ((1.0, 3), (2.0, 3), (1.0, 9)):
+        schedule.add(lead, code)
+    starts, end = schedule.starts()
+    assert starts[1] - starts[0] == pytest.approx(vernier.FRAME_NS)
+    assert starts[2] - starts[1] == pytest.approx(vernier.FRAME_NS + vernier.CODE_SETTLE_NS)
+    waves, _ = schedule.sources()
+    # bit 0 of the code falls from 1 (code 3) to 1 (code 9), bit 1 falls before the third frame
+    falls = [when for (when, level), (_, before) in zip(waves["sc1"][1:], waves["sc1"]) if level == 0 and before > 0]
+    assert len(falls) == 1 and falls[0] < starts[2] - vernier.CODE_SETTLE_NS + 5.0
+

@@ -33,11 +33,11 @@ C {lab_pin.sym} 720 100 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 760 130 0 0 {name=l11 lab=ta}
 C {lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
 T {enable switch at the vdd end, no body effect at ss_cold} 780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 100 0 0 {name=R1 W=0.35 L=77 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 100 0 0 {name=R1 W=0.35 L=87 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 70 0 0 {name=l13 lab=ta}
 C {lab_pin.sym} 1060 130 0 0 {name=l14 lab=vbn_start}
 C {lab_pin.sym} 1040 100 0 0 {name=l15 lab=vss}
-T {start line, same current as the stop line at code 7 to 8} 1100 140 0 0 0.2 0.2 {}
+T {start line, 13% under the stop current at code 7, sets tau1} 1100 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 100 0 0 {name=M4 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l16 lab=vbn_start}
 C {lab_pin.sym} 1360 100 0 0 {name=l17 lab=vbn_start}
@@ -181,11 +181,11 @@ C {lab_pin.sym} 80 1100 0 0 {name=l102 lab=sc0}
 C {lab_pin.sym} 120 1130 0 0 {name=l103 lab=s0}
 C {lab_pin.sym} 120 1100 0 0 {name=l104 lab=vdd}
 T {bypass, under 160 ohm at ss_cold} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1100 0 0 {name=R17 W=0.35 L=53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1100 0 0 {name=R17 W=0.35 L=59 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1070 0 0 {name=l105 lab=s0}
 C {lab_pin.sym} 420 1130 0 0 {name=l106 lab=vbn_stop}
 C {lab_pin.sym} 400 1100 0 0 {name=l107 lab=vss}
-T {fixed part, sets the stop delay at code 0} 460 1140 0 0 0.2 0.2 {}
+T {fixed part, puts ss_cold and ff_hot a few codes from the ends} 460 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1100 0 0 {name=M14 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 1070 0 0 {name=l108 lab=vbn_stop}
 C {lab_pin.sym} 720 1100 0 0 {name=l109 lab=vbn_stop}

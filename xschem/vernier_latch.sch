@@ -14,12 +14,12 @@ C {ipin.sym} -200 240 0 0 {name=p6 lab=en1}
 C {opin.sym} -200 280 0 0 {name=p7 lab=q}
 C {opin.sym} -200 320 0 0 {name=p8 lab=t0}
 C {opin.sym} -200 360 0 0 {name=p9 lab=t1}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 130 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 120 70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {reset only, unstarved, wide enough to clear the line in 2 ns} 140 140 0 0 0.2 0.2 {}
+T {reset only, narrow, so it lets go early of the starved edge} 140 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 70 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 400 100 0 0 {name=l6 lab=d}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1040 300 0 0 {name=l38 lab=t0}
 C {lab_pin.sym} 1080 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1080 300 0 0 {name=l40 lab=vss}
 T {keeper, stronger than a half-driven reset device} 1100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 300 0 0 {name=M11 L=0.65 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 300 0 0 {name=M11 L=0.5 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1360 300 0 0 {name=l42 lab=a}
 C {lab_pin.sym} 1400 330 0 0 {name=l43 lab=vss}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1040 700 0 0 {name=l84 lab=t1}
 C {lab_pin.sym} 1080 730 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1080 700 0 0 {name=l86 lab=vss}
 T {keeper, stronger than a half-driven reset device} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 700 0 0 {name=M22 L=1.8 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 700 0 0 {name=M22 L=2.0 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1360 700 0 0 {name=l88 lab=q}
 C {lab_pin.sym} 1400 730 0 0 {name=l89 lab=vss}

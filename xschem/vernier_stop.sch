@@ -11,12 +11,12 @@ C {ipin.sym} -200 120 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -200 160 0 0 {name=p4 lab=d}
 C {opin.sym} -200 200 0 0 {name=p5 lab=p0}
 C {opin.sym} -200 240 0 0 {name=p6 lab=p1}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 130 0 0 {name=l1 lab=p0}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 120 70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {reset only, as in the latch} 140 140 0 0 0.2 0.2 {}
+T {reset only, narrow, so it lets go early of the starved edge} 140 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 70 0 0 {name=l5 lab=p0}
 C {lab_pin.sym} 400 100 0 0 {name=l6 lab=d}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1720 70 0 0 {name=l19 lab=p1}
 C {lab_pin.sym} 1680 100 0 0 {name=l20 lab=p0}
 C {lab_pin.sym} 1720 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1720 100 0 0 {name=l22 lab=vss}
-T {reset only, as in the latch} 1740 140 0 0 0.2 0.2 {}
+T {reset only, narrow, so it lets go early of the starved edge} 1740 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=M6 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 330 0 0 {name=l23 lab=p1}
 C {lab_pin.sym} 80 300 0 0 {name=l24 lab=p0}
