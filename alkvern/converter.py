@@ -23,6 +23,9 @@ CONTROLS = ["trk", "az", "conv", "ramp_rst", "arm", "vrst", "bias_en"]
 RAMP_CODE = [f"rc{bit}" for bit in range(5)]
 STOP_CODE = [f"sc{bit}" for bit in range(4)]
 THERMOMETER = [f"t{bit}" for bit in range(18)]
+SAVED = ["i(vdd)", "v(xcore.top)", "v(xcore.vcm)", "v(xcore.cmp)", "v(arm)", "v(az)", "v(trk)", "v(clk)"]
+SOLVER = "klu xtrtol=7 method=gear"
+STEP_NS = 0.5
 REPORT = re.compile(r"^conversion raw=(\d+) data=(\d+) at=([0-9.]+)\s*$")
 ADDRESS = {"ramp": 0, "stop": 1, "offset": 2, "gain": 3}
 
@@ -99,7 +102,7 @@ def writes_pwl(words):
     return lines
 
 
-def body(volts, stop_code, ramp_code, logic, cells):
+def body(volts, stop_code, ramp_code, logic, cells, options=SOLVER):
     """Bench around alkvern_core: supplies, clock, input, trim writes, logic and its bridges."""
     analog_in = ["clk_logic", "rst_n", "en", "we", "waddr1", "waddr0", *bus("wdata", 14),
                  "stop_logic", *[f"{name}_logic" for name in reversed(THERMOMETER)]]
@@ -148,10 +151,11 @@ def body(volts, stop_code, ramp_code, logic, cells):
         f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
         f"abridge_out [{' '.join(driven)}] [{' '.join(name[2:] + '_drive' for name in driven)}] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        ".save i(vdd)",
+        ".save " + " ".join(SAVED),
         "",
-        "* code models would cut trtol to 1, which triples the run time; KLU halves it again",
-        ".option klu xtrtol=7",
+        "* code models would cut trtol to 1, which triples the run time, and KLU halves it again",
+        "* gear integration keeps trapezoidal ringing off the fast logic edges at the 0.5 ns step",
+        f".option {options}",
         *[f"x{name[2:]}_buffer {name[2:]}_drive vss vss vdd vdd {name[2:]} sky130_fd_sc_hd__buf_2" for name in driven],
     ]
     return "\n".join(lines)
@@ -169,15 +173,16 @@ def reports(text):
     return found
 
 
-def run(volts, stop_code, ramp_code, folder, extra_ns=150.0):
+def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, options=SOLVER):
     """One transient converting the inputs in order; returns the conversions and the mean vdd current of a frame."""
     cells = kit_cells(folder)
     logic = compile_logic(folder)
     stop_ns = frame_start_ns() + len(volts) * FRAME_CYCLES * CLOCK_NS + extra_ns
-    text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells))
+    text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells, options))
     (folder / "conversions.txt").unlink(missing_ok=True)
     with ngspice.Session(folder, "converter", text, timeout=3600) as session:
-        session.command(f"tran 100p {stop_ns:.1f}n")
+        session.command(f"tran {step_ns}n {stop_ns:.1f}n 0 {step_ns}n")
+        session.command("wrdata waves.txt " + " ".join(SAVED))
         try:
             conversions = reports((folder / "conversions.txt").read_text())
         except OSError:
@@ -221,13 +226,20 @@ def trims(folder):
     return stop_code, span_ns, ramp_code, slope
 
 
-def convert(volts, folder):
-    """Trim, then convert the two trim points and the given inputs; the logic corrects the raw codes."""
+def convert(volts, folder, codes=None, **settings):
+    """Trim, then convert the two trim points and the given inputs; the logic corrects the raw codes.
+
+    codes = (stop code, ramp code) skips the trims, for work on the transient alone.
+    """
     for name in ("vernier", "ramp", "transient"):
         (folder / name).mkdir(parents=True, exist_ok=True)
-    stop_code, span_ns, ramp_code, slope = trims(folder)
+    if codes is None:
+        stop_code, span_ns, ramp_code, slope = trims(folder)
+    else:
+        (stop_code, ramp_code), span_ns, slope = codes, float("nan"), float("nan")
     (code_low, volts_low), (code_high, volts_high) = trim.trim_points()
-    conversions, analog_ma, logic_ma = run([volts_low, volts_high, *volts], stop_code, ramp_code, folder / "transient")
+    conversions, analog_ma, logic_ma = run([volts_low, volts_high, *volts], stop_code, ramp_code, folder / "transient",
+                                           **settings)
     raws = [raw for raw, _, _ in conversions]
     offset, gain = trim.words_from(raws[0], raws[1])
     data = trim.corrected(raws, offset, gain, folder / "transient")
@@ -241,11 +253,11 @@ def convert(volts, folder):
 BENCH_FRACTIONS = (0.10, 0.50, 0.90)
 
 
-def bench():
+def bench(trim_codes=None, **settings):
     """Signoff's converter bench: trims, five conversions, midscale error and supply current."""
     folder = ngspice.run_folder("converter")
     codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
-    result = convert([volts for _, volts in codes], folder)
+    result = convert([volts for _, volts in codes], folder, trim_codes, **settings)
     errors = [measure.code_error(data, code) for data, (code, _) in zip(result["data"][2:], codes)]
     figures = {
         "midscale_error_lsb": errors[1],
@@ -271,10 +283,14 @@ def bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the transistor-level converter: bench, or one conversion")
     parser.add_argument("--vin", type=float, help="convert this input after the trim, and print its code")
+    parser.add_argument("--codes", help="stop code and ramp code, comma separated, in place of the trims")
+    parser.add_argument("--step", type=float, default=STEP_NS, help="largest time step in ns")
+    parser.add_argument("--options", default=SOLVER, help="ngspice options of the transient")
     args = parser.parse_args(argv)
+    codes = tuple(int(word) for word in args.codes.split(",")) if args.codes else None
     try:
         if args.vin is None:
-            figures = bench()
+            figures = bench(codes, step_ns=args.step, options=args.options)
         else:
             result = convert([args.vin], ngspice.run_folder("convert"))
             figures = {"raw": result["raws"][-1], "data": result["data"][-1], "stop_code": result["stop_code"],
@@ -283,6 +299,8 @@ def main(argv=None):
         print(f"converter: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
+        if value != value:
+            continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
