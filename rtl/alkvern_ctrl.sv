@@ -29,6 +29,7 @@ module alkvern_ctrl (
     localparam logic [7:0] CONV_START    = 8'd34;
     localparam logic [7:0] ARM_START     = 8'd36;
     localparam logic [7:0] RAMP_START    = 8'd38;
+    localparam logic [7:0] RETURN_START  = 8'd145;
     localparam logic [7:0] WINDOW_END    = 8'd178;
     localparam logic [7:0] GROUPS_READY  = 8'd183;
     localparam logic [7:0] FINE_READY    = 8'd184;
@@ -61,6 +62,7 @@ module alkvern_ctrl (
     logic        stop_seen;
     logic [3:0]  stop_delay;
     logic        ramp_done;
+    logic        returning;
     logic        counting;
     logic        watching;
     logic        underflow;
@@ -147,36 +149,47 @@ module alkvern_ctrl (
         else
             stop_delay <= {stop_delay[2:0], stop_seen};
 
-    // Ramp reset five cycles after the stop. Without a stop it waits for cycle
-    // 180, so that the decision is taken from a rising-edge copy of the flag.
+    // The frame's stop handling ends five cycles after the stop. Without a stop
+    // it waits for cycle 180, so that the decision is taken from a rising-edge
+    // copy of the flag.
     assign ramp_done = stop_delay[3] || (cycle == WINDOW_END + 8'd1 && !stop_delay[0]);
 
     // analog controls, each set at the edge that starts its cycle
+    //
+    // The top plate would leave the rails if the bottom plate jumped from the
+    // ramp's end to a new input while az is open. So az closes five cycles after
+    // the stop, and the bottom plate rides the ramp up to about 1 V (cycle 145)
+    // before conv opens and the ramp is reset. The track step at the next frame
+    // start then moves the held top plate by at most 0.2 V up or 1.1 V down.
+    // The core tracks and auto-zeroes through the bias wait for the same reason.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            trk      <= 1'b0;
-            az       <= 1'b0;
-            conv     <= 1'b0;
-            ramp_rst <= 1'b1;
-            arm      <= 1'b0;
-            vrst     <= 1'b1;
-            valid    <= 1'b0;
+            trk       <= 1'b0;
+            az        <= 1'b0;
+            conv      <= 1'b0;
+            ramp_rst  <= 1'b1;
+            arm       <= 1'b0;
+            vrst      <= 1'b1;
+            valid     <= 1'b0;
+            returning <= 1'b0;
         end else if (!running_next) begin
-            trk      <= 1'b0;
-            az       <= 1'b0;
-            conv     <= 1'b0;
-            ramp_rst <= 1'b1;
-            arm      <= 1'b0;
-            vrst     <= 1'b1;
-            valid    <= 1'b0;
+            trk       <= bias_en;
+            az        <= bias_en;
+            conv      <= 1'b0;
+            ramp_rst  <= 1'b1;
+            arm       <= 1'b0;
+            vrst      <= 1'b1;
+            valid     <= 1'b0;
+            returning <= 1'b0;
         end else if (frame_start) begin
-            trk      <= 1'b1;
-            az       <= 1'b1;
-            conv     <= 1'b0;
-            ramp_rst <= 1'b1;
-            arm      <= 1'b0;
-            vrst     <= 1'b1;
-            valid    <= 1'b0;
+            trk       <= 1'b1;
+            az        <= 1'b1;
+            conv      <= 1'b0;
+            ramp_rst  <= 1'b1;
+            arm       <= 1'b0;
+            vrst      <= 1'b1;
+            valid     <= 1'b0;
+            returning <= 1'b0;
         end else begin
             if (cycle == AZ_END - 8'd1)
                 az <= 1'b0;
@@ -184,19 +197,25 @@ module alkvern_ctrl (
                 trk <= 1'b0;
             if (cycle == CONV_START - 8'd1)
                 conv <= 1'b1;
-            if (cycle == LAST - 8'd1) begin
-                conv  <= 1'b0;
+            if (cycle == LAST - 8'd1)
                 valid <= 1'b1;
-            end
+
+            // bottom plate return, then ramp reset a cycle later
+            if (returning && cycle >= RETURN_START - 8'd1)
+                conv <= 1'b0;
+            if (returning && !conv)
+                ramp_rst <= 1'b1;
+
             if (cycle == ARM_START - 8'd1) begin
                 arm  <= 1'b1;
                 vrst <= 1'b0;
             end else if (cycle == RAMP_START - 8'd1) begin
                 ramp_rst <= 1'b0;
-            end else if (ramp_done) begin
-                ramp_rst <= 1'b1;
-                arm      <= 1'b0;
-                vrst     <= 1'b1;
+            end else if (ramp_done && arm) begin
+                az        <= 1'b1;
+                arm       <= 1'b0;
+                vrst      <= 1'b1;
+                returning <= 1'b1;
             end
         end
 

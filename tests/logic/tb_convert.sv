@@ -22,39 +22,56 @@ module tb_convert;
             fail($sformatf("%s at frame cycle %0d, due %0d", name, frame_cycle, due));
     endtask
 
+    // A frame starts with trk rising while az holds the top plate. The first
+    // frame follows the bias wait, where trk is already high, so the count is
+    // also taken up at its trk fall.
     always @(posedge clk) begin
         #1;
-        if (trk && !trk_q) begin
+        if (trk && !trk_q && az_q) begin
             if (frame_cycle >= 0 && frame_cycle != 199)
                 fail($sformatf("frame of %0d cycles", frame_cycle + 1));
             frame_cycle = 0;
             stop_cycle = -1;
         end else if (frame_cycle >= 0)
             frame_cycle++;
+        else if (trk_q && !trk)
+            frame_cycle = 32;
 
         if (frame_cycle >= 0) begin
             if (az_q && !az) expect_at("az fall", 30);
-            if (az && !az_q) expect_at("az rise", 0);
             if (trk_q && !trk) expect_at("trk fall", 32);
             if (conv && !conv_q) expect_at("conv rise", 34);
-            if (conv_q && !conv) expect_at("conv fall", 199);
             if (arm && !arm_q) expect_at("arm rise", 36);
             if (vrst_q && !vrst) expect_at("vrst fall", 36);
             if (ramp_rst_q && !ramp_rst) expect_at("ramp_rst fall", 38);
             // a stop after cycle 178 is ignored
             if (stop && !stop_q && frame_cycle <= 178) stop_cycle = frame_cycle;
-            if (!ramp_rst_q && ramp_rst) expect_at("ramp_rst rise", stop_cycle < 0 ? 180 : stop_cycle + 5);
-            if (arm_q && !arm) expect_at("arm fall", stop_cycle < 0 ? 180 : stop_cycle + 5);
-            if (!vrst_q && vrst && frame_cycle != 0)
-                expect_at("vrst rise", stop_cycle < 0 ? 180 : stop_cycle + 5);
+            if (arm_q && !arm) expect_at("arm fall", done_cycle());
+            if (az && !az_q) expect_at("az rise", done_cycle());
+            if (!vrst_q && vrst) expect_at("vrst rise", done_cycle());
+            if (conv_q && !conv) expect_at("conv fall", return_cycle());
+            if (!ramp_rst_q && ramp_rst) expect_at("ramp_rst rise", return_cycle() + 1);
             if (valid && !valid_q) expect_at("valid rise", 199);
             if (valid_q && !valid) expect_at("valid fall", 0);
             if (trk && conv) fail("trk and conv both high");
+            if (conv && ramp_rst && frame_cycle > 38) fail("ramp reset with the bottom plate on the ramp");
+            if (!az && frame_cycle > 30 && frame_cycle < 199 && frame_cycle > done_cycle())
+                fail("az open after the stop");
         end
 
         {trk_q, az_q, conv_q, arm_q, vrst_q, ramp_rst_q, valid_q, stop_q}
             = {trk, az, conv, arm, vrst, ramp_rst, valid, stop};
     end
+
+    // stop + 5, or 180 without a stop
+    function automatic int done_cycle();
+        return stop_cycle < 0 ? 180 : stop_cycle + 5;
+    endfunction
+
+    // bottom plate leaves the ramp a cycle after that, and never before cycle 145
+    function automatic int return_cycle();
+        return done_cycle() + 1 > 145 ? done_cycle() + 1 : 145;
+    endfunction
 
     task automatic check_frame(input real vin, input int fine_offset);
         int  raw_due, data_due;

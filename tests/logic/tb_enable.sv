@@ -23,8 +23,10 @@ module tb_enable;
         end
         if (!en && valid)
             fail("valid while en is low");
-        if (cycles - en_rise < SETTLE_CYCLES && (trk || az || conv || arm || !vrst || !ramp_rst))
+        if (cycles - en_rise < SETTLE_CYCLES && (conv || arm || !vrst || !ramp_rst))
             fail($sformatf("frame running %0d cycles after en", cycles - en_rise));
+        if (cycles - en_rise > 3 && cycles - en_rise < SETTLE_CYCLES && en && !(trk && az))
+            fail($sformatf("not tracking in the bias wait, %0d cycles after en", cycles - en_rise));
         en_q = en;
     end
 
