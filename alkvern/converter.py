@@ -7,12 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from alkvern import logic_power, measure, ngspice, trim
 from alkvern.ngspice import ROOT, SpiceError
 
 CLOCK_NS = 5.0
 FRAME_CYCLES = 200
 WAIT_CYCLES = 600
+ARM_LEAD_NS = 35 * CLOCK_NS
 EN_NS = 21.0
 WRITE_NS = 101.0
 STD_CELLS = Path(ngspice.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -173,8 +176,10 @@ def reports(text):
     return found
 
 
-def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, options=SOLVER):
-    """One transient converting the inputs in order; returns the conversions and the mean vdd current of a frame."""
+def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, options=SOLVER, power_frame=-2,
+        outside=()):
+    """One transient converting the inputs in order; returns the conversions, the mean vdd current of a frame and
+    the wave figures over every frame but those listed in outside (inputs beyond the span)."""
     cells = kit_cells(folder)
     logic = compile_logic(folder)
     stop_ns = frame_start_ns() + len(volts) * FRAME_CYCLES * CLOCK_NS + extra_ns
@@ -191,22 +196,136 @@ def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, op
             raise ConverterError(f"{len(conversions)} conversions reported for {len(volts)} inputs")
 
         # the frame before the last, whose logic inputs are flushed whole
-        start, stop = power_window(conversions)
+        start, stop = power_window(conversions, power_frame)
         found = session.measure(f"meas tran supply avg i(vdd) from={start:.3f}n to={stop:.3f}n")
     if "supply" not in found:
         raise ConverterError("the supply current was not measured")
     logic = logic_power.logic_current_ma(folder / "logic_inputs.txt", folder / "logic_power", start, stop)
-    return conversions, -found["supply"] * 1e3, logic
+    table = measure.read_table(folder / "waves.txt", SAVED)
+    vdd = float(ngspice.corner()["vdd"])
+    return conversions, -found["supply"] * 1e3, logic, wave_figures(table, conversions, vdd, outside)
 
 
-def power_window(conversions):
-    """Start and end (ns) of the frame before the last, between two valid strobes one frame apart."""
+def wave_figures(table, conversions, vdd, outside=()):
+    """Top plate extremes, comparator margin to arm and vcm drift over the converted frames.
+
+    The top plate is taken over the frames not listed in outside, whose inputs lie
+    beyond the span and take it below vss by design.
+    """
+    missing = [name for name in ("time", "v(xcore.top)", "v(xcore.vcm)", "v(xcore.cmp)", "v(arm)", "v(az)")
+               if name not in table]
+    if missing:
+        raise ConverterError(f"the waves lack {', '.join(missing)}")
+    time, level = table["time"], vdd / 2
+    edges = [frame_start_ns()] + [at for _, _, at in conversions]
+    spans = [(edges[index] * 1e-9, edges[index + 1] * 1e-9) for index in range(len(conversions))
+             if index not in outside]
+    if not spans:
+        raise ConverterError("no frame is left for the top plate")
+    found = [extremes(time, table["v(xcore.top)"], start, stop) for start, stop in spans]
+    low, high = min(pair[0] for pair in found), max(pair[1] for pair in found)
+
+    inside = window(time, edges[0] * 1e-9, edges[-1] * 1e-9)
+    part = {name: values[inside] for name, values in table.items()}
+    margins = arm_margins(part["time"], part["v(xcore.cmp)"], part["v(arm)"], level, ARM_LEAD_NS * 1e-9)
+    shifts = vcm_shifts(part["time"], part["v(xcore.vcm)"], part["v(az)"], part["v(xcore.cmp)"], part["v(arm)"], level)
+    if not shifts:
+        raise ConverterError("the comparator never tripped inside an arm window")
+    return {
+        "top_min_v": low, "top_max_v": high, "top_headroom_v": vdd - high,
+        "arm_margin_ns": min(margins) * 1e9, "vcm_shift_mv": max(abs(shift) for shift in shifts) * 1e3,
+        "trips_ns": [None if trip is None else trip * 1e9 for trip in trips(part["time"], part["v(xcore.cmp)"],
+                                                                            part["v(arm)"], level)],
+    }
+
+
+def power_window(conversions, frame=-2):
+    """Start and end (ns) of a frame, by default the one before the last, between two valid strobes one frame apart."""
     if len(conversions) < 3:
         raise ConverterError("the supply current needs at least three conversions")
-    start, stop = conversions[-3][2], conversions[-2][2]
+    index = frame % len(conversions)
+    if index < 1:
+        raise ConverterError(f"frame {frame} has no valid strobe before it")
+    start, stop = conversions[index - 1][2], conversions[index][2]
     if abs(stop - start - FRAME_CYCLES * CLOCK_NS) > CLOCK_NS / 2:
         raise ConverterError(f"valid strobes at {start} ns and {stop} ns are not one frame apart")
     return start, stop
+
+
+def window(time, start, stop):
+    """Mask of the points in [start, stop], which must lie inside the run."""
+    time = np.asarray(time, float)
+    if not stop > start:
+        raise ConverterError(f"the window {start} to {stop} is empty")
+    if len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise ConverterError(f"the window {start} to {stop} lies outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def extremes(time, signal, start, stop):
+    """Least and greatest value of a signal over [start, stop]."""
+    signal = np.asarray(signal, float)
+    inside = window(time, start, stop)
+    if not np.all(np.isfinite(signal[inside])):
+        raise ConverterError("the signal holds a value that is not finite")
+    return float(signal[inside].min()), float(signal[inside].max())
+
+
+def arm_margins(time, cmp, arm, level, lead):
+    """For each arm rise, the time from the comparator's last high level before it.
+
+    The search reaches back to the previous arm fall, or lead before the first arm
+    rise. A comparator still high at the arm rise gives 0, one never high in the
+    search gives the whole search.
+    """
+    time, cmp = np.asarray(time, float), np.asarray(cmp, float)
+    rises = measure.crossings(time, arm, level, True)
+    falls = measure.crossings(time, arm, level, False)
+    if not len(rises):
+        raise ConverterError("arm never rises")
+    margins = []
+    for rise in rises:
+        earlier = falls[falls < rise]
+        start = earlier[-1] if len(earlier) else rise - lead
+        if start < time[0]:
+            raise ConverterError(f"the search before the arm rise at {rise} starts before the run")
+        if measure.level_at(time, cmp, rise) >= level:
+            margins.append(0.0)
+            continue
+        high = measure.crossings(time, cmp, level, False)
+        high = high[(high > start) & (high < rise)]
+        if measure.level_at(time, cmp, start) >= level and not len(high):
+            raise ConverterError(f"the comparator output holds high from {start} to the arm rise at {rise}")
+        margins.append(float(rise - high[-1]) if len(high) else float(rise - start))
+    return margins
+
+
+def trips(time, cmp, arm, level):
+    """Time of the comparator's first rise inside each arm window, or None where it has none."""
+    rises = measure.crossings(time, arm, level, True)
+    falls = measure.crossings(time, arm, level, False)
+    edges = measure.crossings(time, cmp, level, True)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else float(np.asarray(time)[-1])
+        inside = edges[(edges > rise) & (edges < end)]
+        found.append(float(inside[0]) if len(inside) else None)
+    return found
+
+
+def vcm_shifts(time, vcm, az, cmp, arm, level):
+    """vcm at each trip less vcm at the az fall before it, in volts."""
+    az_falls = measure.crossings(time, az, level, False)
+    shifts = []
+    for trip in trips(time, cmp, arm, level):
+        if trip is None:
+            continue
+        earlier = az_falls[az_falls < trip]
+        if not len(earlier):
+            raise ConverterError(f"no az fall before the trip at {trip}")
+        shifts.append(measure.level_at(time, vcm, trip) - measure.level_at(time, vcm, earlier[-1]))
+    return shifts
 
 
 def trims(folder):
@@ -238,27 +357,36 @@ def convert(volts, folder, codes=None, **settings):
     else:
         (stop_code, ramp_code), span_ns, slope = codes, float("nan"), float("nan")
     (code_low, volts_low), (code_high, volts_high) = trim.trim_points()
-    conversions, analog_ma, logic_ma = run([volts_low, volts_high, *volts], stop_code, ramp_code, folder / "transient",
-                                           **settings)
+    conversions, analog_ma, logic_ma, waves = run([volts_low, volts_high, *volts], stop_code, ramp_code,
+                                                  folder / "transient", **settings)
     raws = [raw for raw, _, _ in conversions]
     offset, gain = trim.words_from(raws[0], raws[1])
     data = trim.corrected(raws, offset, gain, folder / "transient")
     return {
         "stop_code": stop_code, "span_ns": span_ns, "ramp_code": ramp_code, "slope_v_per_us": slope,
         "offset": offset, "gain": gain, "raws": raws, "data": data,
-        "analog_ma": analog_ma, "logic_ma": logic_ma,
+        "analog_ma": analog_ma, "logic_ma": logic_ma, "waves": waves,
     }
 
 
 BENCH_FRACTIONS = (0.10, 0.50, 0.90)
+OVERRANGE_BELOW_VDD = 0.1
 
 
 def bench(trim_codes=None, **settings):
-    """Signoff's converter bench: trims, five conversions, midscale error and supply current."""
+    """Signoff's converter bench: trims, six conversions, midscale error and supply current.
+
+    An input 0.1 V below vdd is converted between the 50% and 90% points, so the
+    90% frame also shows the recovery from an input above the span. The supply
+    current is taken over the 50% frame.
+    """
     folder = ngspice.run_folder("converter")
     codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
-    result = convert([volts for _, volts in codes], folder, trim_codes, **settings)
-    errors = [measure.code_error(data, code) for data, (code, _) in zip(result["data"][2:], codes)]
+    above = float(ngspice.corner()["vdd"]) - OVERRANGE_BELOW_VDD
+    volts = [codes[0][1], codes[1][1], above, codes[2][1]]
+    result = convert(volts, folder, trim_codes, power_frame=3, outside=(4,), **settings)
+    coded = [result["data"][index] for index in (2, 3, 5)]
+    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, codes)]
     figures = {
         "midscale_error_lsb": errors[1],
         "error_10_lsb": errors[0],
@@ -273,10 +401,13 @@ def bench(trim_codes=None, **settings):
         "offset_word": result["offset"],
         "gain_word": result["gain"],
     }
-    for name, raw in zip(("raw_5", "raw_95", "raw_10", "raw_50", "raw_90"), result["raws"]):
-        figures[name] = raw
-    for name, data in zip(("data_5", "data_95", "data_10", "data_50", "data_90"), result["data"]):
-        figures[name] = data
+    waves = result["waves"]
+    for name in ("top_min_v", "top_max_v", "top_headroom_v", "arm_margin_ns", "vcm_shift_mv"):
+        figures[name] = waves[name]
+    names = ("5", "95", "10", "50", "above", "90")
+    for name, raw, data in zip(names, result["raws"], result["data"]):
+        figures[f"raw_{name}"] = raw
+        figures[f"data_{name}"] = data
     return figures
 
 
