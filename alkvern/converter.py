@@ -1,6 +1,7 @@
 """The whole converter at transistor level, with its logic in Icarus through d_cosim."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -411,14 +412,63 @@ def bench(trim_codes=None, **settings):
     return figures
 
 
+DRIFT_CONDITIONS = (("1.62 V", {"vdd": "1.62"}), ("1.98 V", {"vdd": "1.98"}),
+                    ("-40 C", {"temp": "-40"}), ("85 C", {"temp": "85"}))
+
+
+def drift(folder, trim_codes=None, **settings):
+    """Trim once at tt, 1.8 V and 25 C, then convert the bench inputs at each end of supply and temperature."""
+    if "SIGNOFF_HEADER" in os.environ:
+        raise ConverterError("the drift run sets its own conditions, so it runs outside signoff")
+    codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
+    volts = [value for _, value in codes]
+    base = convert(volts, folder / "tt", trim_codes, **settings)
+    lines = [f"trim at tt: stop code {base['stop_code']}, ramp code {base['ramp_code']}, "
+             f"offset {base['offset']}, gain {base['gain']}"]
+    rows = [("tt", base["data"][2:])]
+    for name, change in DRIFT_CONDITIONS:
+        saved = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in change}
+        os.environ.update({f"SIGNOFF_{key.upper()}": value for key, value in change.items()})
+        try:
+            part = folder / name.replace(" ", "").replace("-", "m")
+            part.mkdir(parents=True, exist_ok=True)
+            conversions, _, _, _ = run(volts, base["stop_code"], base["ramp_code"], part, **settings)
+            raws = [raw for raw, _, _ in conversions]
+            rows.append((name, trim.corrected(raws, base["offset"], base["gain"], part)))
+        except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError) as error:
+            rows.append((name, None))
+            lines.append(f"{name}: failed, {error}")
+        finally:
+            for key, value in saved.items():
+                if value is None:
+                    os.environ.pop(f"SIGNOFF_{key.upper()}", None)
+                else:
+                    os.environ[f"SIGNOFF_{key.upper()}"] = value
+    for name, data in rows:
+        if data is None:
+            continue
+        errors = [data_code - code for data_code, (code, _) in zip(data, codes)]
+        lines.append(f"{name}: data {' '.join(map(str, data))}, error {' '.join(f'{e:+d}' for e in errors)} LSB")
+    return lines, all(data is not None for _, data in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the transistor-level converter: bench, or one conversion")
     parser.add_argument("--vin", type=float, help="convert this input after the trim, and print its code")
+    parser.add_argument("--drift", action="store_true", help="trim at tt, then convert at the ends of supply and temperature")
     parser.add_argument("--codes", help="stop code and ramp code, comma separated, in place of the trims")
     parser.add_argument("--step", type=float, default=STEP_NS, help="largest time step in ns")
     parser.add_argument("--options", default=SOLVER, help="ngspice options of the transient")
     args = parser.parse_args(argv)
     codes = tuple(int(word) for word in args.codes.split(",")) if args.codes else None
+    if args.drift:
+        try:
+            lines, whole = drift(ngspice.run_folder("drift"), codes, step_ns=args.step, options=args.options)
+        except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError, RuntimeError) as error:
+            print(f"converter: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0 if whole else 1
     try:
         if args.vin is None:
             figures = bench(codes, step_ns=args.step, options=args.options)

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -147,3 +149,37 @@ def test_power_window_of_a_named_frame():
         converter.power_window(conversions, 0)
     with pytest.raises(ConverterError):
         converter.power_window(conversions[:2] + [(3, 3, 6500.0)], 2)
+
+
+def test_drift_keeps_the_tt_words_and_restores_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    seen = []
+
+    def fake_convert(volts, folder, codes, **settings):
+        assert codes == (12, 11)
+        return {"stop_code": 12, "ramp_code": 11, "offset": 416, "gain": 4917, "data": [51, 973, 102, 512, 922]}
+
+    def fake_run(volts, stop_code, ramp_code, folder, **settings):
+        seen.append((os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_TEMP"), stop_code, ramp_code))
+        if os.environ.get("SIGNOFF_TEMP") == "85":
+            raise ConverterError("no conversions")
+        return [(100, 0, 0.0), (500, 0, 0.0), (900, 0, 0.0)], 0.1, 0.3, {}
+
+    monkeypatch.setattr(converter, "convert", fake_convert)
+    monkeypatch.setattr(converter, "run", fake_run)
+    monkeypatch.setattr(converter.trim, "corrected", lambda raws, offset, gain, folder: [104, 511, 919])
+    lines, whole = converter.drift(tmp_path, (12, 11))
+    assert seen == [("1.62", "25", 12, 11), ("1.98", "25", 12, 11), (None, "-40", 12, 11), (None, "85", 12, 11)]
+    assert "SIGNOFF_VDD" not in os.environ and os.environ["SIGNOFF_TEMP"] == "25"
+    assert not whole
+    assert "tt: data 102 512 922, error +0 +0 +0 LSB" in lines
+    assert "1.62 V: data 104 511 919, error +2 -1 -3 LSB" in lines
+    assert any(line.startswith("85 C: failed") for line in lines)
+
+
+def test_drift_refuses_to_run_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    with pytest.raises(ConverterError):
+        converter.drift(tmp_path)
