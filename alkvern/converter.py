@@ -1,11 +1,14 @@
 """The whole converter at transistor level, with its logic in Icarus through d_cosim."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from alkvern import logic_power, measure, ngspice, trim
 from alkvern.ngspice import ROOT, SpiceError
@@ -13,6 +16,7 @@ from alkvern.ngspice import ROOT, SpiceError
 CLOCK_NS = 5.0
 FRAME_CYCLES = 200
 WAIT_CYCLES = 600
+ARM_LEAD_NS = 35 * CLOCK_NS
 EN_NS = 21.0
 WRITE_NS = 101.0
 STD_CELLS = Path(ngspice.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -23,6 +27,9 @@ CONTROLS = ["trk", "az", "conv", "ramp_rst", "arm", "vrst", "bias_en"]
 RAMP_CODE = [f"rc{bit}" for bit in range(5)]
 STOP_CODE = [f"sc{bit}" for bit in range(4)]
 THERMOMETER = [f"t{bit}" for bit in range(18)]
+SAVED = ["i(vdd)", "v(xcore.top)", "v(xcore.vcm)", "v(xcore.cmp)", "v(arm)", "v(az)", "v(trk)", "v(clk)"]
+SOLVER = "klu xtrtol=7 method=gear"
+STEP_NS = 0.5
 REPORT = re.compile(r"^conversion raw=(\d+) data=(\d+) at=([0-9.]+)\s*$")
 ADDRESS = {"ramp": 0, "stop": 1, "offset": 2, "gain": 3}
 
@@ -99,7 +106,7 @@ def writes_pwl(words):
     return lines
 
 
-def body(volts, stop_code, ramp_code, logic, cells):
+def body(volts, stop_code, ramp_code, logic, cells, options=SOLVER):
     """Bench around alkvern_core: supplies, clock, input, trim writes, logic and its bridges."""
     analog_in = ["clk_logic", "rst_n", "en", "we", "waddr1", "waddr0", *bus("wdata", 14),
                  "stop_logic", *[f"{name}_logic" for name in reversed(THERMOMETER)]]
@@ -148,10 +155,11 @@ def body(volts, stop_code, ramp_code, logic, cells):
         f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
         f"abridge_out [{' '.join(driven)}] [{' '.join(name[2:] + '_drive' for name in driven)}] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        ".save i(vdd)",
+        ".save " + " ".join(SAVED),
         "",
-        "* code models would cut trtol to 1, which triples the run time; KLU halves it again",
-        ".option klu xtrtol=7",
+        "* code models would cut trtol to 1, which triples the run time, and KLU halves it again",
+        "* gear integration keeps trapezoidal ringing off the fast logic edges at the 0.5 ns step",
+        f".option {options}",
         *[f"x{name[2:]}_buffer {name[2:]}_drive vss vss vdd vdd {name[2:]} sky130_fd_sc_hd__buf_2" for name in driven],
     ]
     return "\n".join(lines)
@@ -169,15 +177,18 @@ def reports(text):
     return found
 
 
-def run(volts, stop_code, ramp_code, folder, extra_ns=150.0):
-    """One transient converting the inputs in order; returns the conversions and the mean vdd current of a frame."""
+def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, options=SOLVER, power_frame=-2,
+        outside=()):
+    """One transient converting the inputs in order; returns the conversions, the mean vdd current of a frame and
+    the wave figures over every frame but those listed in outside (inputs beyond the span)."""
     cells = kit_cells(folder)
     logic = compile_logic(folder)
     stop_ns = frame_start_ns() + len(volts) * FRAME_CYCLES * CLOCK_NS + extra_ns
-    text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells))
+    text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells, options))
     (folder / "conversions.txt").unlink(missing_ok=True)
     with ngspice.Session(folder, "converter", text, timeout=3600) as session:
-        session.command(f"tran 100p {stop_ns:.1f}n")
+        session.command(f"tran {step_ns}n {stop_ns:.1f}n 0 {step_ns}n")
+        session.command("wrdata waves.txt " + " ".join(SAVED))
         try:
             conversions = reports((folder / "conversions.txt").read_text())
         except OSError:
@@ -186,22 +197,136 @@ def run(volts, stop_code, ramp_code, folder, extra_ns=150.0):
             raise ConverterError(f"{len(conversions)} conversions reported for {len(volts)} inputs")
 
         # the frame before the last, whose logic inputs are flushed whole
-        start, stop = power_window(conversions)
+        start, stop = power_window(conversions, power_frame)
         found = session.measure(f"meas tran supply avg i(vdd) from={start:.3f}n to={stop:.3f}n")
     if "supply" not in found:
         raise ConverterError("the supply current was not measured")
     logic = logic_power.logic_current_ma(folder / "logic_inputs.txt", folder / "logic_power", start, stop)
-    return conversions, -found["supply"] * 1e3, logic
+    table = measure.read_table(folder / "waves.txt", SAVED)
+    vdd = float(ngspice.corner()["vdd"])
+    return conversions, -found["supply"] * 1e3, logic, wave_figures(table, conversions, vdd, outside)
 
 
-def power_window(conversions):
-    """Start and end (ns) of the frame before the last, between two valid strobes one frame apart."""
+def wave_figures(table, conversions, vdd, outside=()):
+    """Top plate extremes, comparator margin to arm and vcm drift over the converted frames.
+
+    The top plate is taken over the frames not listed in outside, whose inputs lie
+    beyond the span and take it below vss by design.
+    """
+    missing = [name for name in ("time", "v(xcore.top)", "v(xcore.vcm)", "v(xcore.cmp)", "v(arm)", "v(az)")
+               if name not in table]
+    if missing:
+        raise ConverterError(f"the waves lack {', '.join(missing)}")
+    time, level = table["time"], vdd / 2
+    edges = [frame_start_ns()] + [at for _, _, at in conversions]
+    spans = [(edges[index] * 1e-9, edges[index + 1] * 1e-9) for index in range(len(conversions))
+             if index not in outside]
+    if not spans:
+        raise ConverterError("no frame is left for the top plate")
+    found = [extremes(time, table["v(xcore.top)"], start, stop) for start, stop in spans]
+    low, high = min(pair[0] for pair in found), max(pair[1] for pair in found)
+
+    inside = window(time, edges[0] * 1e-9, edges[-1] * 1e-9)
+    part = {name: values[inside] for name, values in table.items()}
+    margins = arm_margins(part["time"], part["v(xcore.cmp)"], part["v(arm)"], level, ARM_LEAD_NS * 1e-9)
+    shifts = vcm_shifts(part["time"], part["v(xcore.vcm)"], part["v(az)"], part["v(xcore.cmp)"], part["v(arm)"], level)
+    if not shifts:
+        raise ConverterError("the comparator never tripped inside an arm window")
+    return {
+        "top_min_v": low, "top_max_v": high, "top_headroom_v": vdd - high,
+        "arm_margin_ns": min(margins) * 1e9, "vcm_shift_mv": max(abs(shift) for shift in shifts) * 1e3,
+        "trips_ns": [None if trip is None else trip * 1e9 for trip in trips(part["time"], part["v(xcore.cmp)"],
+                                                                            part["v(arm)"], level)],
+    }
+
+
+def power_window(conversions, frame=-2):
+    """Start and end (ns) of a frame, by default the one before the last, between two valid strobes one frame apart."""
     if len(conversions) < 3:
         raise ConverterError("the supply current needs at least three conversions")
-    start, stop = conversions[-3][2], conversions[-2][2]
+    index = frame % len(conversions)
+    if index < 1:
+        raise ConverterError(f"frame {frame} has no valid strobe before it")
+    start, stop = conversions[index - 1][2], conversions[index][2]
     if abs(stop - start - FRAME_CYCLES * CLOCK_NS) > CLOCK_NS / 2:
         raise ConverterError(f"valid strobes at {start} ns and {stop} ns are not one frame apart")
     return start, stop
+
+
+def window(time, start, stop):
+    """Mask of the points in [start, stop], which must lie inside the run."""
+    time = np.asarray(time, float)
+    if not stop > start:
+        raise ConverterError(f"the window {start} to {stop} is empty")
+    if len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise ConverterError(f"the window {start} to {stop} lies outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def extremes(time, signal, start, stop):
+    """Least and greatest value of a signal over [start, stop]."""
+    signal = np.asarray(signal, float)
+    inside = window(time, start, stop)
+    if not np.all(np.isfinite(signal[inside])):
+        raise ConverterError("the signal holds a value that is not finite")
+    return float(signal[inside].min()), float(signal[inside].max())
+
+
+def arm_margins(time, cmp, arm, level, lead):
+    """For each arm rise, the time from the comparator's last high level before it.
+
+    The search reaches back to the previous arm fall, or lead before the first arm
+    rise. A comparator still high at the arm rise gives 0, one never high in the
+    search gives the whole search.
+    """
+    time, cmp = np.asarray(time, float), np.asarray(cmp, float)
+    rises = measure.crossings(time, arm, level, True)
+    falls = measure.crossings(time, arm, level, False)
+    if not len(rises):
+        raise ConverterError("arm never rises")
+    margins = []
+    for rise in rises:
+        earlier = falls[falls < rise]
+        start = earlier[-1] if len(earlier) else rise - lead
+        if start < time[0]:
+            raise ConverterError(f"the search before the arm rise at {rise} starts before the run")
+        if measure.level_at(time, cmp, rise) >= level:
+            margins.append(0.0)
+            continue
+        high = measure.crossings(time, cmp, level, False)
+        high = high[(high > start) & (high < rise)]
+        if measure.level_at(time, cmp, start) >= level and not len(high):
+            raise ConverterError(f"the comparator output holds high from {start} to the arm rise at {rise}")
+        margins.append(float(rise - high[-1]) if len(high) else float(rise - start))
+    return margins
+
+
+def trips(time, cmp, arm, level):
+    """Time of the comparator's first rise inside each arm window, or None where it has none."""
+    rises = measure.crossings(time, arm, level, True)
+    falls = measure.crossings(time, arm, level, False)
+    edges = measure.crossings(time, cmp, level, True)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else float(np.asarray(time)[-1])
+        inside = edges[(edges > rise) & (edges < end)]
+        found.append(float(inside[0]) if len(inside) else None)
+    return found
+
+
+def vcm_shifts(time, vcm, az, cmp, arm, level):
+    """vcm at each trip less vcm at the az fall before it, in volts."""
+    az_falls = measure.crossings(time, az, level, False)
+    shifts = []
+    for trip in trips(time, cmp, arm, level):
+        if trip is None:
+            continue
+        earlier = az_falls[az_falls < trip]
+        if not len(earlier):
+            raise ConverterError(f"no az fall before the trip at {trip}")
+        shifts.append(measure.level_at(time, vcm, trip) - measure.level_at(time, vcm, earlier[-1]))
+    return shifts
 
 
 def trims(folder):
@@ -221,32 +346,48 @@ def trims(folder):
     return stop_code, span_ns, ramp_code, slope
 
 
-def convert(volts, folder):
-    """Trim, then convert the two trim points and the given inputs; the logic corrects the raw codes."""
+def convert(volts, folder, codes=None, **settings):
+    """Trim, then convert the two trim points and the given inputs; the logic corrects the raw codes.
+
+    codes = (stop code, ramp code) skips the trims, for work on the transient alone.
+    """
     for name in ("vernier", "ramp", "transient"):
         (folder / name).mkdir(parents=True, exist_ok=True)
-    stop_code, span_ns, ramp_code, slope = trims(folder)
+    if codes is None:
+        stop_code, span_ns, ramp_code, slope = trims(folder)
+    else:
+        (stop_code, ramp_code), span_ns, slope = codes, float("nan"), float("nan")
     (code_low, volts_low), (code_high, volts_high) = trim.trim_points()
-    conversions, analog_ma, logic_ma = run([volts_low, volts_high, *volts], stop_code, ramp_code, folder / "transient")
+    conversions, analog_ma, logic_ma, waves = run([volts_low, volts_high, *volts], stop_code, ramp_code,
+                                                  folder / "transient", **settings)
     raws = [raw for raw, _, _ in conversions]
     offset, gain = trim.words_from(raws[0], raws[1])
     data = trim.corrected(raws, offset, gain, folder / "transient")
     return {
         "stop_code": stop_code, "span_ns": span_ns, "ramp_code": ramp_code, "slope_v_per_us": slope,
         "offset": offset, "gain": gain, "raws": raws, "data": data,
-        "analog_ma": analog_ma, "logic_ma": logic_ma,
+        "analog_ma": analog_ma, "logic_ma": logic_ma, "waves": waves,
     }
 
 
 BENCH_FRACTIONS = (0.10, 0.50, 0.90)
+OVERRANGE_BELOW_VDD = 0.1
 
 
-def bench():
-    """Signoff's converter bench: trims, five conversions, midscale error and supply current."""
+def bench(trim_codes=None, **settings):
+    """Signoff's converter bench: trims, six conversions, midscale error and supply current.
+
+    An input 0.1 V below vdd is converted between the 50% and 90% points, so the
+    90% frame also shows the recovery from an input above the span. The supply
+    current is taken over the 50% frame.
+    """
     folder = ngspice.run_folder("converter")
     codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
-    result = convert([volts for _, volts in codes], folder)
-    errors = [measure.code_error(data, code) for data, (code, _) in zip(result["data"][2:], codes)]
+    above = float(ngspice.corner()["vdd"]) - OVERRANGE_BELOW_VDD
+    volts = [codes[0][1], codes[1][1], above, codes[2][1]]
+    result = convert(volts, folder, trim_codes, power_frame=3, outside=(4,), **settings)
+    coded = [result["data"][index] for index in (2, 3, 5)]
+    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, codes)]
     figures = {
         "midscale_error_lsb": errors[1],
         "error_10_lsb": errors[0],
@@ -261,20 +402,76 @@ def bench():
         "offset_word": result["offset"],
         "gain_word": result["gain"],
     }
-    for name, raw in zip(("raw_5", "raw_95", "raw_10", "raw_50", "raw_90"), result["raws"]):
-        figures[name] = raw
-    for name, data in zip(("data_5", "data_95", "data_10", "data_50", "data_90"), result["data"]):
-        figures[name] = data
+    waves = result["waves"]
+    for name in ("top_min_v", "top_max_v", "top_headroom_v", "arm_margin_ns", "vcm_shift_mv"):
+        figures[name] = waves[name]
+    names = ("5", "95", "10", "50", "above", "90")
+    for name, raw, data in zip(names, result["raws"], result["data"]):
+        figures[f"raw_{name}"] = raw
+        figures[f"data_{name}"] = data
     return figures
+
+
+DRIFT_CONDITIONS = (("1.62 V", {"vdd": "1.62"}), ("1.98 V", {"vdd": "1.98"}),
+                    ("-40 C", {"temp": "-40"}), ("85 C", {"temp": "85"}))
+
+
+def drift(folder, trim_codes=None, **settings):
+    """Trim once at tt, 1.8 V and 25 C, then convert the bench inputs at each end of supply and temperature."""
+    if "SIGNOFF_HEADER" in os.environ:
+        raise ConverterError("the drift run sets its own conditions, so it runs outside signoff")
+    codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
+    volts = [value for _, value in codes]
+    base = convert(volts, folder / "tt", trim_codes, **settings)
+    lines = [f"trim at tt: stop code {base['stop_code']}, ramp code {base['ramp_code']}, "
+             f"offset {base['offset']}, gain {base['gain']}"]
+    rows = [("tt", base["data"][2:])]
+    for name, change in DRIFT_CONDITIONS:
+        saved = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in change}
+        os.environ.update({f"SIGNOFF_{key.upper()}": value for key, value in change.items()})
+        try:
+            part = folder / name.replace(" ", "").replace("-", "m")
+            part.mkdir(parents=True, exist_ok=True)
+            conversions, _, _, _ = run(volts, base["stop_code"], base["ramp_code"], part, **settings)
+            raws = [raw for raw, _, _ in conversions]
+            rows.append((name, trim.corrected(raws, base["offset"], base["gain"], part)))
+        except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError) as error:
+            rows.append((name, None))
+            lines.append(f"{name}: failed, {error}")
+        finally:
+            for key, value in saved.items():
+                if value is None:
+                    os.environ.pop(f"SIGNOFF_{key.upper()}", None)
+                else:
+                    os.environ[f"SIGNOFF_{key.upper()}"] = value
+    for name, data in rows:
+        if data is None:
+            continue
+        errors = [data_code - code for data_code, (code, _) in zip(data, codes)]
+        lines.append(f"{name}: data {' '.join(map(str, data))}, error {' '.join(f'{e:+d}' for e in errors)} LSB")
+    return lines, all(data is not None for _, data in rows)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the transistor-level converter: bench, or one conversion")
     parser.add_argument("--vin", type=float, help="convert this input after the trim, and print its code")
+    parser.add_argument("--drift", action="store_true", help="trim at tt, then convert at the ends of supply and temperature")
+    parser.add_argument("--codes", help="stop code and ramp code, comma separated, in place of the trims")
+    parser.add_argument("--step", type=float, default=STEP_NS, help="largest time step in ns")
+    parser.add_argument("--options", default=SOLVER, help="ngspice options of the transient")
     args = parser.parse_args(argv)
+    codes = tuple(int(word) for word in args.codes.split(",")) if args.codes else None
+    if args.drift:
+        try:
+            lines, whole = drift(ngspice.run_folder("drift"), codes, step_ns=args.step, options=args.options)
+        except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError, RuntimeError) as error:
+            print(f"converter: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0 if whole else 1
     try:
         if args.vin is None:
-            figures = bench()
+            figures = bench(codes, step_ns=args.step, options=args.options)
         else:
             result = convert([args.vin], ngspice.run_folder("convert"))
             figures = {"raw": result["raws"][-1], "data": result["data"][-1], "stop_code": result["stop_code"],
@@ -283,6 +480,8 @@ def main(argv=None):
         print(f"converter: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
+        if value != value:
+            continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
