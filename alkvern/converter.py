@@ -117,8 +117,7 @@ def body(volts, stop_code, ramp_code, logic, cells, options=SOLVER):
 
     lines = [
         f'.include "{cells}"',
-        f'.include "{ROOT / "spice" / "vernier.spice"}"',
-        f'.include "{ROOT / "spice" / "alkvern_core.spice"}"',
+        *[f'.include "{ROOT / path}"' for path in ngspice.level_includes(["spice/vernier.spice", "spice/alkvern_core.spice"])],
         "",
         "* supplies: the macro on vdd, bench drivers on vbench",
         "vdd vdd 0 {vdd}",

@@ -60,10 +60,33 @@ def netlist_lines():
     return [f'.include "{path}"' for path in files]
 
 
+def defined_cells():
+    """Names of the subcircuits that signoff's netlist defines; empty by hand."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        return set()
+    try:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise SpiceError(f"signoff's netlist cannot be read: {error}") from None
+    return {match[1].lower() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def level_includes(paths):
+    """The levels above the leaves, less any that signoff's netlist already defines (a drawn, extracted cell)."""
+    defined = defined_cells()
+    kept = []
+    for path in paths:
+        text = (ROOT / path).read_text()
+        names = {match[1].lower() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)", text)}
+        if not names or not names <= defined:
+            kept.append(path)
+    return kept
+
+
 def deck(title, body, includes=()):
     """A whole deck: title, models, cells, the levels above them, then the body."""
     lines = [f"* {title}", *header_lines(), *netlist_lines()]
-    lines += [f'.include "{ROOT / path}"' for path in includes]
+    lines += [f'.include "{ROOT / path}"' for path in level_includes(includes)]
     return "\n".join(lines + [body, ".end", ""])
 
 

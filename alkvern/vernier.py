@@ -280,13 +280,23 @@ class Bench:
     def run(self, frames):
         """Readings [(interval ns, G)], the port table and frame starts, for frames [(interval, code, hold cycles)].
 
-        G is F less 16 for each clock period that the stop came late.
+        G is F less 16 for each clock period that the stop came late. Each code gets a transient of its
+        own with the code set from the operating point, so no frame sees a settling bias; the table and
+        starts returned are those of the last code.
         """
-        # frames of one code run together, so the bias settles once a code
-        order = sorted(range(len(frames)), key=lambda index: frames[index][1])
+        found = [None] * len(frames)
+        table = starts = None
+        for code in sorted({code for _, code, _ in frames}):
+            indices = [index for index, frame in enumerate(frames) if frame[1] == code]
+            readings, table, starts = self.transient([frames[index] for index in indices])
+            for index, reading in zip(indices, readings):
+                found[index] = reading
+        return found, table, starts
+
+    def transient(self, frames):
+        """One transient over frames of one code."""
         schedule = Schedule(self.vdd)
-        for index in order:
-            interval, code, hold = frames[index]
+        for interval, code, hold in frames:
             schedule.add(interval - self.offset, code, hold)
         waves, end = schedule.sources()
         self.runs += 1
@@ -305,9 +315,7 @@ class Bench:
         if self.runs == 1:
             # the cmp driver and port thresholds shift the interval from the lead asked for
             self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
-        found = [None] * len(frames)
-        for index, (interval, count, late, read, delay) in zip(order, readings):
-            found[index] = (interval, count - STEPS * late)
+        found = [(interval, count - STEPS * late) for interval, count, late, read, delay in readings]
         self.stop_delay = max([self.stop_delay] + [delay for *_, delay in readings])
         if os.environ.get("VERNIER_TRACE"):
             for (interval, count), (_, code, _) in zip(found, frames):
@@ -531,6 +539,18 @@ def measure_trimmed(bench, line, coarse=1):
     return figures, code, spans, edges
 
 
+def measure_span(bench):
+    """Stop-code search and the span at the chosen code from edges 2 and 15 alone, for the drawn cell's row."""
+    line = Line()
+    code, _, spans = search_stop_code(bench, line)
+    step = spans[code] / STEPS
+    wanted = [(code, k, line.edges[code][k], 0.02, SPAN_TOLERANCE_NS) for k in (FIRST_EDGE, LAST_EDGE)]
+    found = locate(bench, wanted, SPAN_TOLERANCE_NS)
+    edges = {k: found[(code, k)] for k in (FIRST_EDGE, LAST_EDGE)}
+    return {"stop_code": code, "code_margin": min(code, CODES - 1 - code), "span_ns": span_from_edges(edges),
+            "search_step_ps": 1e3 * step}
+
+
 def measure_all(bench, sampled=False):
     """Every figure of the bench, in print order; a mismatch sample stops after the trimmed edges."""
     line = Line()
@@ -575,12 +595,16 @@ def measure_all(bench, sampled=False):
     return figures
 
 
-def main():
+def main(argv=None):
+    span_only = "--span" in (sys.argv[1:] if argv is None else argv)
     bench = None
     try:
         bench = Bench()
-        # a mismatch sample is judged on the trimmed step alone, so it spends no frames on the rest
-        figures = measure_all(bench, sampled=bool(os.environ.get("SIGNOFF_SEED")))
+        if span_only:
+            figures = measure_span(bench)
+        else:
+            # a mismatch sample is judged on the trimmed step alone, so it spends no frames on the rest
+            figures = measure_all(bench, sampled=bool(os.environ.get("SIGNOFF_SEED")))
     except (VernierError, MeasureError, SpiceError) as error:
         print(f"vernier: {error}", file=sys.stderr)
         return 1

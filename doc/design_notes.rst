@@ -155,6 +155,38 @@ Edge-detector offset moves with the corner
    corners, so edge 1 is 0.37 ns after the clock edge at tt and ahead of it at ss_cold. The bench accepts edges 1 and
    16 outside the period. The circuit is not mended yet.
 
+Charge sharing in the starve devices
+   With four W=5 starve devices in parallel, the node between the input device and the starve devices held some
+   10 fF at vss, and each stage output shared its charge into it before the starved current took over. Doubling the
+   bias resistor then slowed a stage by only 18%, so a resistor code could not trim the step. Single-unit starve
+   devices (W=5, L=0.5) and diodes of the same size make the delay follow the resistor (306 ps to 512 ps a stage for
+   a doubled resistor).
+
+Enable switch at the diode end
+   The nfet enable switch between the bias resistor and the lvt diode dropped 0.35 V at ss_cold, with its source
+   near 0.63 V, and halved the starving current there. The enable switch is a pfet at the vdd end.
+
+Odd and even code widths
+   Each latch's reset device is unstarved and fights the starved edge until its gate has nearly reached the rail,
+   so the n and p halves of a stage switch at different points of their input's swing. With equal loads the n-half
+   codes were twice as wide as the p-half codes at tt and five times at ff_hot. Narrow reset devices (W=0.42) and
+   the start line's added load moved from its n half (L=0.5) to its p half (W=1.2, L=2.0) balance tt to within
+   about 100 ps at a 100 ps sweep. ff_hot still alternates between about 100 ps and 500 ps. The widths stay
+   positive, but the alternation is a DNL term for the model, and is open.
+
+Start-to-stop offset across the corners
+   With the leading stop slice gone, edge 1 sat 0.45 ns after the clock edge. The start now first passes a
+   stop-line slice and the stop a start-line slice, which launches the stop two trimmed steps late at every corner.
+   Without the latch enables that every stop slice drives, the start's lead slice was fast and the shift came to
+   3.5 steps. A dummy latch on its nodes brings it to about 2 steps. Edge 1 then sits about 0.05 ns after the clock
+   edge at tt and about 0.25 ns at ss_cold, so the window of 0.31 ns is nearly used up by the corner spread of the
+   latch's decision point. The bench reports the margin as ``edge_margin_ps``.
+
+Clock as a piecewise source
+   A clock written as one pwl source over many frames stopped launching the stop after some 30 frames, because
+   ngspice cut the long alter line. The bench clock is a pulse source again, since the bursts had saved no CPU
+   time (3.4 s a frame either way).
+
 Logic power
 -----------
 

@@ -101,6 +101,38 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - serious
      - The analog configuration holds DRC, LVS, extraction and span only.
      - CI time per configuration, recorded in the design notes.
+   * - 17
+     - A code step that scales with the corner needs 25·(k_max/k_min − 1) intervals to stay within 4% of the step,
+       13.7 for the first cut's 0.91 to 1.41, against 13 with a code kept at each end.
+     - serious
+     - lvt inputs and single-unit starve devices narrow the untrimmed spread, and the code window is placed over it.
+     - Vernier bench prints ``mid_step_ps``, ``stop_code`` and ``code_margin`` at each corner and in every mismatch
+       sample; the crossings run.
+   * - 18
+     - Bypass switches of a few kΩ at ss_cold shrink the code's segments unequally, and segments at the diode end
+       sit in the switches' dead zone, so a code can read below its neighbour.
+     - serious
+     - Segments at the vdd end, bypassed by W=40 µm lvt pfets, built from one 2.9 kΩ unit.
+     - Vernier bench ``code_step_pct`` (at most 4%) and ``code_order`` (1) from the step at every code.
+   * - 19
+     - Widths taken from one set of ordered edges cannot be negative, so ``vernier_step_positive`` could not fail.
+     - serious
+     - Each width is the lower bound of an edge less the upper bound of the one before.
+     - ``test_least_step_of_an_empty_code_is_negative`` in the Vernier tests.
+   * - 20
+     - The CPU budget described a bench that already bisects, and the Vernier's 27 runs alone would reach 300
+       core-minutes with the extraction.
+     - serious
+     - A mismatch sample stops after the trimmed edges, found to twice the tolerance; the converter transient runs
+       with gear at a 0.5 ns step.
+     - CPU time of every bench in ``doc/runs.rst``.
+   * - 21
+     - A new code settles through the starving gate node in about 100 ns, so a code changed every frame measures a
+       mixture of codes.
+     - serious
+     - The bench runs one code at a time and gives every code change 150 ns before the next start.
+     - The schedule test ``test_schedule_settles_a_new_code``. The step at one code reached from both neighbours is
+       not compared yet (pending ``vernier_code_settle``).
 
 What the tests show now
 -----------------------

@@ -102,3 +102,16 @@ def test_code_error_both_signs():
     assert measure.code_error(510, 512) == 2
     with pytest.raises(MeasureError):
         measure.code_error(1024, 512)
+
+
+def test_level_includes_drop_a_drawn_cell(tmp_path, monkeypatch):
+    from alkvern import ngspice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt vernier vdd vss\nm1 a b c d n\n.ends\n.subckt bias vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert ngspice.level_includes(["spice/vernier.spice", "spice/alkvern_core.spice"]) == ["spice/alkvern_core.spice"]
+    netlist.write_text(".SUBCKT vernier_latch vdd vss\n.ends\n")
+    assert ngspice.level_includes(["spice/vernier.spice"]) == ["spice/vernier.spice"]
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.level_includes(["spice/vernier.spice"])

@@ -344,3 +344,11 @@ def test_schedule_settles_a_new_code():
     falls = [when for (when, level), (_, before) in zip(waves["sc1"][1:], waves["sc1"]) if level == 0 and before > 0]
     assert len(falls) == 1 and falls[0] < starts[2] - vernier.CODE_SETTLE_NS + 5.0
 
+
+
+def test_span_only_measure():
+    line = FakeLine(lambda code: (6.0 - 0.1 * code) / 16, offset=-0.05)
+    figures = vernier.measure_span(line)
+    assert figures["stop_code"] == 10
+    assert figures["code_margin"] == 5
+    assert figures["span_ns"] == pytest.approx(5.0, abs=0.02)
