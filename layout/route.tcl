@@ -11,11 +11,12 @@ namespace eval route {
     variable via3 64
     variable mcon 34
     variable m2_width 64
-    variable m2_pitch 160
+    variable m2_pitch 112
     variable m3_width 80
     variable m4_width 80
     variable m4_pitch 160
     variable slot_pitch 240
+    variable line_guard 480
     variable channel_gap 120
     variable group_gap 200
     variable device_gap 60
@@ -140,20 +141,54 @@ proc route::terminals {name} {
     return [dict get $devices $name]
 }
 
+# nets of one list, those of first in front and in their order
+proc route::first {nets first} {
+    set front [lmap net $first {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $front [lmap net $nets {expr {$net in $front ? [continue] : $net}}]]
+}
+
+# level of each run {net {x1 x2}}, the lowest free one, those of first
+# placed first
+proc route::pack {runs first} {
+    variable m2_pitch
+    set order [lsort -integer -index 1 [lmap net [dict keys $runs] {list $net [lindex [dict get $runs $net] 0]}]]
+    set nets [route::first [lmap item $order {lindex $item 0}] $first]
+    set levels [dict create]
+    set taken [dict create]
+    foreach net $nets {
+        lassign [dict get $runs $net] x1 x2
+        for {set level 0} {1} {incr level} {
+            set free 1
+            if {[dict exists $taken $level]} {
+                foreach span [dict get $taken $level] {
+                    lassign $span a1 a2
+                    if {$x1 < $a2 + $m2_pitch && $a1 < $x2 + $m2_pitch} {set free 0}
+                }
+            }
+            if {$free} break
+        }
+        dict lappend taken $level [list $x1 $x2]
+        dict set levels $net $level
+    }
+    return $levels
+}
+
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), width (the least cell width), probes (inner nets to label) and
-# bottom (nets that must also have a track in the bottom channel)
+# edges), width (the least cell width), probes (inner nets to label), bottom
+# (nets that must also have a track in the bottom channel) and line (nets
+# whose tracks lie next to the rows, so their bridges stay short)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable mcon; variable via2
     variable m2_width; variable m2_pitch; variable m3_width
-    variable channel_gap; variable edge; variable tap_half; variable well_margin
+    variable channel_gap; variable edge; variable tap_half; variable well_margin; variable line_guard
 
     set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
     set right [expr {[dict exists $options right] ? [dict get $options right] : {}}]
     set least [expr {[dict exists $options width] ? [dict get $options width] : 0}]
     set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
     set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
+    set line [expr {[dict exists $options line] ? [dict get $options line] : {}}]
 
     # generator cells first, since load switches the edit cell
     set lower {}
@@ -186,23 +221,99 @@ proc route::cell {name ports devices {options {}}} {
         identify $inst
         foreach pin [device_pins $cellname $x 0 1 $d $g $s $b] {lappend pins $pin}
     }
-    set middle_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "middle" ? [lindex $pin 0] : ""}}]]
+    # pins of the upper row where they will stand, less their height, which
+    # waits on the middle channel
+    set all_pins $pins
     foreach item $upper_placed {
         lassign $item kind cellname x net_list gate_x inst
-        if {$kind ne "tap"} {
-            lassign $net_list d g s b
-            if {$g ni $middle_nets} {lappend middle_nets $g}
+        if {$kind eq "tap"} {
+            lappend all_pins [list $net_list $x 0 top body]
+            continue
+        }
+        lassign $net_list d g s b
+        foreach pin [device_pins $cellname $x 0 -1 $d $g $s $b 0] {lappend all_pins $pin}
+    }
+    set width [expr {max(max($lower_end, $upper_end) + $edge + 2 * $m3_width, $least)}]
+    set channels [dict create]
+    set pin_xs [dict create]
+    foreach pin $all_pins {
+        lassign $pin net px py channel
+        dict set channels $net $channel 1
+        dict lappend pin_xs $channel,$net $px
+    }
+    foreach net $forced {dict set channels $net bottom 1}
+
+    # bridges before tracks, so that each track's run is known
+    set bridged $ports
+    dict for {net used_channels} $channels {
+        if {[dict size $used_channels] > 1 && $net ni $bridged} {lappend bridged $net}
+    }
+    set bridges [dict create]
+    set slot_left [expr {$edge + $m3_width / 2}]
+    set slot_right [expr {$width - $edge - $m3_width / 2}]
+    set slot_next [expr {$slot_left + 2 * $m3_width}]
+    foreach net $left {dict set bridges $net $slot_left}
+    foreach net $right {dict set bridges $net $slot_right}
+    # a line node's bridge keeps its neighbours at a distance, since long
+    # parallel bridges couple more than anything else in the cell
+    set used [dict values [dict map {net x} $bridges {list $x [expr {$net in $line}]}]]
+    foreach net [first $bridged $line] {
+        if {[dict exists $bridges $net]} continue
+        set xs {}
+        foreach channel {bottom middle top} {
+            if {[dict exists $pin_xs $channel,$net]} {lappend xs {*}[dict get $pin_xs $channel,$net]}
+        }
+        if {![llength $xs]} {set xs [list $slot_next]}
+        set xs [lsort -integer $xs]
+        set center [lindex $xs [expr {[llength $xs] / 2}]]
+        set grid {}
+        for {set gx $slot_left} {$gx <= $slot_right} {incr gx 20} {
+            lappend grid [list $gx [expr {abs($gx - $center)}]]
+        }
+        set found ""
+        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
+            set clash 0
+            foreach item $used {
+                lassign $item ux near
+                set least_gap [expr {$near || $net in $line ? $line_guard : 2 * $m3_width}]
+                if {abs($ux - $cx) < $least_gap} {set clash 1}
+            }
+            foreach vx $xs {
+                if {abs($vx - $cx) < 80} {set clash 1}
+            }
+            if {!$clash} {set found $cx; break}
+        }
+        if {$found eq ""} {error "no room for a bridge of $net in $name"}
+        dict set bridges $net $found
+        lappend used [list $found [expr {$net in $line}]]
+    }
+
+    # runs of each channel's tracks, packed so that tracks apart share a height
+    set runs [dict create]
+    dict for {net used_channels} $channels {
+        foreach channel [dict keys $used_channels] {
+            set xs {}
+            if {[dict exists $pin_xs $channel,$net]} {set xs [dict get $pin_xs $channel,$net]}
+            if {[dict exists $bridges $net]} {lappend xs [dict get $bridges $net]}
+            dict set runs $channel $net [list [expr {[tcl::mathfunc::min {*}$xs] - 60}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 60}]]
         }
     }
-    set middle_nets [lsearch -all -inline -not -exact $middle_nets ""]
+    # the capacitor stubs join the bottom tracks of these nets anywhere along the cell
+    foreach net $forced {dict set runs bottom $net [list 0 $width]}
+    foreach channel {bottom middle top} {
+        if {![dict exists $runs $channel]} {dict set runs $channel {}}
+        dict set levels $channel [pack [dict get $runs $channel] $line]
+    }
+    set middle_levels [expr {[llength [dict get $levels middle]] ? [tcl::mathfunc::max 0 {*}[dict values [dict get $levels middle]]] + 1 : 0}]
 
     # middle channel, then the upper row above it
     set middle_y [dict create]
     set y [expr {$lo_max + $channel_gap + $m2_pitch / 2}]
-    foreach net $middle_nets {
-        dict set middle_y $net $y
-        incr y $m2_pitch
+    dict for {net level} [dict get $levels middle] {
+        dict set middle_y $net [expr {$y + $level * $m2_pitch}]
     }
+    set y [expr {$y + $middle_levels * $m2_pitch}]
     set upper_y [expr {$y - $m2_pitch / 2 + $channel_gap + $up_max}]
     set upper_top [expr {$upper_y - $up_min}]
     foreach item $upper_placed {
@@ -222,28 +333,27 @@ proc route::cell {name ports devices {options {}}} {
         rect nwell [expr {$start - $well_margin}] [expr {$upper_y - $up_max - $well_margin}] \
             [expr {$upper_end + $well_margin}] [expr {$upper_top + $well_margin}]
     }
-    set width [expr {max(max($lower_end, $upper_end) + $edge + 2 * $m3_width, $least)}]
 
     # outer channels
     set tracks [dict create middle $middle_y]
     set bottom_y [dict create]
     set y [expr {$lo_min - $channel_gap - $m2_pitch / 2}]
-    foreach net [lsort -unique [concat [lmap pin $pins {expr {[lindex $pin 3] eq "bottom" ? [lindex $pin 0] : ""}}] $forced]] {
-        if {$net eq ""} continue
-        dict set bottom_y $net $y
-        incr y -$m2_pitch
+    set deepest 0
+    dict for {net level} [dict get $levels bottom] {
+        dict set bottom_y $net [expr {$y - $level * $m2_pitch}]
+        set deepest [expr {max($deepest, $level + 1)}]
     }
-    set cell_bottom $y
+    set cell_bottom [expr {$y - $deepest * $m2_pitch}]
     dict set tracks bottom $bottom_y
     set top_y [dict create]
-    set y [expr {max($upper_top, [dict size $middle_y] ? $y : 0) + $channel_gap + $m2_pitch / 2}]
-    set y [expr {max($y, $lo_max + $channel_gap + $m2_pitch / 2 + [dict size $middle_y] * $m2_pitch)}]
-    foreach net [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "top" ? [lindex $pin 0] : ""}}]] {
-        if {$net eq ""} continue
-        dict set top_y $net $y
-        incr y $m2_pitch
+    set y [expr {max($upper_top, $middle_levels ? $y : 0) + $channel_gap + $m2_pitch / 2}]
+    set y [expr {max($y, $lo_max + $channel_gap + $m2_pitch / 2 + $middle_levels * $m2_pitch)}]
+    set highest 0
+    dict for {net level} [dict get $levels top] {
+        dict set top_y $net [expr {$y + $level * $m2_pitch}]
+        set highest [expr {max($highest, $level + 1)}]
     }
-    set cell_top $y
+    set cell_top [expr {$y + $highest * $m2_pitch}]
     dict set tracks top $top_y
 
     # straps and their vias
@@ -260,51 +370,6 @@ proc route::cell {name ports devices {options {}}} {
         rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
         via_pad $px $ty
         dict lappend vias $channel,$net $px
-    }
-
-    # bridges: edge slots first, then the nearest free place
-    set bridged $ports
-    foreach net [lsort -unique [lmap pin $pins {lindex $pin 0}]] {
-        set count 0
-        foreach channel {bottom middle top} {
-            if {[dict exists $tracks $channel $net]} {incr count}
-        }
-        if {$count > 1 && $net ni $bridged} {lappend bridged $net}
-    }
-    set bridges [dict create]
-    set slot_left [expr {$edge + $m3_width / 2}]
-    set slot_right [expr {$width - $edge - $m3_width / 2}]
-    set slot_next [expr {$slot_left + 2 * $m3_width}]
-    foreach net $left {dict set bridges $net $slot_left}
-    foreach net $right {dict set bridges $net $slot_right}
-    set used [dict values $bridges]
-    foreach net $bridged {
-        if {[dict exists $bridges $net]} continue
-        set xs {}
-        foreach channel {bottom middle top} {
-            if {[dict exists $vias $channel,$net]} {lappend xs {*}[dict get $vias $channel,$net]}
-        }
-        if {![llength $xs]} {set xs [list $slot_next]}
-        set xs [lsort -integer $xs]
-        set center [lindex $xs [expr {[llength $xs] / 2}]]
-        set grid {}
-        for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 20} {
-            lappend grid [list $gx [expr {abs($gx - $center)}]]
-        }
-        set found ""
-        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
-            set clash 0
-            foreach ux $used {
-                if {abs($ux - $cx) < 2 * $m3_width} {set clash 1}
-            }
-            foreach vx $xs {
-                if {abs($vx - $cx) < 80} {set clash 1}
-            }
-            if {!$clash} {set found $cx; break}
-        }
-        if {$found eq ""} {error "no room for a bridge of $net in $name"}
-        dict set bridges $net $found
-        lappend used $found
     }
 
     # tracks, stretched over their vias and bridge
@@ -410,7 +475,7 @@ proc route::gate_x {info} {
 
 # pins of one placed device: {net x y channel kind}; flip -1 for the upper
 # row. The gate fingers are joined by a metal1 bar and strapped once.
-proc route::device_pins {cellname x y flip d g s b} {
+proc route::device_pins {cellname x y flip d g s b {draw 1}} {
     variable strap
     set info [terminals $cellname]
     set resistor [expr {[dict get $info type] eq "r"}]
@@ -426,7 +491,7 @@ proc route::device_pins {cellname x y flip d g s b} {
     set gates [lsort -integer -index 0 [dict get $info gates]]
     set yc [lindex $gates 0 1]
     set gy [expr {$y + $flip * $yc}]
-    if {[llength $gates] > 1} {
+    if {[llength $gates] > 1 && $draw} {
         set h [expr {$strap / 2}]
         rect metal1 [expr {$x + [lindex $gates 0 0] - $h}] [expr {$gy - $h}] \
             [expr {$x + [lindex $gates end 0] + $h}] [expr {$gy + $h}]
@@ -510,7 +575,7 @@ proc route::caps {name shape caps floor} {
 # cells in one row, left to right, each entry {instance cell port_to_net}
 namespace eval route {variable shapes [dict create]}
 
-proc route::row {name ports entries shapes} {
+proc route::row {name ports entries shapes {line {}}} {
     variable m3_width; variable m4_width; variable m4_pitch; variable slot_pitch; variable via3
     load $name
     set x 0
@@ -548,6 +613,9 @@ proc route::row {name ports entries shapes} {
         lappend intervals [list $net $x1 $x2 [lindex $middles [expr {[llength $middles] / 2}]]]
     }
     set intervals [lsort -integer -decreasing -index 2 [lsort -integer -index 1 $intervals]]
+    # line nodes take their slots first, so they sit between their own bridges
+    set intervals [concat [lmap item $intervals {expr {[regexp $line [lindex $item 0]] ? $item : [continue]}}] \
+        [lmap item $intervals {expr {[regexp $line [lindex $item 0]] ? [continue] : $item}}]]
     set slots {}
     for {set y [expr {$top - $slot_pitch / 2}]} {$y > $bottom + $slot_pitch / 2} {incr y -$slot_pitch} {
         lappend slots $y
@@ -571,6 +639,12 @@ proc route::row {name ports entries shapes} {
         }
         if {$found eq ""} {error "row $name has no metal4 slot for $net"}
         dict lappend taken $found [list $x1 $x2]
+        # the slots beside a line node stay empty along its run
+        if {[regexp $line $net]} {
+            foreach y [list [expr {$found - $slot_pitch}] [expr {$found + $slot_pitch}]] {
+                dict lappend taken $y [list $x1 $x2]
+            }
+        }
         lappend assigned [list $net $x1 $x2 $found]
     }
 

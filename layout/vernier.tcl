@@ -25,17 +25,18 @@ proc dummy_of {devices} {
 set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
-# then the head, so each line node's tracks stay inside its own stage
+# then the head, so each line node's tracks stay inside its own stage. Tail
+# and head are cut into fingers of 2.5 um, which keeps both rows low.
 set devices {}
-set tail_w 5;   set tail_l 0.5;  set tail_nf 1
+set tail_w 2.5; set tail_l 0.5; set tail_nf 2
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
 set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
 set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
-set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
-set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
 set load_w 1.0; set load_l 0.65
                       dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
+set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
+set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
 set in_p_w 1.0;       dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
 set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
 set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
@@ -53,7 +54,7 @@ set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 1.8
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
-set head_w 5;   set head_l 0.5;  set head_nf 3
+set head_w 2.5; set head_l 0.5; set head_nf 6
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
 
@@ -206,11 +207,11 @@ foreach cell $cells {
 # stage cells at one width, so both lines have equal links
 set shapes [dict create]
 set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
-    {left d right q probes {a}}]
+    {left d right q probes {a} line {a q d en0 en1}}]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
 dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
-    [list left d right p1 width $pitch]]
+    [list left d right p1 width $pitch line {p0 p1 d}]]
 if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
 dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
     [list width $pitch]]
@@ -251,7 +252,7 @@ foreach instance $instances {
     if {[lindex $instance 0] ni $placed} {error "[lindex $instance 0] has no place in the floor plan"}
 }
 
-set row [route::row vernier $top_ports $entries $shapes]
+set row [route::row vernier $top_ports $entries $shapes {^(s\d+|p\d+|l\d|lq|start|stop)$}]
 load vernier
 select top cell
 set bbox [box values]
