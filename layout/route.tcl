@@ -66,9 +66,10 @@ proc route::mag_rects {file} {
 }
 
 # one generator cell per model and size, its contacts read back from the saved view
-proc route::device {model w l nf} {
+proc route::device {model w l nf {gate_side top}} {
     variable devices
     set name [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
+    if {$gate_side ne "top"} {append name _b}
     if {[dict exists $devices $name]} {return $name}
     set full sky130_fd_pr__$model
     if {[string match res* $model]} {
@@ -76,7 +77,8 @@ proc route::device {model w l nf} {
         set type r
     } else {
         set params [dict merge [sky130::${full}_defaults] \
-            [list w $w l $l nf $nf m 1 topc 1 botc 0 guard 0]]
+            [list w $w l $l nf $nf m 1 topc [expr {$gate_side eq "top"}] \
+                botc [expr {$gate_side ne "top"}] guard 0]]
         set type [expr {[string match p* $model] ? "p" : "n"}]
     }
     load $name
@@ -96,7 +98,7 @@ proc route::device {model w l nf} {
             if {$yc > 0} {lappend gates [list $xc $yc]} else {lappend sd [list $xc $yc]}
         } elseif {abs($yc) < $half} {
             lappend sd [list $xc 0]
-        } elseif {$yc > 0} {
+        } elseif {($yc > 0) == ($gate_side eq "top")} {
             lappend gates [list $xc $yc]
         }
     }
@@ -114,7 +116,7 @@ proc route::device {model w l nf} {
             [tcl::mathfunc::max {*}[lmap r $boxes {lindex $r 3}]]]
     }
     dict set devices $name [dict create sd [lsort -integer -index 0 $sd] gates $gates \
-        extent $extent type $type]
+        extent $extent type $type turned [expr {$gate_side ne "top"}]]
     return $name
 }
 
@@ -189,13 +191,14 @@ proc route::cell {name ports devices {options {}}} {
     set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
     set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
     set line [expr {[dict exists $options line] ? [dict get $options line] : {}}]
+    set outward [expr {[dict exists $options outward] ? [dict get $options outward] : {}}]
 
     # generator cells first, since load switches the edit cell
     set lower {}
     set upper {}
     foreach dev $devices {
         lassign $dev inst model d g s b w l nf
-        set cellname [device $model $w $l $nf]
+        set cellname [device $model $w $l $nf [expr {$inst in $outward ? "bottom" : "top"}]]
         set entry [list $inst $cellname $d $g $s $b]
         if {[dict get [terminals $cellname] type] eq "p"} {lappend upper $entry} else {lappend lower $entry}
     }
@@ -205,8 +208,8 @@ proc route::cell {name ports devices {options {}}} {
     # row, so both rows bring their gates to the middle channel
     set start [expr {$edge + 2 * $m3_width}]
     lassign [place_row $lower $start {}] lower_placed lower_end lo_min lo_max
-    set lower_gates [lsearch -all -inline -not -exact [lmap item $lower_placed {lindex $item 4}] ""]
-    lassign [place_row $upper $start $lower_gates] upper_placed upper_end up_min up_max
+    set lower_middle [concat {*}[lmap item $lower_placed {lindex $item 6}]]
+    lassign [place_row $upper $start $lower_middle] upper_placed upper_end up_min up_max
 
     set pins {}
     foreach item $lower_placed {
@@ -216,10 +219,11 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        box values $x 0 $x 0
+        set y [outer_offset $cellname $lo_min 1]
+        box values $x $y $x $y
         getcell $cellname child 0 0
         identify $inst
-        foreach pin [device_pins $cellname $x 0 1 $d $g $s $b] {lappend pins $pin}
+        foreach pin [device_pins $cellname $x $y 1 $d $g $s $b] {lappend pins $pin}
     }
     # pins of the upper row where they will stand, less their height, which
     # waits on the middle channel
@@ -324,10 +328,11 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        box values $x $upper_y $x $upper_y
+        set y [expr {$upper_y + [outer_offset $cellname $up_min -1]}]
+        box values $x $y $x $y
         getcell $cellname v child 0 0
         identify $inst
-        foreach pin [device_pins $cellname $x $upper_y -1 $d $g $s $b] {lappend pins $pin}
+        foreach pin [device_pins $cellname $x $y -1 $d $g $s $b] {lappend pins $pin}
     }
     if {[llength $upper_placed]} {
         rect nwell [expr {$start - $well_margin}] [expr {$upper_y - $up_max - $well_margin}] \
@@ -419,7 +424,8 @@ proc route::cell {name ports devices {options {}}} {
 
 # x places of one row: groups of one type, each opened by a body tap and given
 # another within every 10 um; a device whose gate strap would meet one of the
-# other row's (avoid) slides right. Items are {kind cell x nets gate_x inst}.
+# other row's (avoid) slides right. Items are {kind cell x nets gate_x inst
+# middle_xs}, the last being the places of the straps into the middle channel.
 proc route::place_row {row x avoid} {
     variable ring_gap; variable device_gap; variable group_gap; variable tap_reach
     variable tap_gap; variable mcon; variable tap_half; variable tap_reach
@@ -445,27 +451,51 @@ proc route::place_row {row x avoid} {
             set tx [expr {$x + $mcon / 2}]
             set last_tap $tx
             if {$type eq "n"} {tap n $tx 0}
-            lappend items [list tap "" $tx $b "" ""]
+            lappend items [list tap "" $tx $b "" "" {}]
             set x [expr {$x + $mcon + $tap_gap}]
         }
         incr count
         set prev $type
         set gx [gate_x $info]
+        if {[dict get $info turned]} {
+            set i 0
+            set inner [lmap contact [dict get $info sd] {
+                list [lindex $contact 0] [expr {[incr i] % 2 ? $s : $d}]
+            }]
+        } else {
+            set inner [list [list $gx $g]]
+        }
+        # straps of one net may stand in one line, which joins an inverter's drains directly
         for {set tries 0} {$tries < 100} {incr tries} {
             set clash 0
-            foreach ax $avoid {
-                if {abs($x - $rx1 + $gx - $ax) < 100} {set clash 1}
+            foreach item $avoid {
+                lassign $item ax anet
+                foreach pair $inner {
+                    lassign $pair ix inet
+                    set dx [expr {abs($x - $rx1 + $ix - $ax)}]
+                    if {$dx < 100 && ($inet ne $anet || $dx > 0)} {set clash 1}
+                }
             }
             if {!$clash} break
             incr x 20
         }
         set x [expr {$x - $rx1}]
-        lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst]
+        lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst \
+            [lmap pair $inner {list [expr {$x + [lindex $pair 0]}] [lindex $pair 1]}]]
         set ymin [expr {min($ymin, $ry1)}]
         set ymax [expr {max($ymax, $ry2)}]
         set x [expr {$x + $rx2}]
     }
     return [list $items $x $ymin $ymax]
+}
+
+# a transistor stands against the outer edge of its row, so its source and
+# drain straps, which run side by side, stay short; resistors stay centred
+proc route::outer_offset {cellname row_edge flip} {
+    set info [terminals $cellname]
+    if {[dict get $info type] eq "r"} {return 0}
+    set edge [lindex [dict get $info extent] 1]
+    return [expr {$flip * ($row_edge - $edge)}]
 }
 
 proc route::gate_x {info} {
@@ -480,12 +510,14 @@ proc route::device_pins {cellname x y flip d g s b {draw 1}} {
     set info [terminals $cellname]
     set resistor [expr {[dict get $info type] eq "r"}]
     set outer [expr {$flip > 0 ? "bottom" : "top"}]
+    set sd_channel [expr {[dict get $info turned] ? "middle" : $outer}]
+    set gate_channel [expr {[dict get $info turned] ? $outer : "middle"}]
     set pins {}
     set i 0
     foreach contact [dict get $info sd] {
         lassign $contact xc yc
         set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
-        lappend pins [list $net [expr {$x + $xc}] [expr {$y + $flip * $yc}] $outer sd]
+        lappend pins [list $net [expr {$x + $xc}] [expr {$y + $flip * $yc}] $sd_channel sd]
         incr i
     }
     set gates [lsort -integer -index 0 [dict get $info gates]]
@@ -496,7 +528,7 @@ proc route::device_pins {cellname x y flip d g s b {draw 1}} {
         rect metal1 [expr {$x + [lindex $gates 0 0] - $h}] [expr {$gy - $h}] \
             [expr {$x + [lindex $gates end 0] + $h}] [expr {$gy + $h}]
     }
-    lappend pins [list [expr {$resistor ? $d : $g}] [expr {$x + [gate_x $info]}] $gy middle gate]
+    lappend pins [list [expr {$resistor ? $d : $g}] [expr {$x + [gate_x $info]}] $gy $gate_channel gate]
     if {$resistor} {
         lassign [dict get $info extent] rx1 ry1
         lappend pins [list $b [expr {$x + $rx1}] $ry1 bottom body]

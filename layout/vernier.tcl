@@ -211,7 +211,7 @@ set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devi
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
 dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
-    [list left d right p1 width $pitch line {p0 p1 d}]]
+    [list left d right p1 width $pitch line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
 if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
 dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
     [list width $pitch]]
