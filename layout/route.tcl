@@ -171,13 +171,15 @@ proc route::pack {runs first} {
         }
         dict lappend taken $level [list $x1 $x2]
         dict set levels $net $level
+        # the level above a line node stays empty along its run
+        if {$net in $first} {dict lappend taken [expr {$level + 1}] [list $x1 $x2]}
     }
     return $levels
 }
 
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), width (the least cell width), probes (inner nets to label), bottom
+# edges), at (bridges at given places, {net x ...}), width (the least cell width), probes (inner nets to label), bottom
 # (nets that must also have a track in the bottom channel) and line (nets
 # whose tracks lie next to the rows, so their bridges stay short)
 proc route::cell {name ports devices {options {}}} {
@@ -187,6 +189,7 @@ proc route::cell {name ports devices {options {}}} {
 
     set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
     set right [expr {[dict exists $options right] ? [dict get $options right] : {}}]
+    set fixed [expr {[dict exists $options at] ? [dict get $options at] : {}}]
     set least [expr {[dict exists $options width] ? [dict get $options width] : 0}]
     set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
     set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
@@ -258,6 +261,7 @@ proc route::cell {name ports devices {options {}}} {
     set slot_next [expr {$slot_left + 2 * $m3_width}]
     foreach net $left {dict set bridges $net $slot_left}
     foreach net $right {dict set bridges $net $slot_right}
+    dict for {net x} $fixed {dict set bridges $net $x}
     # a line node's bridge keeps its neighbours at a distance, since long
     # parallel bridges couple more than anything else in the cell
     set used [dict values [dict map {net x} $bridges {list $x [expr {$net in $line}]}]]

@@ -204,14 +204,16 @@ foreach cell $cells {
     dict set ports $cell [dict get $leaf $cell]
 }
 
-# stage cells at one width, so both lines have equal links
+# stage cells at one width, with the stop cell's input and output bridges
+# where the latch has its own, so both lines have equal links
 set shapes [dict create]
 set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
-    {left d right q probes {a} line {a q d en0 en1}}]
+    {probes {a} line {a q d en0 en1}}]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
 dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
-    [list left d right p1 width $pitch line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
+    [list at [list d [dict get $latch bridges d] p1 [dict get $latch bridges q]] width $pitch \
+        line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
 if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
 dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
     [list width $pitch]]
