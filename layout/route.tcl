@@ -17,7 +17,7 @@ namespace eval route {
     variable m4_pitch 160
     variable slot_pitch 240
     variable line_guard 480
-    variable channel_gap 120
+    variable channel_gap 80
     variable group_gap 200
     variable device_gap 60
     variable tap_reach 2000
