@@ -179,9 +179,11 @@ proc route::pack {runs first} {
 
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), at (bridges at given places, {net x ...}), width (the least cell width), probes (inner nets to label), bottom
-# (nets that must also have a track in the bottom channel) and line (nets
-# whose tracks lie next to the rows, so their bridges stay short)
+# edges), at (bridges at given places, {net x ...}), width (the least cell
+# width), probes (inner nets to label), bottom (nets that must also have a
+# track in the bottom channel), line (nets whose tracks lie next to the rows,
+# so their bridges stay short) and outward (devices whose gates face the outer
+# channel and whose sources and drains face the middle one)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable mcon; variable via2
     variable m2_width; variable m2_pitch; variable m3_width

@@ -211,6 +211,8 @@ set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devi
     {probes {a} line {a q d en0 en1}}]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
+# the first stop stage turns its gates outward, so that p0 meets the second
+# stage's gates in the middle channel without a bridge
 dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
     [list at [list d [dict get $latch bridges d] p1 [dict get $latch bridges q]] width $pitch \
         line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
