@@ -11,12 +11,13 @@ namespace eval route {
     variable via3 64
     variable mcon 34
     variable m2_width 64
-    variable m2_pitch 160
+    variable m2_pitch 112
     variable m3_width 80
     variable m4_width 80
     variable m4_pitch 160
     variable slot_pitch 240
-    variable channel_gap 120
+    variable line_guard 480
+    variable channel_gap 80
     variable group_gap 200
     variable device_gap 60
     variable tap_reach 2000
@@ -65,9 +66,10 @@ proc route::mag_rects {file} {
 }
 
 # one generator cell per model and size, its contacts read back from the saved view
-proc route::device {model w l nf} {
+proc route::device {model w l nf {gate_side top}} {
     variable devices
     set name [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
+    if {$gate_side ne "top"} {append name _b}
     if {[dict exists $devices $name]} {return $name}
     set full sky130_fd_pr__$model
     if {[string match res* $model]} {
@@ -75,7 +77,8 @@ proc route::device {model w l nf} {
         set type r
     } else {
         set params [dict merge [sky130::${full}_defaults] \
-            [list w $w l $l nf $nf m 1 topc 1 botc 0 guard 0]]
+            [list w $w l $l nf $nf m 1 topc [expr {$gate_side eq "top"}] \
+                botc [expr {$gate_side ne "top"}] guard 0]]
         set type [expr {[string match p* $model] ? "p" : "n"}]
     }
     load $name
@@ -95,7 +98,7 @@ proc route::device {model w l nf} {
             if {$yc > 0} {lappend gates [list $xc $yc]} else {lappend sd [list $xc $yc]}
         } elseif {abs($yc) < $half} {
             lappend sd [list $xc 0]
-        } elseif {$yc > 0} {
+        } elseif {($yc > 0) == ($gate_side eq "top")} {
             lappend gates [list $xc $yc]
         }
     }
@@ -113,7 +116,7 @@ proc route::device {model w l nf} {
             [tcl::mathfunc::max {*}[lmap r $boxes {lindex $r 3}]]]
     }
     dict set devices $name [dict create sd [lsort -integer -index 0 $sd] gates $gates \
-        extent $extent type $type]
+        extent $extent type $type turned [expr {$gate_side ne "top"}]]
     return $name
 }
 
@@ -140,27 +143,67 @@ proc route::terminals {name} {
     return [dict get $devices $name]
 }
 
+# nets of one list, those of first in front and in their order
+proc route::first {nets first} {
+    set front [lmap net $first {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $front [lmap net $nets {expr {$net in $front ? [continue] : $net}}]]
+}
+
+# level of each run {net {x1 x2}}, the lowest free one, those of first
+# placed first
+proc route::pack {runs first} {
+    variable m2_pitch
+    set order [lsort -integer -index 1 [lmap net [dict keys $runs] {list $net [lindex [dict get $runs $net] 0]}]]
+    set nets [route::first [lmap item $order {lindex $item 0}] $first]
+    set levels [dict create]
+    set taken [dict create]
+    foreach net $nets {
+        lassign [dict get $runs $net] x1 x2
+        for {set level 0} {1} {incr level} {
+            set free 1
+            if {[dict exists $taken $level]} {
+                foreach span [dict get $taken $level] {
+                    lassign $span a1 a2
+                    if {$x1 < $a2 + $m2_pitch && $a1 < $x2 + $m2_pitch} {set free 0}
+                }
+            }
+            if {$free} break
+        }
+        dict lappend taken $level [list $x1 $x2]
+        dict set levels $net $level
+        # the level above a line node stays empty along its run
+        if {$net in $first} {dict lappend taken [expr {$level + 1}] [list $x1 $x2]}
+    }
+    return $levels
+}
+
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), width (the least cell width), probes (inner nets to label) and
-# bottom (nets that must also have a track in the bottom channel)
+# edges), at (bridges at given places, {net x ...}), width (the least cell
+# width), probes (inner nets to label), bottom (nets that must also have a
+# track in the bottom channel), line (nets whose tracks lie next to the rows,
+# so their bridges stay short) and outward (devices whose gates face the outer
+# channel and whose sources and drains face the middle one)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable mcon; variable via2
     variable m2_width; variable m2_pitch; variable m3_width
-    variable channel_gap; variable edge; variable tap_half; variable well_margin
+    variable channel_gap; variable edge; variable tap_half; variable well_margin; variable line_guard
 
     set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
     set right [expr {[dict exists $options right] ? [dict get $options right] : {}}]
+    set fixed [expr {[dict exists $options at] ? [dict get $options at] : {}}]
     set least [expr {[dict exists $options width] ? [dict get $options width] : 0}]
     set probes [expr {[dict exists $options probes] ? [dict get $options probes] : {}}]
     set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
+    set line [expr {[dict exists $options line] ? [dict get $options line] : {}}]
+    set outward [expr {[dict exists $options outward] ? [dict get $options outward] : {}}]
 
     # generator cells first, since load switches the edit cell
     set lower {}
     set upper {}
     foreach dev $devices {
         lassign $dev inst model d g s b w l nf
-        set cellname [device $model $w $l $nf]
+        set cellname [device $model $w $l $nf [expr {$inst in $outward ? "bottom" : "top"}]]
         set entry [list $inst $cellname $d $g $s $b]
         if {[dict get [terminals $cellname] type] eq "p"} {lappend upper $entry} else {lappend lower $entry}
     }
@@ -170,8 +213,8 @@ proc route::cell {name ports devices {options {}}} {
     # row, so both rows bring their gates to the middle channel
     set start [expr {$edge + 2 * $m3_width}]
     lassign [place_row $lower $start {}] lower_placed lower_end lo_min lo_max
-    set lower_gates [lsearch -all -inline -not -exact [lmap item $lower_placed {lindex $item 4}] ""]
-    lassign [place_row $upper $start $lower_gates] upper_placed upper_end up_min up_max
+    set lower_middle [concat {*}[lmap item $lower_placed {lindex $item 6}]]
+    lassign [place_row $upper $start $lower_middle] upper_placed upper_end up_min up_max
 
     set pins {}
     foreach item $lower_placed {
@@ -181,28 +224,106 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        box values $x 0 $x 0
+        set y [outer_offset $cellname $lo_min 1]
+        box values $x $y $x $y
         getcell $cellname child 0 0
         identify $inst
-        foreach pin [device_pins $cellname $x 0 1 $d $g $s $b] {lappend pins $pin}
+        foreach pin [device_pins $cellname $x $y 1 $d $g $s $b] {lappend pins $pin}
     }
-    set middle_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "middle" ? [lindex $pin 0] : ""}}]]
+    # pins of the upper row where they will stand, less their height, which
+    # waits on the middle channel
+    set all_pins $pins
     foreach item $upper_placed {
         lassign $item kind cellname x net_list gate_x inst
-        if {$kind ne "tap"} {
-            lassign $net_list d g s b
-            if {$g ni $middle_nets} {lappend middle_nets $g}
+        if {$kind eq "tap"} {
+            lappend all_pins [list $net_list $x 0 top body]
+            continue
+        }
+        lassign $net_list d g s b
+        foreach pin [device_pins $cellname $x 0 -1 $d $g $s $b 0] {lappend all_pins $pin}
+    }
+    set width [expr {max(max($lower_end, $upper_end) + $edge + 2 * $m3_width, $least)}]
+    set channels [dict create]
+    set pin_xs [dict create]
+    foreach pin $all_pins {
+        lassign $pin net px py channel
+        dict set channels $net $channel 1
+        dict lappend pin_xs $channel,$net $px
+    }
+    foreach net $forced {dict set channels $net bottom 1}
+
+    # bridges before tracks, so that each track's run is known
+    set bridged $ports
+    dict for {net used_channels} $channels {
+        if {[dict size $used_channels] > 1 && $net ni $bridged} {lappend bridged $net}
+    }
+    set bridges [dict create]
+    set slot_left [expr {$edge + $m3_width / 2}]
+    set slot_right [expr {$width - $edge - $m3_width / 2}]
+    set slot_next [expr {$slot_left + 2 * $m3_width}]
+    foreach net $left {dict set bridges $net $slot_left}
+    foreach net $right {dict set bridges $net $slot_right}
+    dict for {net x} $fixed {dict set bridges $net $x}
+    # a line node's bridge keeps its neighbours at a distance, since long
+    # parallel bridges couple more than anything else in the cell
+    set used [dict values [dict map {net x} $bridges {list $x [expr {$net in $line}]}]]
+    foreach net [first $bridged $line] {
+        if {[dict exists $bridges $net]} continue
+        set xs {}
+        foreach channel {bottom middle top} {
+            if {[dict exists $pin_xs $channel,$net]} {lappend xs {*}[dict get $pin_xs $channel,$net]}
+        }
+        if {![llength $xs]} {set xs [list $slot_next]}
+        set xs [lsort -integer $xs]
+        set center [lindex $xs [expr {[llength $xs] / 2}]]
+        set grid {}
+        for {set gx $slot_left} {$gx <= $slot_right} {incr gx 20} {
+            lappend grid [list $gx [expr {abs($gx - $center)}]]
+        }
+        set found ""
+        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
+            set clash 0
+            foreach item $used {
+                lassign $item ux near
+                set least_gap [expr {$near || $net in $line ? $line_guard : 2 * $m3_width}]
+                if {abs($ux - $cx) < $least_gap} {set clash 1}
+            }
+            foreach vx $xs {
+                if {abs($vx - $cx) < 80} {set clash 1}
+            }
+            if {!$clash} {set found $cx; break}
+        }
+        if {$found eq ""} {error "no room for a bridge of $net in $name"}
+        dict set bridges $net $found
+        lappend used [list $found [expr {$net in $line}]]
+    }
+
+    # runs of each channel's tracks, packed so that tracks apart share a height
+    set runs [dict create]
+    dict for {net used_channels} $channels {
+        foreach channel [dict keys $used_channels] {
+            set xs {}
+            if {[dict exists $pin_xs $channel,$net]} {set xs [dict get $pin_xs $channel,$net]}
+            if {[dict exists $bridges $net]} {lappend xs [dict get $bridges $net]}
+            dict set runs $channel $net [list [expr {[tcl::mathfunc::min {*}$xs] - 60}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 60}]]
         }
     }
-    set middle_nets [lsearch -all -inline -not -exact $middle_nets ""]
+    # the capacitor stubs join the bottom tracks of these nets anywhere along the cell
+    foreach net $forced {dict set runs bottom $net [list 0 $width]}
+    foreach channel {bottom middle top} {
+        if {![dict exists $runs $channel]} {dict set runs $channel {}}
+        dict set levels $channel [pack [dict get $runs $channel] $line]
+    }
+    set middle_levels [expr {[llength [dict get $levels middle]] ? [tcl::mathfunc::max 0 {*}[dict values [dict get $levels middle]]] + 1 : 0}]
 
     # middle channel, then the upper row above it
     set middle_y [dict create]
     set y [expr {$lo_max + $channel_gap + $m2_pitch / 2}]
-    foreach net $middle_nets {
-        dict set middle_y $net $y
-        incr y $m2_pitch
+    dict for {net level} [dict get $levels middle] {
+        dict set middle_y $net [expr {$y + $level * $m2_pitch}]
     }
+    set y [expr {$y + $middle_levels * $m2_pitch}]
     set upper_y [expr {$y - $m2_pitch / 2 + $channel_gap + $up_max}]
     set upper_top [expr {$upper_y - $up_min}]
     foreach item $upper_placed {
@@ -213,37 +334,37 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        box values $x $upper_y $x $upper_y
+        set y [expr {$upper_y + [outer_offset $cellname $up_min -1]}]
+        box values $x $y $x $y
         getcell $cellname v child 0 0
         identify $inst
-        foreach pin [device_pins $cellname $x $upper_y -1 $d $g $s $b] {lappend pins $pin}
+        foreach pin [device_pins $cellname $x $y -1 $d $g $s $b] {lappend pins $pin}
     }
     if {[llength $upper_placed]} {
         rect nwell [expr {$start - $well_margin}] [expr {$upper_y - $up_max - $well_margin}] \
             [expr {$upper_end + $well_margin}] [expr {$upper_top + $well_margin}]
     }
-    set width [expr {max(max($lower_end, $upper_end) + $edge + 2 * $m3_width, $least)}]
 
     # outer channels
     set tracks [dict create middle $middle_y]
     set bottom_y [dict create]
     set y [expr {$lo_min - $channel_gap - $m2_pitch / 2}]
-    foreach net [lsort -unique [concat [lmap pin $pins {expr {[lindex $pin 3] eq "bottom" ? [lindex $pin 0] : ""}}] $forced]] {
-        if {$net eq ""} continue
-        dict set bottom_y $net $y
-        incr y -$m2_pitch
+    set deepest 0
+    dict for {net level} [dict get $levels bottom] {
+        dict set bottom_y $net [expr {$y - $level * $m2_pitch}]
+        set deepest [expr {max($deepest, $level + 1)}]
     }
-    set cell_bottom $y
+    set cell_bottom [expr {$y - $deepest * $m2_pitch}]
     dict set tracks bottom $bottom_y
     set top_y [dict create]
-    set y [expr {max($upper_top, [dict size $middle_y] ? $y : 0) + $channel_gap + $m2_pitch / 2}]
-    set y [expr {max($y, $lo_max + $channel_gap + $m2_pitch / 2 + [dict size $middle_y] * $m2_pitch)}]
-    foreach net [lsort -unique [lmap pin $pins {expr {[lindex $pin 3] eq "top" ? [lindex $pin 0] : ""}}]] {
-        if {$net eq ""} continue
-        dict set top_y $net $y
-        incr y $m2_pitch
+    set y [expr {max($upper_top, $middle_levels ? $y : 0) + $channel_gap + $m2_pitch / 2}]
+    set y [expr {max($y, $lo_max + $channel_gap + $m2_pitch / 2 + $middle_levels * $m2_pitch)}]
+    set highest 0
+    dict for {net level} [dict get $levels top] {
+        dict set top_y $net [expr {$y + $level * $m2_pitch}]
+        set highest [expr {max($highest, $level + 1)}]
     }
-    set cell_top $y
+    set cell_top [expr {$y + $highest * $m2_pitch}]
     dict set tracks top $top_y
 
     # straps and their vias
@@ -260,51 +381,6 @@ proc route::cell {name ports devices {options {}}} {
         rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
         via_pad $px $ty
         dict lappend vias $channel,$net $px
-    }
-
-    # bridges: edge slots first, then the nearest free place
-    set bridged $ports
-    foreach net [lsort -unique [lmap pin $pins {lindex $pin 0}]] {
-        set count 0
-        foreach channel {bottom middle top} {
-            if {[dict exists $tracks $channel $net]} {incr count}
-        }
-        if {$count > 1 && $net ni $bridged} {lappend bridged $net}
-    }
-    set bridges [dict create]
-    set slot_left [expr {$edge + $m3_width / 2}]
-    set slot_right [expr {$width - $edge - $m3_width / 2}]
-    set slot_next [expr {$slot_left + 2 * $m3_width}]
-    foreach net $left {dict set bridges $net $slot_left}
-    foreach net $right {dict set bridges $net $slot_right}
-    set used [dict values $bridges]
-    foreach net $bridged {
-        if {[dict exists $bridges $net]} continue
-        set xs {}
-        foreach channel {bottom middle top} {
-            if {[dict exists $vias $channel,$net]} {lappend xs {*}[dict get $vias $channel,$net]}
-        }
-        if {![llength $xs]} {set xs [list $slot_next]}
-        set xs [lsort -integer $xs]
-        set center [lindex $xs [expr {[llength $xs] / 2}]]
-        set grid {}
-        for {set gx $slot_next} {$gx < $slot_right - 2 * $m3_width} {incr gx 20} {
-            lappend grid [list $gx [expr {abs($gx - $center)}]]
-        }
-        set found ""
-        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
-            set clash 0
-            foreach ux $used {
-                if {abs($ux - $cx) < 2 * $m3_width} {set clash 1}
-            }
-            foreach vx $xs {
-                if {abs($vx - $cx) < 80} {set clash 1}
-            }
-            if {!$clash} {set found $cx; break}
-        }
-        if {$found eq ""} {error "no room for a bridge of $net in $name"}
-        dict set bridges $net $found
-        lappend used $found
     }
 
     # tracks, stretched over their vias and bridge
@@ -354,7 +430,8 @@ proc route::cell {name ports devices {options {}}} {
 
 # x places of one row: groups of one type, each opened by a body tap and given
 # another within every 10 um; a device whose gate strap would meet one of the
-# other row's (avoid) slides right. Items are {kind cell x nets gate_x inst}.
+# other row's (avoid) slides right. Items are {kind cell x nets gate_x inst
+# middle_xs}, the last being the places of the straps into the middle channel.
 proc route::place_row {row x avoid} {
     variable ring_gap; variable device_gap; variable group_gap; variable tap_reach
     variable tap_gap; variable mcon; variable tap_half; variable tap_reach
@@ -380,27 +457,51 @@ proc route::place_row {row x avoid} {
             set tx [expr {$x + $mcon / 2}]
             set last_tap $tx
             if {$type eq "n"} {tap n $tx 0}
-            lappend items [list tap "" $tx $b "" ""]
+            lappend items [list tap "" $tx $b "" "" {}]
             set x [expr {$x + $mcon + $tap_gap}]
         }
         incr count
         set prev $type
         set gx [gate_x $info]
+        if {[dict get $info turned]} {
+            set i 0
+            set inner [lmap contact [dict get $info sd] {
+                list [lindex $contact 0] [expr {[incr i] % 2 ? $s : $d}]
+            }]
+        } else {
+            set inner [list [list $gx $g]]
+        }
+        # straps of one net may stand in one line, which joins an inverter's drains directly
         for {set tries 0} {$tries < 100} {incr tries} {
             set clash 0
-            foreach ax $avoid {
-                if {abs($x - $rx1 + $gx - $ax) < 100} {set clash 1}
+            foreach item $avoid {
+                lassign $item ax anet
+                foreach pair $inner {
+                    lassign $pair ix inet
+                    set dx [expr {abs($x - $rx1 + $ix - $ax)}]
+                    if {$dx < 100 && ($inet ne $anet || $dx > 0)} {set clash 1}
+                }
             }
             if {!$clash} break
             incr x 20
         }
         set x [expr {$x - $rx1}]
-        lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst]
+        lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst \
+            [lmap pair $inner {list [expr {$x + [lindex $pair 0]}] [lindex $pair 1]}]]
         set ymin [expr {min($ymin, $ry1)}]
         set ymax [expr {max($ymax, $ry2)}]
         set x [expr {$x + $rx2}]
     }
     return [list $items $x $ymin $ymax]
+}
+
+# a transistor stands against the outer edge of its row, so its source and
+# drain straps, which run side by side, stay short; resistors stay centred
+proc route::outer_offset {cellname row_edge flip} {
+    set info [terminals $cellname]
+    if {[dict get $info type] eq "r"} {return 0}
+    set edge [lindex [dict get $info extent] 1]
+    return [expr {$flip * ($row_edge - $edge)}]
 }
 
 proc route::gate_x {info} {
@@ -410,28 +511,30 @@ proc route::gate_x {info} {
 
 # pins of one placed device: {net x y channel kind}; flip -1 for the upper
 # row. The gate fingers are joined by a metal1 bar and strapped once.
-proc route::device_pins {cellname x y flip d g s b} {
+proc route::device_pins {cellname x y flip d g s b {draw 1}} {
     variable strap
     set info [terminals $cellname]
     set resistor [expr {[dict get $info type] eq "r"}]
     set outer [expr {$flip > 0 ? "bottom" : "top"}]
+    set sd_channel [expr {[dict get $info turned] ? "middle" : $outer}]
+    set gate_channel [expr {[dict get $info turned] ? $outer : "middle"}]
     set pins {}
     set i 0
     foreach contact [dict get $info sd] {
         lassign $contact xc yc
         set net [expr {$resistor ? $g : ($i % 2 ? $d : $s)}]
-        lappend pins [list $net [expr {$x + $xc}] [expr {$y + $flip * $yc}] $outer sd]
+        lappend pins [list $net [expr {$x + $xc}] [expr {$y + $flip * $yc}] $sd_channel sd]
         incr i
     }
     set gates [lsort -integer -index 0 [dict get $info gates]]
     set yc [lindex $gates 0 1]
     set gy [expr {$y + $flip * $yc}]
-    if {[llength $gates] > 1} {
+    if {[llength $gates] > 1 && $draw} {
         set h [expr {$strap / 2}]
         rect metal1 [expr {$x + [lindex $gates 0 0] - $h}] [expr {$gy - $h}] \
             [expr {$x + [lindex $gates end 0] + $h}] [expr {$gy + $h}]
     }
-    lappend pins [list [expr {$resistor ? $d : $g}] [expr {$x + [gate_x $info]}] $gy middle gate]
+    lappend pins [list [expr {$resistor ? $d : $g}] [expr {$x + [gate_x $info]}] $gy $gate_channel gate]
     if {$resistor} {
         lassign [dict get $info extent] rx1 ry1
         lappend pins [list $b [expr {$x + $rx1}] $ry1 bottom body]
@@ -510,7 +613,7 @@ proc route::caps {name shape caps floor} {
 # cells in one row, left to right, each entry {instance cell port_to_net}
 namespace eval route {variable shapes [dict create]}
 
-proc route::row {name ports entries shapes} {
+proc route::row {name ports entries shapes {line {}}} {
     variable m3_width; variable m4_width; variable m4_pitch; variable slot_pitch; variable via3
     load $name
     set x 0
@@ -548,6 +651,9 @@ proc route::row {name ports entries shapes} {
         lappend intervals [list $net $x1 $x2 [lindex $middles [expr {[llength $middles] / 2}]]]
     }
     set intervals [lsort -integer -decreasing -index 2 [lsort -integer -index 1 $intervals]]
+    # line nodes take their slots first, so they sit between their own bridges
+    set intervals [concat [lmap item $intervals {expr {[regexp $line [lindex $item 0]] ? $item : [continue]}}] \
+        [lmap item $intervals {expr {[regexp $line [lindex $item 0]] ? [continue] : $item}}]]
     set slots {}
     for {set y [expr {$top - $slot_pitch / 2}]} {$y > $bottom + $slot_pitch / 2} {incr y -$slot_pitch} {
         lappend slots $y
@@ -571,6 +677,12 @@ proc route::row {name ports entries shapes} {
         }
         if {$found eq ""} {error "row $name has no metal4 slot for $net"}
         dict lappend taken $found [list $x1 $x2]
+        # the slots beside a line node stay empty along its run
+        if {[regexp $line $net]} {
+            foreach y [list [expr {$found - $slot_pitch}] [expr {$found + $slot_pitch}]] {
+                dict lappend taken $y [list $x1 $x2]
+            }
+        }
         lappend assigned [list $net $x1 $x2 $found]
     }
 
