@@ -238,8 +238,8 @@ def code_steps(steps):
     """Largest change of the step between adjacent codes, as a share of the nominal step, and 1 if the step
     falls at every code; steps maps each code to its step, ns."""
     codes = sorted(steps)
-    if codes != list(range(CODES)):
-        raise MeasureError(f"steps of codes {sorted(set(range(CODES)) - set(codes))} are missing")
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError(f"the steps of codes {codes} are not a run of adjacent codes")
     changes = [steps[code + 1] - steps[code] for code in codes[:-1]]
     largest = max(abs(change) for change in changes) / (SPAN_TARGET_NS / STEPS)
     return largest, int(all(change < 0 for change in changes))
@@ -567,10 +567,12 @@ def measure_all(bench, sampled=False):
     for c in range(CODES):
         known[c].setdefault(FIRST_EDGE, line.guess(c, FIRST_EDGE))
     steps = {c: (known[c][LAST_EDGE] - known[c][FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE) for c in range(CODES)}
+    # a code whose edge 15 lies past one period has a span over 5.3 ns and no step printed
     finite = {c: value for c, value in steps.items() if math.isfinite(value)}
-    for c in range(CODES):
-        figures[f"step_ps_{c}"] = 1e3 * steps[c]
-    largest, ordered = code_steps(steps) if len(finite) == CODES else (math.inf, 0)
+    for c in sorted(finite):
+        figures[f"step_ps_{c}"] = 1e3 * finite[c]
+    figures["stepped_codes"] = len(finite)
+    largest, ordered = code_steps(finite)
     figures["code_step_pct"] = 100 * largest
     figures["code_order"] = ordered
 

@@ -33,11 +33,11 @@ set tail_w 2.5; set tail_l 0.5; set tail_nf 2
 set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
 set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
-set load_w 1.0; set load_l 0.65
+set load_w 1.0; set load_l 0.5
                       dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
 set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
 set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
-set in_p_w 1.0;       dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
+set in_p_w 0.42;      dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
 set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
 set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
 set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
@@ -52,7 +52,7 @@ set out_n_w 1.0;      dev xm12 nfet_01v8 q a vss vss $out_n_w $lmin
 set hold2_n_w 1.0;    dev xm20 nfet_01v8 q en1 kd vss $hold2_n_w $lmin
 set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
-set load2_w 1.2; set load2_l 1.8
+set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
 set head_w 2.5; set head_l 0.5; set head_nf 6
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
@@ -63,7 +63,7 @@ set devices {}
                        dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
 set stop_on_n_w 0.84;  dev xm3 nfet_01v8_lvt xa1 vdd xa2 vss $stop_on_n_w $lmin
 set stop_in_n_w 0.84;  dev xm2 nfet_01v8_lvt p0 d xa1 vss $stop_in_n_w $lmin
-set stop_in_p_w 1.0;   dev xm1 pfet_01v8 p0 d vdd vdd $stop_in_p_w $lmin
+set stop_in_p_w 0.42;  dev xm1 pfet_01v8 p0 d vdd vdd $stop_in_p_w $lmin
 set stop_out_p_w 1.68; dev xm6 pfet_01v8_lvt p1 p0 xb1 vdd $stop_out_p_w $out_p_l
 set stop_on_p_w 1.68;  dev xm7 pfet_01v8_lvt xb1 vss xb2 vdd $stop_on_p_w $en_p_l
 set stop_out_n_w 1.0;  dev xm5 nfet_01v8 p1 p0 vss vss $stop_out_n_w $lmin
@@ -150,7 +150,7 @@ proc chain_nodes {name from to count} {
 
 # the long fixed resistors are cut so that they stand no taller than the diodes
 set res_w 0.35
-set start_res_l 77; set start_res_cuts 14
+set start_res_l 87; set start_res_cuts 14
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
 set unit_l 2.1
@@ -164,7 +164,7 @@ for {set i 1} {$i < [llength $code_nodes]} {incr i} {
 }
 dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $unit_l
 
-set stop_res_l 53; set stop_res_cuts 10
+set stop_res_l 59; set stop_res_cuts 10
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
@@ -232,7 +232,7 @@ route::caps vernier_bias $bias $bias_caps $floor
 # floor plan, left to right: each stop stage pair is followed by the latch
 # pair it clocks, so a stop node's tap to its latch lies inside its own link,
 # and the crossed lead slices keep the same alternation
-set order {xbias xedge end_stop_left end_latch_left xleadstop xleadstart}
+set order {xbias xedge end_stop_left end_latch_left xleadstop xleadstart xleadload}
 for {set k 0} {$k < 10} {incr k} {lappend order xstop$k xlatch$k}
 lappend order end_stop_right end_latch_right
 

@@ -174,8 +174,12 @@ def test_code_steps_largest_change_and_order():
     steps[3] -= 0.03
     assert vernier.code_steps(steps)[0] == pytest.approx(0.04 / nominal)
     del steps[15]
+    assert vernier.code_steps(steps)[1] == 0
+    del steps[7]
     with pytest.raises(MeasureError):
         vernier.code_steps(steps)
+    with pytest.raises(MeasureError):
+        vernier.code_steps({4: 0.3})
 
 
 def test_joint_error_of_a_late_edge():
