@@ -5,8 +5,8 @@ export TMPDIR := /tmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-# vernier.toml, front.toml and logic.toml are parts that alkvern.toml includes
-CONFIGS := signoff/alkvern.toml
+# vernier.toml, front.toml, logic.toml and converter.toml are parts that alkvern.toml includes
+CONFIGS := signoff/alkvern.toml signoff/vernier_drawn.toml
 VIN ?= 0.7
 
 .PHONY: all deps netlist sim test signoff pytest clean
@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch
 sim: deps netlist
 	$(PYTHON) -m alkvern.converter --vin $(VIN)
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -32,7 +32,7 @@ Trim registers
 waddr  Register    Bits   Reset value  Function
 =====  ==========  =====  ===========  ==================================================
 0      ramp code   4:0    16           ramp current, 22 + code units
-1      stop code   3:0    8            stop-line delay, a higher code gives a longer step
+1      stop code   3:0    8            stop-line delay, a higher code gives a shorter step
 2      offset      11:0   0            raw units
 3      gain        13:0   8192         1.13 format, about 0.6 after trim
 =====  ==========  =====  ===========  ==================================================
@@ -47,18 +47,28 @@ A conversion takes 200 clock periods. Cycle 0 is the edge on which trk rises.
 ========================  ================================================================================
 Cycle                     Event
 ========================  ================================================================================
-0                         trk and az rise, the ramp is held at vss and the Vernier is in reset
+0                         trk rises (az is already high), the ramp is held at vss, the Vernier is in reset
 30                        az falls, the top plate holds the comparator offset
 32                        trk falls, the input is held on the bottom plate
 34                        conv rises, the bottom plate follows the ramp
 36                        vrst falls and arm rises
 38                        ramp_rst falls, the ramp starts and the counter counts
 stop + 4                  t[17:0] is read
-stop + 5                  ramp_rst rises and arm falls (cycle 180 without a stop)
+stop + 5                  az rises and arm falls (cycle 180 without a stop)
+145 or stop + 6           conv falls, and ramp_rst rises one cycle later
 185                       raw is updated
 199                       data and valid
 ========================  ================================================================================
 
-The Vernier and its starving bias are one block, to be drawn as one cell whose extracted netlist replaces the
-schematic in every bench that includes it, with a configuration of kind analog of its own for DRC, LVS, extraction
-and the span. Until it is drawn, the Vernier rows are judged on the schematic with estimated wire loads.
+The bottom plate rides the ramp to about 1 V before conv opens, and az stays closed from the stop to cycle 30 of
+the next frame, so the top plate is held while the bottom plate returns and stays between the rails. The core
+tracks and auto-zeroes through the bias wait.
+
+The Vernier and its starving bias are one block, drawn as one cell by ``layout/vernier.tcl`` from the PDK's Magic
+device generators (``doc/vernier_layout.png``, made by ``make layout-png``). Its bias has two branches, each a
+res_high_po from vdd into an lvt diode. The stop branch carries the stop code as fifteen 2.9 kΩ units bypassed in
+groups of 1, 2, 4 and 8, so a higher code lengthens the stop delay in equal steps of about 10 ps and shortens the
+Vernier step. The start first passes a stop-line slice and the stop a start-line slice, which places the stop two
+trimmed steps behind the start at every corner. Its own configuration of kind analog checks DRC, LVS, extraction
+and the span on the extracted cell. The Vernier rows of the models configuration are still judged on the
+schematic with estimated wire loads.

@@ -130,9 +130,11 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - A new code settles through the starving gate node in about 100 ns, so a code changed every frame measures a
        mixture of codes.
      - serious
-     - The bench runs one code at a time and gives every code change 150 ns before the next start.
-     - The schedule test ``test_schedule_settles_a_new_code``. The step at one code reached from both neighbours is
-       not compared yet (pending ``vernier_code_settle``).
+     - The Vernier bench runs each code in a transient of its own, from an operating point at that code, so no
+       frame follows a code change. A schedule that mixes codes waits 150 ns after each change. The converter writes
+       its trim 3 µs before the first start.
+     - ``test_schedule_settles_a_new_code`` in the Vernier tests. The step at one code reached from both neighbours
+       is not compared, because no bench changes the code within a transient.
 
 What the tests show now
 -----------------------

@@ -1,142 +1,196 @@
 Runs
 ====
 
-Every figure below comes from a schematic simulation in ngspice 45, one thread a run, with the command named in
-each table. None comes from an extraction or from the model.
+Every figure below comes from ngspice 45, one thread a run. Each table names its command and says whether it comes
+from the schematic or the extraction. None comes from the model, which is not written.
 
-Trim at tt
-----------
+Vernier at the corners
+----------------------
 
-The converter bench trims before it converts. At tt, 1.8 V and 25 C
-(``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, second Vernier cut):
+Schematic with estimated wire loads, ``signoff sim signoff/alkvern.toml vernier --corner CORNER --samples 0``,
+with the stop-line bias code of two branches, lvt stage inputs and the crossed lead slices:
 
-==================  ======  ============================================
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+stop code (margin)             6 (6)       14 (1)      9 (6)
+span after trim                4.943 ns    5.036 ns    5.095 ns
+untrimmed step at code 7       301.3 ps    past 5 ns   336.7 ps
+least code width               228.8 ps    233.2 ps    129.5 ps
+edge margin (edges 1 and 16)   −20 ps      53.7 ps     33.0 ps
+joint error                    58.7 ps     132.1 ps    171.1 ps
+hold for 30 cycles             1           1           1
+runs, frames                   67, 182     54, 172     56, 173
+CPU time                       828 s       745 s       784 s
+=============================  ==========  ==========  ==========
+
+The step at every code whose edge 15 lies within one period, in ps, from the same runs:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   1      2      3      4      5      6      7      8      9      10     11     12     13     14     15
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       345.1  337.6  330.7  322.6  318.3  307.5  301.3  290.3  285.1  277.6  270.1  262.6  255.1  247.5  240.0
+ss_cold                                                                             327.5  323.5  311.9  305.0
+ff_hot                                      345.0  336.7  325.6  317.8  305.4  292.8  282.0  271.1  257.8  246.9
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The step falls at every code, by at most 11.0 ps (3.5%) at tt, 11.7 ps (3.7%) at ss_cold and 13.2 ps (4.2%) at
+ff_hot. Those runs printed ``code_step_pct`` and ``code_order`` as ``none`` because code 0 has no step within one
+period, and the bench now leaves such codes out. ss_cold trims one code from the end, so the window sits too low
+for it by about two codes.
+
+Two mismatch samples at tt (``signoff sim signoff/alkvern.toml vernier --corner tt --samples 2``) both ended the
+stop-code search on code 0, with spans of 4.868 ns and 4.955 ns there against about 5.6 ns without mismatch. The
+start and stop branches mirror their currents through single W=5, L=0.5 lvt devices in weak inversion, where a
+threshold mismatch of some 3 mV moves a branch current by 7% to 10% and the step by twice that. This is beyond the
+code kept at each end, so vernier_step_positive and midscale_typical stay open (``doc/design_notes.rst``).
+
+Drawn Vernier
+-------------
+
+``make layout`` draws the Vernier from ``layout/vernier.tcl`` in about 1 s, and
+``signoff run signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC in Magic's full rules and the PDK's KLayout
+deck, LVS and the extraction in 11 s. The cell is 36,291 µm². In the extraction a middle slice carries 8.9 fF of
+wire on the start line's inner node, 14.6 fF on its output, and 10.4 fF and 15.2 fF on the two stop nodes, against
+1 fF to 1.5 fF in the schematic's estimates, so the two lines carry about the same wire per slice.
+
+With the span bench of the drawn cell's configuration (``signoff sim signoff/vernier_drawn.toml vernier --corner
+tt``, extraction) the stop-code search chose code 6, as on the schematic, and the span at that code was 4.961 ns
+against 4.943 ns on the schematic, 0.4% apart. The same comparison at the codes of ss_cold and ff_hot is made by
+CI's run of that configuration (below). A frame costs 7.9 s of CPU on the extraction against 4 s on the schematic.
+
+Converter
+---------
+
+Schematic, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, with the Vernier above:
+
+==================  ======  ===================================================
 Trim                Value   Found by
-==================  ======  ============================================
-stop code           12      binary search on the Vernier bench, span 5.049 ns
-ramp code           11      binary search on the ramp bench, 1.878 V/µs
-offset word         410     conversions at 5% and 95% of the span
-gain word           4937    the same conversions (0.6027 in 1.13 format)
-==================  ======  ============================================
+==================  ======  ===================================================
+stop code           6       search on the Vernier bench, span 4.920 ns
+ramp code           11      search on the ramp bench, 1.872 V/µs
+offset word         419     conversions at 5% and 95% of the span
+gain word           4917    the same conversions
+==================  ======  ===================================================
 
-The five conversions of that run:
+=========  ========  ======  ======
+Point      vin       raw     data
+=========  ========  ======  ======
+5%         0.2502    504     51
+95%        1.1507    2040    973
+10%        0.3003    587     101
+50%        0.7005    1272    512
+vdd − 0.1  1.70      4095    1023
+90%        1.1007    1954    921
+=========  ========  ======  ======
 
-=======  =========  ========  ===========  ===========
-Point    vin (V)    raw       data         due
-=======  =========  ========  ===========  ===========
-5%       0.25029    495       51           51
-95%      1.15068    2025      973          973
-10%      0.30029    579       102          102
-50%      0.70049    1259      512          512
-90%      1.10068    1941      923          922
-=======  =========  ========  ===========  ===========
+Midscale error 0 LSB, errors of 1 LSB at 10% and 90%, supply current 0.431 mA (analog 0.155 mA, logic 0.276 mA
+from OpenSTA on the synthesised netlist), top plate between 0.079 V and 1.452 V, 7.56 ns from the comparator's
+last pulse to arm, and vcm 0.516 mV off its auto-zero value at the trip. CPU time 791 s.
 
-At ss_cold the same bench chose stop code 2 (span 4.980 ns) and ramp code 12 and read a midscale error of 1 LSB with
-0.384 mA of supply current. At ff_hot the stop-code search ends on code 15, so the bench fails there.
+The transient runs with gear integration at a 0.5 ns largest step. With fixed codes it took 702 s at 0.1 ns with
+trapezoidal integration and 562 s with gear at 0.5 ns, and midscale read 512 in both, with 0.2 µA less supply
+current. Trapezoidal integration rang at alternate time steps after clock edges. In a 400 ns piece, clk's 50%
+crossings agreed within 3.6 ps between the two methods, and the cmp edge is interpolated to about 50 ps.
 
-With three mismatch samples at tt (``signoff sim signoff/alkvern.toml converter --corner tt --samples 3``) the
-midscale error was 1 LSB in each sample, the stop code 12 to 13, the ramp code 10 to 11 and the supply current
-0.417 mA to 0.420 mA. With the first Vernier cut the same run read 1 LSB to 2 LSB, and the midscale code read 510 or
-511 in every run. Much of that systematic error is the ramp's bow: at tt its
-crossing of the midscale input comes 1.15 ns (3.7 raw codes) earlier than the line through the 5% and 95% crossings,
-because the slope falls from 1.899 V/µs at 0.05 V to 1.861 V/µs at 1.3 V.
+An earlier converter run at ss_cold, with the previous sequence of the frame and the Vernier before the bias code,
+read 1 LSB at midscale, 0.381 mA, an above-span input at 1023, a least top plate of −0.051 V at conv rise of the
+95% frame, 5.66 ns to arm and 0.450 mV of vcm at the trip. The top plate there is vcm less the input, and vcm is
+0.68·vdd, 1.093 V, below a 1.15 V input.
 
-Note that the trim searches run in decks of their own, so their mismatch draws are not those of the converter
-transient in the same sample.
+Front-end blocks
+----------------
 
-``make sim`` converts one input at tt after the same trims. With the first Vernier cut and the ramp before the bow
-change it converted 0.7 V to raw 1257 and data 510 (stop code 6, ramp code 11, offset 410, gain 4937) in 670 s of
-CPU time.
-
-Block figures at the corners
-----------------------------
-
-From ``signoff sim signoff/alkvern.toml BENCH --corner CORNER --samples 0``:
+Schematic, ``signoff sim signoff/alkvern.toml BENCH --corner CORNER --samples 0``:
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-comparator phase_margin_deg            93.6        89.6        96.3
-comparator noise_mv                    0.093       0.079       0.113
-comparator autozero_residual_lsb       0.173       0.229       0.129
-comparator preamp_gain_db              34.7        35.8        32.6
-bias settle_us                         0.69        0.819       0.547
-bias startup_error_pct                 9.2e-5      9.3e-5      6.3e-5
-bias ramp_settle_us                    1.56        1.35        1.34
-sampler ron_trk_kohm, ron_conv_kohm    1.44        5.86        0.97
-ramp ramp_code (margin)                11 (11)     12 (12)     8 (8)
-ramp slope_v_per_us                    1.878       1.856       1.851
-ramp rout_mohm                         510         85.6        289
+comparator preamp_gain_db              37.8        38.8        35.7
+comparator autozero_residual_lsb       0.179       0.400       0.134
+comparator phase_margin_deg            58.3        50.9        62.5
+comparator noise_mv (from .noise)      0.086       0.073       0.104
+ramp code                              11          13          9
+ramp slope_v_per_us                    1.872       1.902       1.905
+ramp rout_mohm                         198.9       64.0        57.2
 ramp largest_step_pct                  4.54        4.54        4.52
+ramp bow_lsb                           +0.173      −0.151      +0.167
+ramp_loop phase margin (deg)           66.3        68.5        69.5
+sampler ron trk / conv (kΩ)            1.44 / 2.15 5.87 / 7.69 0.97 / 1.42
+bias settle_us                         0.69        0.830       0.556
+bias ramp_settle_us                    0.891       0.953       0.747
+bias startup_error_pct                 9.2e-5      5.3e-5      7.3e-5
 =====================================  ==========  ==========  ==========
 
-The ramp figures above are those of the boosted cascode before the bow was mended. With the narrower cascode and
-the compensating junction the ramp bench gave:
-
-=====================================  ==========  ==========  ==========
-Figure                                 tt          ss_cold     ff_hot
-=====================================  ==========  ==========  ==========
-ramp ramp_code                         11          13          8
-ramp slope_v_per_us                    1.871       1.900       1.851
-ramp rout_mohm                         199         64.0        58.0
-ramp largest_step_pct                  4.54        4.54        4.52
-ramp bow_lsb                           -0.147      -0.290      +1.214
-bias ramp_settle_us                    0.891       not run     not run
-=====================================  ==========  ==========  ==========
-
-The converter figures in this file were taken with the ramp before this change.
-
-The bias figures at ss_cold and ff_hot were taken before the estimated wire loads were added to the bias outputs.
-At tt the settling time moved from 0.680 µs to 0.690 µs with them.
+The bias figures at tt are those of the earlier runs. At ff, 1.62 V and 85 C the preamp gain is 31.8 dB
+(``comparator_gain_fast_low_supply``). The ramp loop's margin is taken by double injection at the cascode gate, at
+the bottom and top of the ramp and at codes 0 and 31.
 
 Crossings
 ---------
 
-The shortest benches ran once at three crossings with ``--at`` (schematic, no mismatch). This is not yet the
-complete crossings run, which stands in ``signoff/pending``.
+``make crossings-front`` runs the front-end benches at five crossings in 152 s of CPU. The first three take the
+passives of ss_cold or ff_hot through ``--at``. The last two load the PDK's sections ``hh`` and ``ll``, which pair
+typical transistors with high or low res and cap. The full ramp bench was run by hand at the same crossings.
 
-============================  ================  ================  ================
-Figure                        ff, 1.62 V, 85 C  ss, 1.8 V, 85 C   ff, 1.8 V, -40 C
-============================  ================  ================  ================
-sampler largest ron (kΩ)      1.46              2.55              0.88
-comparator preamp gain (dB)   29.1              32.2              36.4
-comparator phase margin       at least 91.9 degrees at all three
-comparator residual           at most 0.18 LSB at all three
-============================  ================  ================  ================
+============================  ==========  ==========  ==========  ==========  ==========
+Figure                        ss 1.8 V    ff 1.8 V    ff 1.62 V   tt, high    tt, low
+                              85 C        −40 C       85 C        passives    passives
+============================  ==========  ==========  ==========  ==========  ==========
+sampler ron trk/conv (kΩ)     1.81/2.67   1.13/1.70   1.46/2.17   1.44/2.15   1.44/2.15
+comparator gain (dB)          36.9        38.6        31.8        38.2        37.0
+comparator residual (LSB)     0.166       0.171       0.133       0.209       0.133
+comparator margin (deg)       57.4        59.7        63.3        59.7        57.2
+bias / ramp settle (µs)       0.88/1.03   0.53/0.70   0.56/0.80   0.88/0.98   0.52/0.80
+ramp loop margin (deg)        67.4        65.1        70.5        66.4        66.3
+ramp code                     21          2           9           21          3
+ramp rout (MΩ)                163         238         31.0        180         212
+ramp bow (LSB)                +0.306      −0.137      −0.225      +0.140      +0.226
+============================  ==========  ==========  ==========  ==========  ==========
 
-The preamp gain of 29.1 dB at ff, 1.62 V and 85 C misses the plan's 30 dB, because the tail runs at 45 µA there as
-icmp spreads to 1.44 times typical. A longer input pair lifts the gain to 30.3 dB but raises the auto-zero residual
-to 0.74 LSB at ss_cold, so it was not taken.
+The ramp misses its output resistance at ff, 1.62 V and 85 C, where the cascode and its source share 0.31 V, and its
+bow at three crossings. Both stand in ``signoff/pending``. The Vernier and the converter have not been run at the
+crossings.
+
+Drift of one trim
+-----------------
+
+``make drift`` trims at tt and converts the 10%, 50% and 90% inputs with those words at the supply and temperature
+ends. Its four conditions were run one by one with the trim of the tt converter run above, before the Vernier's
+bias code (stop 12, ramp 11, offset 416, gain 4917), not as one ``make drift``:
+
+===========  ========================  ========
+Condition    Error at 10/50/90% (LSB)  CPU
+===========  ========================  ========
+1.62 V       −2 / +1 / +2              382 s
+1.98 V       +2 / 0 / −2               401 s
+−40 C        −36 / −82 / −128          489 s
+85 C         +38 / +78 / +101          448 s
+===========  ========================  ========
+
+The temperature drift comes from the ramp slope, about −0.16 %/K, and stands in ``signoff/pending``.
 
 CPU time
 --------
 
-CPU time of one run at tt, one thread:
+CPU time of one run, one thread, on this machine:
 
-==========  ===========  ===============================================================
-Bench       CPU time     What it runs
-==========  ===========  ===============================================================
-comparator  10 s         .ac, .noise and an auto-zero transient
-bias        16 s         start-up from zero, slow supply ramp, ramp current settling
-sampler     1.3 s        on-resistance sweep of both gates
-ramp        114 s        ramp-code search, output resistance, step sizes and one run per bow input
-logic       9.1 s        five Icarus testbenches on the RTL, four again on the netlist
-converter   889 s        stop-code and ramp-code searches, one 8.2 µs transient, power
-vernier     620 s        stop-code search, 16 edges at the chosen code, joint sweep, hold
-==========  ===========  ===============================================================
+============================  ===========  ===================================================================
+Bench                         CPU time     What it runs
+============================  ===========  ===================================================================
+vernier, schematic            745–828 s    stop-code search, every edge, the step at every code, joint, hold
+vernier sample, schematic     not finished two runs at tt ended on end code 0 (see above)
+vernier span, extraction      404 s        stop-code search and the span, tt
+converter                     791 s        Vernier and ramp trims, one transient of eight frames, power
+ramp                          116–135 s    ramp-code search, output resistance, steps, one run per bow input
+ramp_loop                     2 s          .ac with double injection
+bias                          11 s         start-up from zero, slow supply ramp, ramp current settling
+comparator                    20 s         .ac, .noise, auto-zero transients, one crossing
+sampler                       1 s          on-resistance sweep of both gates
+logic                         9 s          Icarus testbenches on the RTL and the netlist
+============================  ===========  ===================================================================
 
-The converter's transient alone took 15 minutes of wall time. ngspice cuts trtol to 1 when code models are present,
-which the d_cosim logic and its bridges are, so the deck sets ``xtrtol=7`` and the KLU solver. A 400 ns piece of the
-same deck took 80 s without them and 29 s with them.
-
-CI run
-------
-
-The whole of ``.ci/run`` ran once on a clean clone with an empty HOME, on this machine's 8 cores. It took 48 min 54 s
-of wall time, of which the spec check of ``signoff run`` took 2932 s. That run ended SIGNOFF FAIL only because the
-pending key of vernier_stop_code_margin ran into its reason, and the make target stopped before pytest. The key was
-mended, pytest passed on the same clone (82 tests in 19 s), and the whole of ``.ci/run`` ran again on a new clone.
-It ended SIGNOFF OPEN, with every failing item in ``signoff/pending``, 82 tests passed and exit 0. Figures at tt: midscale error 0 LSB in each of the three mismatch samples and 0 LSB at ss_cold, supply
-current 0.420 mA. Most of the time goes to the Vernier bench (27 runs of about 10 minutes) and the converter bench
-(6 runs of about 15 to 25 minutes). On a machine with 2 cores the same run would take about four times as long,
-beyond CI's limit of 120 minutes, so the Vernier bench's CPU time must come down.
+Before this change a Vernier run took 620 s and a converter run 889 s at tt. A Vernier frame of 35 ns now costs
+about 4 s of CPU, and the bench spends some 180 frames a nominal run, so the Vernier's 27 runs alone come to some
+300 core-minutes. The whole of ``.ci/run`` is therefore well over the 160 core-minutes that would land on a
+machine with 2 cores. On this machine's 8 cores it fits CI's 120 minutes (below).

@@ -16,44 +16,54 @@ next clock edge in steps of 312.5 ps. The span is 0.2 V to 1.2 V from a 1.62 V t
 
 ## Results
 
-Figures at tt (1.8 V, 25 C) on the schematics, from `signoff sim signoff/alkvern.toml BENCH --corner tt --samples 0`
-unless stated. No block is drawn yet, so no figure comes from an extraction, and the real-number model is not written,
-so no figure comes from the model.
+Figures on the schematics from `signoff sim signoff/alkvern.toml BENCH --corner CORNER --samples 0`, unless stated.
+The drawn Vernier's span comes from its extraction, through `signoff sim signoff/vernier_drawn.toml vernier`. The
+real-number model is not written, so no figure comes from the model. The runs are listed in `doc/runs.rst`.
 
-| Row | Limit | Figure at tt | Source and run |
-|---|---|---|---|
-| midscale_typical | 2 LSB at tt, 3 mismatch samples | 0 LSB in each of 3 samples | schematic, bench `converter` in the CI run of `signoff run` |
-| midscale | 3 LSB at every corner | 0 LSB at tt and ss_cold, ff_hot not trimmed | schematic, bench `converter` in the CI run of `signoff run` |
-| supply_current | at most 0.8 mA | 0.420 mA (analog 0.135, logic 0.284) | schematic for the analog part, OpenSTA on the synthesised logic with the run's activity, CI run of `signoff run` |
-| model_agreement | 2 LSB | not measured | the model is not written |
-| vernier_span | 4.85 ns to 5.15 ns | 5.049 ns at code 12 (4.947 ns at ss_cold, code 2; ff_hot ends on code 15) | schematic, bench `vernier` |
-| vernier_step_positive | above 0 ps | 132 ps without mismatch (252 ps at ss_cold) | schematic, bench `vernier`, `--samples 0` |
-| gain_error, dnl, inl, sndr | 0.3%, 0.8 LSB, 1.5 LSB, 56 dB | not measured | the model is not written |
-| autozero_stability | at least 45 degrees | 93.6 degrees | schematic, bench `comparator` |
-| comparator_noise (stretch) | below 0.3 mV | 0.093 mV rms, estimate from .noise | schematic, bench `comparator` |
-| bias_settle | at most 2 µs | 0.69 µs | schematic, bench `bias` |
-| bias_startup | at most 1% | 9.2e-5 % | schematic, bench `bias` |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL and synthesised netlist in Icarus, bench `logic` |
-| flow_setup, flow_hold, flow_violations | no negative slack, no violation | not measured | the flow script is not written |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| vernier_span | 4.85 ns to 5.15 ns | 4.943 (code 6) | 5.036 (code 14) | 5.095 (code 9) | schematic, bench `vernier` |
+| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.961 (code 6) | in CI's run | in CI's run | extraction, bench `vernier --span` |
+| vernier_step_positive | above 0 ps, 8 samples | 229 ps without mismatch; 2 samples end on code 0 | 233 ps without mismatch | 129 ps without mismatch | schematic |
+| midscale_typical | 2 LSB, 3 samples | 0 LSB without mismatch; the samples' Vernier trim fails | | | schematic, bench `converter` |
+| midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter` |
+| supply_current | 0.8 mA | 0.431 mA (analog 0.155, logic 0.276) | | | schematic and OpenSTA on the synthesised logic |
+| autozero_stability | 45 degrees | 58.3 | 50.9 | 62.5 | schematic, bench `comparator` |
+| comparator_noise (stretch) | 0.3 mV | 0.086 mV | 0.073 mV | 0.104 mV | schematic, estimate from .noise |
+| bias_settle | 2 µs | 0.69 µs | 0.83 µs | 0.56 µs | schematic, bench `bias` |
+| bias_startup | 1% | 9.2e-5 % | 5.3e-5 % | 7.3e-5 % | schematic, bench `bias` |
+| model_agreement, gain_error, dnl, inl, sndr | | not measured | | | the model is not written |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL and netlist in Icarus, bench `logic` |
+| flow_setup, flow_hold, flow_violations | | not measured | | | the flow script is not written |
 
-The project's own rows at tt:
+The project's own rows:
 
-| Row | Limit | Figure at tt | Source and run |
-|---|---|---|---|
-| autozero_residual | at most 0.5 LSB | 0.173 LSB | schematic, bench `comparator` |
-| sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44 kΩ, 1.44 kΩ | schematic, bench `sampler` |
-| ramp_code_margin | at least 1 | 11 (code 11) | schematic, bench `ramp` |
-| ramp_slope | 1.78 to 1.97 V/µs | 1.871 V/µs | schematic, bench `ramp` |
-| ramp_rout | at least 50 MΩ | 199 MΩ (ss_cold 64, ff_hot 58) | schematic, bench `ramp` |
-| ramp_step | at most 5% | 4.54% | schematic, bench `ramp` |
-| ramp_bow | -0.2 to 0.2 LSB | -0.15 LSB (ss_cold -0.29, ff_hot +1.21, open) | schematic, bench `ramp` |
-| ramp_settle | at most 3 µs | 0.89 µs | schematic, bench `bias` |
-| vernier_stop_code_margin | at least 1 | 3 (ss_cold 2) | schematic, bench `vernier` |
-| vernier_joint_error | at most 156 ps | 82 ps (ss_cold 44 ps) | schematic, bench `vernier` |
-| vernier_hold | 1 | 1 | schematic, bench `vernier` |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| vernier_stop_code_margin | at least 1 | 6 | 1 | 6 | schematic, bench `vernier` |
+| vernier_joint_error | at most 156 ps | 58.7 ps | 132.1 ps | 171.1 ps (open) | schematic, bench `vernier` |
+| vernier_edge_margin | at least 0 ps | −20 ps (open) | 53.7 ps | 33.0 ps | schematic, bench `vernier` |
+| vernier_code_step | at most 4% | 3.5% | 3.7% | 4.2% (open) | schematic, bench `vernier` |
+| vernier_code_order | 1 | 1 | 1 | 1 | schematic, bench `vernier` |
+| vernier_hold | 1 | 1 | 1 | 1 | schematic, bench `vernier` |
+| autozero_residual | at most 0.5 LSB | 0.179 | 0.400 | 0.134 | schematic, bench `comparator` |
+| comparator_gain | at least 30 dB | 37.8 | 38.8 | 35.7 (31.8 at 1.62 V, 85 C) | schematic, bench `comparator` |
+| comparator_noise_budget | at most 0.15 mV | 0.086 | 0.073 | 0.104 | schematic, estimate from .noise |
+| sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44, 2.15 | 5.87, 7.69 | 0.97, 1.42 | schematic, bench `sampler` |
+| ramp_code_margin | at least 1 | 11 | 13 | 9 | schematic, bench `ramp` |
+| ramp_slope | 1.78 to 1.97 V/µs | 1.872 | 1.902 | 1.905 | schematic, bench `ramp` |
+| ramp_rout | at least 50 MΩ | 198.9 | 64.0 | 57.2 | schematic, bench `ramp` |
+| ramp_step | at most 5% | 4.54 | 4.54 | 4.52 | schematic, bench `ramp` |
+| ramp_bow | −0.2 to 0.2 LSB | +0.173 | −0.151 | +0.167 | schematic, bench `ramp` |
+| ramp_loop_stability | at least 45 degrees | 66.3 | 68.5 | 69.5 | schematic, bench `ramp_loop` |
+| ramp_settle | at most 3 µs | 0.891 | 0.953 | 0.747 | schematic, bench `bias` |
+| top_plate_low | at least 0 V | 0.079 V | −0.048 V (open) | 0.201 V | schematic, bench `converter` |
+| top_plate_high | at least 0 V below vdd | 0.348 V | 0.285 V | 0.424 V | schematic, bench `converter` |
+| comparator_arm_margin | at least 5 ns | 7.56 | 4.9995 (open) | 8.93 | schematic, bench `converter` |
+| above_span | 1023 | 1023 | 1023 | 1023 | schematic, bench `converter` |
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`. The trim codes, the figures at the other
-corners and the CPU time of each bench are in `doc/runs.rst`.
+Rows not met and parts not built are listed in `signoff/pending`. Trim codes, the step at every code, the crossings,
+the drift of one trim and the CPU time of each bench are in `doc/runs.rst`.
 
 ## Use
 
@@ -62,10 +72,10 @@ Two commands set up and check a fresh clone:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and converts one DC input (`VIN=0.7` by default) at tt, printing the code |
-| `make test` | netlists, runs `signoff run` on each configuration, prints the open items and runs the tests |
+| `make test` | netlists, draws the Vernier, runs `signoff run` on each configuration, prints the open items and runs the tests |
 
-The tools are the ones this machine's image provides: ngspice 45, xschem, Icarus Verilog, Yosys, OpenSTA, Magic and
-netgen, with the SKY130 PDK under `$PDK_ROOT`. Python 3.11 with NumPy and pytest runs the benches and tests
+The tools are the ones this machine's image provides: ngspice 45, xschem, Icarus Verilog, Yosys, OpenSTA, Magic,
+netgen and KLayout, with the SKY130 PDK under `$PDK_ROOT`. Python 3.11 with NumPy and pytest runs the benches and tests
 (`make` installs pytest when it is missing).
 
 ## Sign-off
