@@ -198,3 +198,18 @@ Input nets left out of the power
    OpenSTA leaves out the switching of nets driven by input ports, 32 µA on the clock net alone, and ngspice does not
    see it either, because a bridge drives those pins. The power adds half C·V² times the activity for every input net,
    with C from the load pins' Liberty capacitance.
+
+Bias branches mismatch in weak inversion
+   The start and stop branches each copy their current through a single W=5, L=0.5 lvt diode and mirror near
+   weak inversion, chosen for a low VGS and so a flat (vdd − VGS)/R. There a threshold mismatch of about 3 mV moves
+   a branch current by 7% to 10%, and the step by about twice that. Both mismatch samples run at tt ended the
+   stop-code search on code 0. Larger, longer devices match better but raise VGS and with it the corner spread that
+   the code must cover, so the fix has to trade the two or take the mismatch out of the step, for example by
+   feeding both lines from one diode. This is open.
+
+Wire on the drawn line nodes
+   The first drawing put 12 fF to 21 fF of wire on every line node against estimates of 1 fF to 1.5 fF, and a
+   second pass brought it to 9 fF to 15 fF. Because both lines carry about the same wire per slice and about the
+   same current, the step barely moved: on the extraction at tt the search chose the same code as on the schematic,
+   and the span differed by 0.4%. The frames cost twice the CPU time, which keeps the extraction out of the models
+   configuration for now.
