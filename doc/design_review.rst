@@ -139,34 +139,40 @@ kept below with its failing case, severity, fix and the test or run that covers 
 What the tests show now
 -----------------------
 
-At tt, from ``signoff sim signoff/alkvern.toml BENCH --corner tt --samples 0`` on the schematics and from the logic
-tests in Icarus:
+From ``signoff sim signoff/alkvern.toml BENCH --corner CORNER --samples 0`` on the schematics, the drawn cell's
+configuration on the extraction, and the logic tests in Icarus (``doc/runs.rst`` names each run):
 
 ======  =====================================================================================================
 No.     Result
 ======  =====================================================================================================
-1       Auto-zero residual 0.173 LSB (0.229 LSB at ss_cold). In the converter run the 10% conversion follows
-        the 95% one and reads 102, its due code.
+1       Auto-zero residual 0.179 LSB at tt, 0.400 LSB at ss_cold and 0.134 LSB at ff_hot. In the converter the
+        10% conversion follows the 95% one and reads its due code within 1 LSB at every corner.
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The dnl row waits for the
         model.
-3       Ramp code 11 at tt, 12 at ss_cold and 8 at ff_hot, each with a margin of at least 8 codes.
-4       The stop code moves the step by about 12 ps a code, 3.9% of the step, from 168 ps at code 0 to 316 ps at
-        code 12 at tt. The search chose code 12 at tt and 2 at ss_cold, and ends on code 15 at ff_hot, so the
-        row stays open there.
-5       The converter's raw codes at tt are 495, 2025, 579, 1259 and 1941, none on a multiple of 16. The Vernier
-        bench finds t[17:0] and stop held for 30 cycles at tt and ss_cold.
-6       Largest on-resistance 1.44 kΩ at tt and 5.86 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at
-        0.85 V to 1.0 V is not run yet.
-7       The logic test finds no valid within 600 cycles of en, after power-up and after a bias restart. The
-        converter converts after the wait.
-8       Supply current 0.419 mA at tt, of which the logic takes 0.284 mA from OpenSTA.
-9       Comparator noise 0.093 mV rms, estimate from .noise. The sndr rows wait for the model.
-10      Largest code-edge error within two steps of a clock edge 82 ps at tt and 44 ps at ss_cold. The sweep runs
-        in 50 ps steps, not the 20 ps of the fix, to keep the bench's CPU time down.
-11      Not built: the Vernier is not drawn.
-12, 13  Code margin 3 at tt and 2 at ss_cold. The untrimmed step spreads over 0.91 to 1.41 of typical, not 0.80
-        to 1.25, and ff_hot ends on code 15. The drift target is not written.
-14, 15  Not shown yet: no layout.
-16      The whole CI run took 48 min 54 s on 8 cores (``doc/runs.rst``), over the 30-minute aim. No layout
-        exists yet, so the analog configuration adds nothing so far.
+3       Ramp code 11 at tt, 13 at ss_cold and 9 at ff_hot, each at least 9 codes from an end.
+4, 18   The stop code moves the step by 7 ps to 13 ps a code, falling at every code, by at most 3.5% of 312.5 ps at
+        tt, 3.7% at ss_cold and 4.2% at ff_hot, which stays open.
+5       The converter's raw codes are not on multiples of 16, and the Vernier bench finds t[17:0] and stop held
+        for 30 cycles at all three corners.
+6       Largest on-resistance 7.69 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at 0.85 V to 1.0 V is
+        not run.
+7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
+8       Supply current 0.431 mA at tt, of which the logic takes 0.276 mA from OpenSTA.
+9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The sndr rows wait for the model.
+10      The joint is resolved to 20 ps. Its largest error is 58.7 ps at tt, 132.1 ps at ss_cold and 171.1 ps at
+        ff_hot, which stays open.
+11      The Vernier is drawn, DRC clean and LVS matched, and its configuration of kind analog runs in CI. The models
+        configuration still simulates the schematic.
+12, 17  Stop code 6 at tt, 14 at ss_cold (margin 1) and 9 at ff_hot. Without mismatch every corner trims, but two
+        mismatch samples at tt end on code 0, so the branch mismatch is open.
+13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
+        ramp slope, which stays open.
+14      At tt the extraction trims to the same code as the schematic and the span differs by 0.4%. At ss_cold the
+        extracted line is too slow for the read, which stays open.
+15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
+16      CI's wall time and CPU time are in ``doc/runs.rst``.
+19      A synthetic table with one empty code gives a negative least width.
+20      A Vernier frame costs about 4 s of CPU on the schematic and 7.9 s on the extraction, so the CI run is over
+        the 160 core-minutes of a 2-core machine (``doc/runs.rst``).
+21      No bench changes the stop code within a transient.
 ======  =====================================================================================================
