@@ -56,8 +56,10 @@ wire on the start line's inner node, 14.6 fF on its output, and 10.4 fF and 15.2
 
 With the span bench of the drawn cell's configuration (``signoff sim signoff/vernier_drawn.toml vernier --corner
 tt``, extraction) the stop-code search chose code 6, as on the schematic, and the span at that code was 4.961 ns
-against 4.943 ns on the schematic, 0.4% apart. The same comparison at the codes of ss_cold and ff_hot is made by
-CI's run of that configuration (below). A frame costs 7.9 s of CPU on the extraction against 4 s on the schematic.
+against 4.943 ns on the schematic, 0.4% apart. At ff_hot it also chose code 9, as on the schematic, with a span of
+4.878 ns against 5.095 ns, 4.3% apart (460 s of CPU). At ss_cold the run failed: a latch output sat at 0.71 V when
+the thermometer was read, because the extracted wire slows the line there past the read. A frame costs 7.9 s of CPU
+on the extraction against 4 s on the schematic.
 
 Converter
 ---------

@@ -23,7 +23,7 @@ real-number model is not written, so no figure comes from the model. The runs ar
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | vernier_span | 4.85 ns to 5.15 ns | 4.943 (code 6) | 5.036 (code 14) | 5.095 (code 9) | schematic, bench `vernier` |
-| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.961 (code 6) | in CI's run | in CI's run | extraction, bench `vernier --span` |
+| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.961 (code 6) | fails: a latch unresolved at the read | 4.878 (code 9) | extraction, bench `vernier --span` |
 | vernier_step_positive | above 0 ps, 8 samples | 229 ps without mismatch; 2 samples end on code 0 | 233 ps without mismatch | 129 ps without mismatch | schematic |
 | midscale_typical | 2 LSB, 3 samples | 0 LSB without mismatch; the samples' Vernier trim fails | | | schematic, bench `converter` |
 | midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter` |
