@@ -39,11 +39,15 @@ ff_hot. Those runs printed ``code_step_pct`` and ``code_order`` as ``none`` beca
 period, and the bench now leaves such codes out. ss_cold trims one code from the end, so the window sits too low
 for it by about two codes.
 
-Two mismatch samples at tt (``signoff sim signoff/alkvern.toml vernier --corner tt --samples 2``) both ended the
-stop-code search on code 0, with spans of 4.868 ns and 4.955 ns there against about 5.6 ns without mismatch. The
-start and stop branches mirror their currents through single W=5, L=0.5 lvt devices in weak inversion, where a
-threshold mismatch of some 3 mV moves a branch current by 7% to 10% and the step by twice that. This is beyond the
-code kept at each end, so vernier_step_positive and midscale_typical stay open (``doc/design_notes.rst``).
+Under mismatch (CI's run of ``signoff run signoff/alkvern.toml``, 8 samples a corner, schematic) 15 of the 24
+samples trimmed, with stop codes from 2 to 10 at tt, 6 to 10 at ss_cold and 3 to 12 at ff_hot, and least code widths
+of 118 ps to 157 ps at tt, 78 ps to 117 ps at ss_cold and 39 ps to 158 ps at ff_hot, all positive. Seven samples
+ended the search on an end code (tt samples 1, 2 and 7, ss_cold 3, 6 and 8, ff_hot 7), and two at ss_cold (5 and 7)
+stopped on a frame with neither a cmp nor a stop edge, a bench fault not yet traced. The start and stop branches
+mirror their currents through single W=5, L=0.5 lvt devices in weak inversion, where a threshold mismatch of some
+3 mV moves a branch current by 7% to 10% and the step by twice that. That is beyond the code kept at each end, so
+vernier_step_positive and midscale_typical stay open (``doc/design_notes.rst``). The converter's third sample at
+tt trimmed and read 1 LSB at midscale with 0.438 mA.
 
 Drawn Vernier
 -------------
@@ -181,9 +185,9 @@ CPU time of one run, one thread, on this machine:
 Bench                         CPU time     What it runs
 ============================  ===========  ===================================================================
 vernier, schematic            745–828 s    stop-code search, every edge, the step at every code, joint, hold
-vernier sample, schematic     not finished two runs at tt ended on end code 0 (see above)
-vernier span, extraction      404 s        stop-code search and the span, tt
-converter                     791 s        Vernier and ramp trims, one transient of eight frames, power
+vernier sample, schematic     437–641 s    stop-code search and every edge at twice the tolerance
+vernier span, extraction      404–547 s    stop-code search and the span
+converter                     692–835 s    Vernier and ramp trims, one transient of eight frames, power
 ramp                          116–135 s    ramp-code search, output resistance, steps, one run per bow input
 ramp_loop                     2 s          .ac with double injection
 bias                          11 s         start-up from zero, slow supply ramp, ramp current settling
@@ -194,5 +198,17 @@ logic                         9 s          Icarus testbenches on the RTL and the
 
 Before this change a Vernier run took 620 s and a converter run 889 s at tt. A Vernier frame of 35 ns now costs
 about 4 s of CPU, and the bench spends some 180 frames a nominal run, so the Vernier's 27 runs alone come to some
-300 core-minutes. The whole of ``.ci/run`` is therefore well over the 160 core-minutes that would land on a
-machine with 2 cores. On this machine's 8 cores it fits CI's 120 minutes (below).
+240 core-minutes. The whole of ``.ci/run`` is therefore well over the 160 core-minutes that would land on a
+machine with 2 cores. On this machine's 8 cores it fits CI's 120 minutes (below). Cutting it needs a cheaper
+Vernier search (fewer codes visited, fewer frames an edge) more than a cheaper frame, since the clock bursts,
+trtol and gear were tried and a frame stayed at 3.4 s to 4 s.
+
+CI run
+------
+
+The whole of ``.ci/run`` ran once on a clean clone with an empty HOME, on this machine's 8 cores (``nproc`` 8). It
+took 51 min 32 s of wall time and 18,375 s of CPU time (306 core-minutes), and exited 0 with 117 tests passed.
+``signoff run signoff/alkvern.toml`` ended SIGNOFF OPEN, its spec check taking 2511 s, with 26 of 41 items passed and
+every other item in ``signoff/pending``; the comparator fault was caught. ``signoff run signoff/vernier_drawn.toml``
+ended SIGNOFF OPEN: DRC, LVS and extraction passed, the span row failed at ss_cold (pending), and the layout fault
+was caught by LVS.

@@ -24,8 +24,8 @@ real-number model is not written, so no figure comes from the model. The runs ar
 |---|---|---|---|---|---|
 | vernier_span | 4.85 ns to 5.15 ns | 4.943 (code 6) | 5.036 (code 14) | 5.095 (code 9) | schematic, bench `vernier` |
 | vernier_drawn_span | 4.85 ns to 5.15 ns | 4.961 (code 6) | fails: a latch unresolved at the read | 4.878 (code 9) | extraction, bench `vernier --span` |
-| vernier_step_positive | above 0 ps, 8 samples | 229 ps without mismatch; 2 samples end on code 0 | 233 ps without mismatch | 129 ps without mismatch | schematic |
-| midscale_typical | 2 LSB, 3 samples | 0 LSB without mismatch; the samples' Vernier trim fails | | | schematic, bench `converter` |
+| vernier_step_positive | above 0 ps, 8 samples | 118 to 157 ps in 5 samples, 3 do not trim | 78 to 117 ps in 3 samples, 5 do not trim | 39 to 158 ps in 7 samples, 1 does not trim | schematic, CI's run |
+| midscale_typical | 2 LSB, 3 samples | 1 LSB in sample 3; samples 1 and 2 do not trim | | | schematic, bench `converter`, CI's run |
 | midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter` |
 | supply_current | 0.8 mA | 0.431 mA (analog 0.155, logic 0.276) | | | schematic and OpenSTA on the synthesised logic |
 | autozero_stability | 45 degrees | 58.3 | 50.9 | 62.5 | schematic, bench `comparator` |
