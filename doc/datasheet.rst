@@ -67,7 +67,7 @@ tracks and auto-zeroes through the bias wait.
 The Vernier and its starving bias are one block, drawn as one cell by ``layout/vernier.tcl`` from the PDK's Magic
 device generators (``doc/vernier_layout.png``, made by ``make layout-png``). Its bias has two branches, each a
 res_high_po from vdd into an lvt diode. The stop branch carries the stop code as fifteen 2.9 kΩ units bypassed in
-groups of 1, 2, 4 and 8, so a higher code lengthens the stop delay in equal steps of about 10 ps and shortens the
+groups of 1, 2, 4 and 8, so a higher code lengthens the stop delay in steps of 7 ps to 13 ps and shortens the
 Vernier step. The start first passes a stop-line slice and the stop a start-line slice, which places the stop two
 trimmed steps behind the start at every corner. Its own configuration of kind analog checks DRC, LVS, extraction
 and the span on the extracted cell. The Vernier rows of the models configuration are still judged on the

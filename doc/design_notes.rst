@@ -93,6 +93,30 @@ Ramp bow
    whose capacitance falls as the ramp rises, cancels the rest at tt (-0.15 LSB). It over-corrects at ff_hot
    (+1.21 LSB) and under-corrects at ss_cold (-0.29 LSB), so the row stays open.
 
+Ramp bow at ff_hot from auto-zero leakage
+   The +1.2 LSB bow at ff_hot came from the comparator's lvt auto-zero pfet (W=1, L=0.35), which leaked from the
+   preamp output into the floating top plate by an amount that depends on the input. Scratch decks that removed the
+   comparator, then that device alone, brought the bow to -0.21 LSB and -0.09 LSB. A W=0.42, L=1 device gives
+   -0.10 LSB at ff_hot, at the cost of auto-zero margin at ss_cold (51 degrees).
+
+Ramp bow at ss_cold from the conversion gate
+   The channel of the sampler's conversion pfet forms as the ramp passes its threshold and slowed the upper ramp by
+   -0.41 LSB at ss_cold. A W=4 pfet in place of W=6 gives +0.173, -0.151 and +0.167 LSB at tt, ss_cold and ff_hot,
+   and raises the largest conversion-gate resistance to 7.69 kΩ at ss_cold. The margins are 0.03 LSB to 0.05 LSB,
+   and three crossings miss the row (``signoff/pending``).
+
+Preamp gain at high icmp
+   The preamp gain fell to 29.1 dB at ff, 1.62 V and 85 C, where the tail takes 1.44 times its typical current. A
+   W=8, L=2 mirror load keeps W/L and gives 31.8 dB there, now a row of its own.
+
+Ramp output resistance at low supply and heat
+   At ff, 1.62 V and 85 C the cascode and its source share 0.31 V, and the boost amplifier's gain falls to 30.7 dB,
+   so the output resistance is 31 MΩ. A longer boost mirror load (L=16) did not help. This is open.
+
+Ramp slope over temperature
+   One trim at tt leaves -128 LSB at -40 C and +101 LSB at 85 C, because the ramp current moves by about -0.16 %/K.
+   CI trims at every corner, so only the drift target shows it. This is open.
+
 Bow misread with a fixed input
    A ramp run with the input held at one level sees the comparator's load change after it trips as a bow, and read
    -2.2 LSB where one run per input, as a conversion does, reads -1.41 LSB. The ramp bench applies each input on
@@ -101,6 +125,21 @@ Bow misread with a fixed input
 Narrow cascode out of headroom
    Cutting the cascode to 80 µm at L=1 dropped the output resistance at ss_cold to 10.7 MΩ. 200 µm at L=0.5 keeps
    W/L at 400.
+
+Converter
+---------
+
+Top plate outside the rails
+   At each frame start the bottom plate jumped from the reset ramp to the new input while the auto-zero gate was
+   open, and the top plate reached -0.17 V and vdd + 0.18 V at tt. Now az closes five cycles after the stop, the
+   bottom plate rides the ramp to about 1 V before conv opens, and the core tracks with az closed through the bias
+   wait, which gives 0.079 V to 1.452 V at tt. At ss_cold the top plate still reaches -0.048 V at conv rise of the
+   95% frame, because vcm = 0.68·vdd is 1.093 V there, below a 1.15 V input. No order of the controls removes it,
+   so vcm or the ramp start must move. This is open.
+
+Trapezoidal ringing
+   Trapezoidal integration rang at alternate time steps after every clock edge. Gear removes the ringing at the same
+   CPU time and keeps the trip within 45 ps when the step is halved, so the converter runs gear at 0.5 ns.
 
 Vernier
 -------
@@ -178,9 +217,9 @@ Start-to-stop offset across the corners
    With the leading stop slice gone, edge 1 sat 0.45 ns after the clock edge. The start now first passes a
    stop-line slice and the stop a start-line slice, which launches the stop two trimmed steps late at every corner.
    Without the latch enables that every stop slice drives, the start's lead slice was fast and the shift came to
-   3.5 steps. A dummy latch on its nodes brings it to about 2 steps. Edge 1 then sits about 0.05 ns after the clock
-   edge at tt and about 0.25 ns at ss_cold, so the window of 0.31 ns is nearly used up by the corner spread of the
-   latch's decision point. The bench reports the margin as ``edge_margin_ps``.
+   3.5 steps. A dummy latch on its nodes brings it to about 2 steps. At the trimmed codes the least margin of edges 1
+   and 16 inside the period is then -20 ps at tt, 54 ps at ss_cold and 33 ps at ff_hot, so the corner spread of the
+   latch's decision point uses up the 0.31 ns window. The bench reports it as ``edge_margin_ps``, and tt is open.
 
 Clock as a piecewise source
    A clock written as one pwl source over many frames stopped launching the stop after some 30 frames, because
@@ -206,6 +245,12 @@ Bias branches mismatch in weak inversion
    stop-code search on code 0. Larger, longer devices match better but raise VGS and with it the corner spread that
    the code must cover, so the fix has to trade the two or take the mismatch out of the step, for example by
    feeding both lines from one diode. This is open.
+
+Drawing rules met by the layout script
+   Magic refused contacts that partly overlapped between subcells, so guard rings were dropped for taps placed by
+   distance, at least every 10 µm after the wide bypass switches broke the latch-up spacing. A 0.26 µm metal1 strap
+   over a 0.23 µm diffusion stripe broke the via1 enclosure, so straps span the stripe with their own via pad. MIM
+   capacitors are spaced from the plate edge (capm.11), and metal3 bridges are at least 0.8 µm long (met3.6).
 
 Wire on the drawn line nodes
    The first drawing put 12 fF to 21 fF of wire on every line node against estimates of 1 fF to 1.5 fF, and a

@@ -68,7 +68,9 @@ on the extraction against 4 s on the schematic.
 Converter
 ---------
 
-Schematic, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, with the Vernier above:
+Schematic, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, with the Vernier above. This run
+was made before the Vernier bench gave each code a transient of its own; CI's run of the same bench met midscale and
+supply current at every corner but its figures are not copied here.
 
 ==================  ======  ===================================================
 Trim                Value   Found by
@@ -99,10 +101,27 @@ trapezoidal integration and 562 s with gear at 0.5 ns, and midscale read 512 in 
 current. Trapezoidal integration rang at alternate time steps after clock edges. In a 400 ns piece, clk's 50%
 crossings agreed within 3.6 ps between the two methods, and the cmp edge is interpolated to about 50 ps.
 
-An earlier converter run at ss_cold, with the previous sequence of the frame and the Vernier before the bias code,
-read 1 LSB at midscale, 0.381 mA, an above-span input at 1023, a least top plate of −0.051 V at conv rise of the
-95% frame, 5.66 ns to arm and 0.450 mV of vcm at the trip. The top plate there is vcm less the input, and vcm is
-0.68·vdd, 1.093 V, below a 1.15 V input.
+The same bench at the other corners (``--corner ss_cold`` and ``--corner ff_hot``, schematic):
+
+==========================  ==========  ==========
+Figure                      ss_cold     ff_hot
+==========================  ==========  ==========
+stop code, ramp code        14, 13      9, 9
+offset, gain word           423, 4995   408, 5015
+midscale error              0 LSB       1 LSB
+errors at 10% and 90%       0, 0 LSB    1, 1 LSB
+supply current              0.390 mA    0.493 mA
+top plate least, greatest   −0.048 V,   0.201 V,
+                            1.335 V     1.556 V
+comparator to arm           4.9995 ns   8.93 ns
+vcm at the trip             0.469 mV    0.561 mV
+above-span input            1023        1023
+CPU time                    726 s       692 s
+==========================  ==========  ==========
+
+At ss_cold the top plate is vcm less the input at conv rise of the 95% frame, and vcm = 0.68·vdd is 1.093 V, below
+a 1.15 V input. vcm moves by 0.469 mV at the trip at ss_cold, under 0.5 LSB (0.49 mV), but by 0.516 mV at tt and
+0.561 mV at ff_hot, over it. That shift is not a row, and the comparator's decoupling is not changed.
 
 Front-end blocks
 ----------------
