@@ -32,12 +32,12 @@ C {lab_pin.sym} 720 100 0 0 {name=l10 lab=en0}
 C {lab_pin.sym} 760 130 0 0 {name=l11 lab=xa2}
 C {lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
 T {enable, matches the stop line's always-on device} 780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=M4 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=M4 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 70 0 0 {name=l13 lab=xa2}
 C {lab_pin.sym} 1040 100 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1080 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {starve unit, W10 L1 for half the mismatch, two fingers share one small drain} 1100 140 0 0 0.2 0.2 {}
+T {starve, single unit, small drain so no charge sharing} 1100 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 130 0 0 {name=l17 lab=t0}
 C {lab_pin.sym} 1360 100 0 0 {name=l18 lab=a}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 720 500 0 0 {name=l56 lab=en1}
 C {lab_pin.sym} 760 470 0 0 {name=l57 lab=xb2}
 C {lab_pin.sym} 760 500 0 0 {name=l58 lab=vdd}
 T {enable, matches the stop line's always-on device} 780 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 500 0 0 {name=M15 L=1 W=10 nf=2 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 500 0 0 {name=M15 L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 530 0 0 {name=l59 lab=xb2}
 C {lab_pin.sym} 1040 500 0 0 {name=l60 lab=vbp}
 C {lab_pin.sym} 1080 470 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1080 500 0 0 {name=l62 lab=vdd}
-T {starve, 3 units of the p diode, one small drain each} 1100 540 0 0 0.2 0.2 {}
+T {starve, 3 units of the p diode, 1:1} 1100 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 500 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 530 0 0 {name=l63 lab=t1}
 C {lab_pin.sym} 1360 500 0 0 {name=l64 lab=q}

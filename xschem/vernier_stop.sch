@@ -29,12 +29,12 @@ C {lab_pin.sym} 720 100 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 760 130 0 0 {name=l11 lab=xa2}
 C {lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
 T {always on, matches the latch enable} 780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=M4 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=M4 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 70 0 0 {name=l13 lab=xa2}
 C {lab_pin.sym} 1040 100 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1080 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {starve unit, W10 L1 for half the mismatch, two fingers share one small drain} 1100 140 0 0 0.2 0.2 {}
+T {starve, single unit, small drain so no charge sharing} 1100 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1380 100 0 0 {name=Cw1 m=1 value=1.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1380 70 0 0 {name=l17 lab=p0}
 C {lab_pin.sym} 1380 130 0 0 {name=l18 lab=vss}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 400 300 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 440 270 0 0 {name=l29 lab=xb2}
 C {lab_pin.sym} 440 300 0 0 {name=l30 lab=vdd}
 T {always on, matches the latch enable} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 300 0 0 {name=M8 L=1 W=10 nf=2 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 300 0 0 {name=M8 L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 330 0 0 {name=l31 lab=xb2}
 C {lab_pin.sym} 720 300 0 0 {name=l32 lab=vbp}
 C {lab_pin.sym} 760 270 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 300 0 0 {name=l34 lab=vdd}
-T {starve, 3 units of the p diode, one small drain each} 780 340 0 0 0.2 0.2 {}
+T {starve, single unit, small drain so no charge sharing} 780 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1060 300 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1060 270 0 0 {name=l35 lab=p1}
 C {lab_pin.sym} 1060 330 0 0 {name=l36 lab=vss}
