@@ -32,7 +32,15 @@ LAST_EDGE = 15
 LAST_PROBE_NS = 0.005
 LATE_NS = 0.3
 SPAN_TOLERANCE_NS = 0.01
+SEARCH_TOLERANCE_NS = 0.04
 EDGE_TOLERANCE_NS = 0.02
+CODE_STEP_NS = 0.0075
+STAGE_EDGES = (2, 4, 7, 10, 13, 15)
+EDGE_BOW_NS = 0.045
+EDGE_ALTERNATION_NS = 0.02
+EDGE_WIDTH_NS = 0.018
+STEP_WIDTH_NS = 0.032
+OFFSET_GUESS_NS = 0.05
 SAMPLE_COARSENESS = 2
 READ_CYCLES = 5
 LOGIC_READ_CYCLES = 4
@@ -274,7 +282,7 @@ class Bench:
         self.session = Session(self.folder, "vernier", text)
         self.runs = 0
         self.frames = 0
-        self.offset = 0.0
+        self.offset = OFFSET_GUESS_NS
         self.stop_delay = 0.0
 
     def run(self, frames):
@@ -313,7 +321,8 @@ class Bench:
         starts, _ = schedule.starts()
         readings = frame_readings(table, starts, schedule.frames, self.vdd)
         if self.runs == 1:
-            # the cmp driver and port thresholds shift the interval from the lead asked for
+            # the cmp driver and port thresholds shift the interval from the lead asked for, by some
+            # OFFSET_GUESS_NS at tt; the first run measures it
             self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
         found = [(interval, count - STEPS * late) for interval, count, late, read, delay in readings]
         self.stop_delay = max([self.stop_delay] + [delay for *_, delay in readings])
@@ -326,67 +335,94 @@ class Bench:
         self.session.close()
 
 
-def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False):
-    """F edges by parallel search: wanted is [(code, k, guess ns, first half width ns)], returns {(code, k): ns},
+def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False, history=None, fan=2):
+    """F edges by parallel search: wanted is [(code, k, guess ns, first width ns)], returns {(code, k): ns},
     or with bounds {(code, k): (low ns, high ns)}.
 
     With beyond, an edge that lies past the last interval of one period is returned as infinite, and
     one ahead of the first as minus infinite.
 
     Every reading of a code narrows every bracket of that code, since F grows with the interval.
-    A wide bracket is split where the F counts at its ends place the edge, a narrow one in half.
+    history maps a code to its readings [(interval, G)] so far; they seed the brackets, and the
+    readings taken here are added to it. An edge not yet bracketed on both sides is first probed at
+    fan intervals a width apart around its guess, so a good guess brackets it in one run, and then
+    stepped out from. A wide bracket is split where the F counts at its ends place the edge, a narrow
+    one in half.
     """
+    history = {} if history is None else history
     state = {}
     for code, k, guess, width, *own in wanted:
-        state[(code, k)] = {"low": None, "high": None, "guess": guess, "width": width,
+        state[(code, k)] = {"low": None, "high": None, "guess": guess, "width": width, "fresh": True,
                             "tolerance": own[0] if own else tolerance}
+
+    def narrow(code, interval, count):
+        for (key_code, k), entry in state.items():
+            if key_code != code:
+                continue
+            if count <= k and (entry["low"] is None or interval > entry["low"][0]):
+                entry["low"] = (interval, count)
+            if count > k and (entry["high"] is None or interval < entry["high"][0]):
+                entry["high"] = (interval, count)
+
+    def outside(entry):
+        low, high = entry["low"], entry["high"]
+        if high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
+            return math.inf
+        if low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
+            return -math.inf
+        return None
+
+    for code in {code for code, _ in state}:
+        for interval, count in history.get(code, []):
+            narrow(code, interval, count)
+
     for _ in range(rounds):
         probes = []
         for (code, k), entry in state.items():
-            low, high = entry["low"], entry["high"]
-            if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
+            low, high, width = entry["low"], entry["high"], entry["width"]
+            entry["stepped"] = False
+            if beyond and outside(entry) is not None:
                 continue
-            if beyond and low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
+            if low is not None and high is not None and high[0] - low[0] <= entry["tolerance"]:
                 continue
-            if low is not None and high is not None:
-                if high[0] - low[0] <= entry["tolerance"]:
-                    continue
-                if high[1] - low[1] > 1:
-                    share = (k + 0.5 - low[1]) / (high[1] - low[1])
-                    share = min(max(share, 0.1), 0.9)
-                else:
-                    share = 0.5
+            if low is not None and high is not None and high[0] - low[0] <= 2 * width:
+                share = (k + 0.5 - low[1]) / (high[1] - low[1])
                 probes.append((low[0] + share * (high[0] - low[0]), code))
-            elif low is not None:
-                probes.append((low[0] + entry["width"], code))
-            elif high is not None:
-                probes.append((high[0] - entry["width"], code))
+                continue
+            centre = entry["guess"]
+            if low is not None:
+                centre = max(centre, low[0] + width / 2)
+            if high is not None:
+                centre = min(centre, high[0] - width / 2)
+            if entry["fresh"]:
+                tried = [centre + (index - (fan - 1) / 2) * width for index in range(fan)]
+            elif low is not None and (high is None or centre - low[0] <= high[0] - centre):
+                # step out from the side nearer the guess, a width further each run
+                tried, entry["stepped"] = [low[0] + width], True
             else:
-                probes.append((entry["guess"], code))
+                tried, entry["stepped"] = [high[0] - width], True
+            probes += [(interval, code) for interval in tried
+                       if (low is None or interval > low[0]) and (high is None or interval < high[0])]
+            entry["fresh"] = False
         if not probes:
             break
         # a probe outside one period would refer to another clock edge
         probes = [(min(max(interval, PROBE_MARGIN_NS), PERIOD_NS - LAST_PROBE_NS), code) for interval, code in probes]
+        probes = sorted(set(probes), key=probes.index)
         readings, _, _ = bench.run([(interval, code, 0) for interval, code in probes])
         for (_, code), (interval, count) in zip(probes, readings):
-            for (key_code, k), entry in state.items():
-                if key_code != code:
-                    continue
-                if count <= k and (entry["low"] is None or interval > entry["low"][0]):
-                    entry["low"] = (interval, count)
-                if count > k and (entry["high"] is None or interval < entry["high"][0]):
-                    entry["high"] = (interval, count)
+            history.setdefault(code, []).append((interval, count))
+            narrow(code, interval, count)
         for entry in state.values():
-            if entry["low"] is None or entry["high"] is None:
+            low, high = entry["low"], entry["high"]
+            if entry["stepped"] and (low is None or high is None or high[0] - low[0] > 2 * entry["width"]):
                 entry["width"] *= 2
     found, unresolved = {}, []
     for key, entry in state.items():
         low, high = entry["low"], entry["high"]
-        if beyond and high is None and low is not None and low[0] >= PERIOD_NS - 2 * LAST_PROBE_NS:
-            found[key] = (math.inf, math.inf) if bounds else math.inf
-            continue
-        if beyond and low is None and high is not None and high[0] <= PROBE_MARGIN_NS + 2 * LAST_PROBE_NS:
-            found[key] = (-math.inf, -math.inf) if bounds else -math.inf
+        if beyond and outside(entry) is not None:
+            side = outside(entry)
+            found[key] = (side, side) if bounds else side
             continue
         # readings of one interval in different frames may disagree by a few ps at an edge
         if low is None or high is None or abs(high[0] - low[0]) > entry["tolerance"]:
@@ -399,17 +435,22 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False):
 
 
 class Line:
-    """F edges found so far at each code, for the guesses of the next search."""
+    """F edges found so far at each code, for the guesses of the next search, and every reading taken at
+    each code, which seeds the brackets of the next search there."""
 
     def __init__(self):
         self.edges = {}
+        self.readings = {}
 
     def guess(self, code, k):
         known = [c for c in self.edges if k in self.edges[c]]
         if not known:
             return 0.16 + (k - 1) * 0.3125
-        if len(known) == 1:
-            return self.edges[known[0]][k]
+        if max(known) - min(known) < 2:
+            # the step falls by some CODE_STEP_NS a code, so edge k moves by k - 1 of that; two neighbouring
+            # codes, each to some 20 ps, would give too rough a slope
+            nearest = min(known, key=lambda c: abs(c - code))
+            return self.edges[nearest][k] - (k - 1) * CODE_STEP_NS * (code - nearest)
         # the trim is linear in delay, so a straight line over every code seen
         slope, offset = np.polyfit(known, [self.edges[c][k] for c in known], 1)
         return offset + slope * code
@@ -418,40 +459,87 @@ class Line:
         self.edges.setdefault(code, {})[k] = value
 
 
-def span_at(bench, line, code, tolerance=0.04):
-    """Span of sixteen steps at a trim code; infinite if edge 15 lies past one period."""
+def span_at(bench, line, code, tolerance=SEARCH_TOLERANCE_NS):
+    """Span of sixteen steps at a trim code and how far off it may be, ns; infinite if edge 15 lies past
+    one period."""
     width = 0.04 if line.edges else 0.3
-    edges = locate(bench, [(code, k, line.guess(code, k), width) for k in (FIRST_EDGE, LAST_EDGE)], tolerance,
-                   beyond=True)
-    for (c, k), value in edges.items():
+    found = locate(bench, [(code, k, line.guess(code, k), width) for k in (FIRST_EDGE, LAST_EDGE)], tolerance,
+                   beyond=True, bounds=True, history=line.readings)
+    edges = {k: sum(found[(code, k)]) / 2 for k in (FIRST_EDGE, LAST_EDGE)}
+    for k, value in edges.items():
         if math.isfinite(value):
-            line.add(c, k, value)
-    return span_from_edges({FIRST_EDGE: edges[(code, FIRST_EDGE)], LAST_EDGE: edges[(code, LAST_EDGE)]})
+            line.add(code, k, value)
+    span = span_from_edges(edges)
+    if not math.isfinite(span):
+        return span, 0.0
+    error = sum(found[(code, k)][1] - found[(code, k)][0] for k in (FIRST_EDGE, LAST_EDGE)) / 2
+    return span, error * STEPS / (LAST_EDGE - FIRST_EDGE)
 
 
 def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
-    """Binary search of sc[3:0] for the span nearest the target; the span falls as the code rises.
+    """Search of sc[3:0] for the span nearest the target; the span falls as the code rises, close to linearly.
 
-    Returns (code, span ns, {code: span}). A search that ends on code 0 or 15 fails, because the
-    trim range then no longer covers the line.
+    The span is measured at the middle code, the code where the line through the spans so far meets
+    the target is measured next, and so on until two adjacent codes straddle the target. Where their
+    spans lie too close to call, both are measured again to a finer tolerance, and the nearer is
+    chosen; if the call stays too close at the span tolerance, the higher code is. Returns (code, span ns, {code: span}). A search that ends on code 0 or 15 fails, because
+    the trim range then no longer covers the line.
     """
     line = line if line is not None else Line()
-    spans = {}
+    spans, errors = {}, {}
 
-    def span(code):
-        if code not in spans:
-            spans[code] = span_at(bench, line, code)
+    def span(code, tolerance=SEARCH_TOLERANCE_NS):
+        if code not in spans or errors[code] > tolerance * STEPS / (LAST_EDGE - FIRST_EDGE):
+            spans[code], errors[code] = span_at(bench, line, code, tolerance)
         return spans[code]
 
-    low, high = 0, CODES - 1
-    while low < high:
-        middle = (low + high) // 2
-        if span(middle) > target:
-            low = middle + 1
+    def ends():
+        # the first code at or below the target, and the last above it short of that one
+        below = [c for c in spans if spans[c] <= target]
+        high = min(below) if below else CODES
+        above = [c for c in spans if spans[c] > target and c < high]
+        return (max(above) if above else -1), high
+
+    def next_code(low, high):
+        finite = {c: spans[c] for c in spans if math.isfinite(spans[c])}
+        codes = sorted(finite)
+        slope = -STEPS * CODE_STEP_NS
+        if len(codes) >= 2 and codes[-1] - codes[0] >= 2:
+            fitted = np.polyfit(codes, [finite[c] for c in codes], 1)[0]
+            # a fit far from the expected slope comes from the tolerance of the spans, not the trim
+            slope = min(max(fitted, 2.5 * slope), 0.4 * slope)
+        if codes:
+            nearest = min(codes, key=lambda c: abs(finite[c] - target))
+            guess = nearest + (finite[nearest] - target) / -slope
         else:
-            high = middle
-    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
-    best = min(candidates, key=lambda code: abs(span(code) - target))
+            guess = (low + high) / 2
+        if not low < guess < high:
+            # the line misses the codes left open, so they are halved instead
+            guess = (low + high) / 2
+        return min(max(int(round(guess)), low + 1), high - 1)
+
+    span((CODES - 1) // 2)
+    low, high = ends()
+    while high - low > 1 and high > 0 and low < CODES - 1:
+        span(next_code(low, high))
+        low, high = ends()
+    candidates = [code for code in (low, high) if 0 <= code < CODES]
+
+    def called():
+        distances = [abs(spans[code] - target) for code in candidates]
+        return abs(distances[0] - distances[1]) > sum(errors[code] for code in candidates)
+
+    tolerance = SEARCH_TOLERANCE_NS
+    while len(candidates) == 2 and not called() and tolerance > SPAN_TOLERANCE_NS:
+        tolerance /= 2
+        for code in candidates:
+            span(code, tolerance)
+    if len(candidates) == 2 and not called():
+        # edges read some 10 ps apart from one transient to the next, so a closer call is left to the
+        # shorter span, which widens the code at the joint rather than narrowing it
+        best = high
+    else:
+        best = min(candidates, key=lambda code: abs(spans[code] - target))
     if best in (0, CODES - 1):
         raise VernierError(f"stop-code search ended on end code {best}, span {spans[best]:.3f} ns")
     return best, spans[best], spans
@@ -469,12 +557,23 @@ def joint_refinements(points, resolution=JOINT_RESOLUTION_NS):
     apart than resolution."""
     ordered = sorted(points)
     return [(a + b) / 2 for (a, ga), (b, gb) in zip(ordered, ordered[1:])
-            if ga != gb and resolution < b - a <= JOINT_COARSE_NS * 1.01]
+            if ga != gb and b - a > resolution and (a < PERIOD_NS / 2) == (b < PERIOD_NS / 2)]
 
 
-def joint_sweep(bench, code, step_ns, rounds=3):
-    """Readings near both clock edges: a coarse sweep, then every change of G bisected to the resolution."""
-    points, _, _ = bench.run([(interval, code, 0) for interval in joint_intervals(step_ns)])
+def joint_sweep(bench, code, step_ns, rounds=4, known=()):
+    """Readings near both clock edges: a coarse sweep, then every change of G bisected to the resolution.
+
+    Readings known at the code from earlier runs that fall in either window join the sweep, and a
+    coarse interval within half a spacing of one of them is not run.
+    """
+    intervals = joint_intervals(step_ns)
+    reach = max(intervals[:len(intervals) // 2]) + JOINT_COARSE_NS / 2
+    points = [(interval, count) for interval, count in known if interval < reach or interval > PERIOD_NS - reach]
+    intervals = [interval for interval in intervals
+                 if all(abs(interval - other) >= JOINT_COARSE_NS / 2 for other, _ in points)]
+    if intervals:
+        found, _, _ = bench.run([(interval, code, 0) for interval in intervals])
+        points = points + found
     for _ in range(rounds):
         probes = joint_refinements(points)
         if not probes:
@@ -505,17 +604,56 @@ def hold_check(table, vdd, launch_ns, cycles=HOLD_CYCLES):
     return int(first[0])
 
 
+def edge_guesses(edges, wanted):
+    """Guesses of the F edges wanted at one code from the edges found there, {k: ns}.
+
+    Odd and even latches resolve on opposite polarities, so the steps alternate between two sizes;
+    given four edges or more of both parities the guess is a line with a bow and that alternation,
+    otherwise the straight line.
+    """
+    known = sorted(edges)
+    if len(known) < 2:
+        raise MeasureError("two F edges at least are needed for a guess")
+    if not all(math.isfinite(edges[k]) for k in known):
+        raise MeasureError(f"F edges {edges} are not all finite")
+    parities = {k % 2 for k in known}
+
+    def columns(ks):
+        ks = np.asarray(ks, float)
+        if len(known) >= 5 and len(parities) == 2:
+            return np.column_stack([np.ones_like(ks), ks, ks * ks, (-1.0) ** ks])
+        return np.column_stack([np.ones_like(ks), ks])
+
+    fit, *_ = np.linalg.lstsq(columns(known), np.array([edges[k] for k in known]), rcond=None)
+    return dict(zip(wanted, (columns(wanted) @ fit).tolist()))
+
+
 def edges_at(bench, line, code, steps_ns, coarse=1):
     """Bounds of the F edges 1 to 16 at one code; the two that give the span to the finer tolerance.
 
     coarse widens both tolerances, for a mismatch sample judged on code widths of some 300 ps.
+    A few inner edges are found first, guessed from the line between edges 2 and 15, and the rest
+    from a fit to those.
     """
     first = line.edges.get(code, {}).get(FIRST_EDGE, line.guess(code, FIRST_EDGE))
-    wanted = [(code, k, first + steps_ns * (k - FIRST_EDGE), 0.03,
-               coarse * (SPAN_TOLERANCE_NS if k in (FIRST_EDGE, LAST_EDGE) else EDGE_TOLERANCE_NS))
-              for k in range(1, STEPS + 1)]
-    found = locate(bench, wanted, coarse * EDGE_TOLERANCE_NS, beyond=True, bounds=True)
-    bounds = {k: found[(code, k)] for k in range(1, STEPS + 1)}
+    # at tt the inner edges bow some EDGE_BOW_NS late of the line, even ones EDGE_ALTERNATION_NS more
+    # and odd ones as much less
+    line_guess = {k: first + steps_ns * (k - FIRST_EDGE) + EDGE_ALTERNATION_NS * (-1) ** k
+                  + EDGE_BOW_NS * 4 * (k - FIRST_EDGE) * (LAST_EDGE - k) / (LAST_EDGE - FIRST_EDGE) ** 2
+                  for k in range(1, STEPS + 1)}
+    bounds = {}
+    for stage in (STAGE_EDGES, None):
+        ks = stage if stage else [k for k in range(1, STEPS + 1) if k not in bounds]
+        if stage:
+            guesses = line_guess
+        else:
+            centres = {k: sum(value) / 2 for k, value in bounds.items() if all(map(math.isfinite, value))}
+            guesses = edge_guesses(centres, ks)
+        wanted = [(code, k, guesses[k], coarse * EDGE_WIDTH_NS,
+                   coarse * (SPAN_TOLERANCE_NS if k in (FIRST_EDGE, LAST_EDGE) else EDGE_TOLERANCE_NS)) for k in ks]
+        located = locate(bench, wanted, coarse * EDGE_TOLERANCE_NS, beyond=True, bounds=True,
+                         history=line.readings, fan=1)
+        bounds.update({k: located[(code, k)] for k in ks})
     outside = [k for k in range(FIRST_EDGE, STEPS) if not all(math.isfinite(side) for side in bounds[k])]
     if outside:
         raise MeasureError(f"F edges {outside} lie outside one clock period at code {code}")
@@ -545,7 +683,7 @@ def measure_span(bench):
     code, _, spans = search_stop_code(bench, line)
     step = spans[code] / STEPS
     wanted = [(code, k, line.edges[code][k], 0.02, SPAN_TOLERANCE_NS) for k in (FIRST_EDGE, LAST_EDGE)]
-    found = locate(bench, wanted, SPAN_TOLERANCE_NS)
+    found = locate(bench, wanted, SPAN_TOLERANCE_NS, history=line.readings)
     edges = {k: found[(code, k)] for k in (FIRST_EDGE, LAST_EDGE)}
     return {"stop_code": code, "code_margin": min(code, CODES - 1 - code), "span_ns": span_from_edges(edges),
             "search_step_ps": 1e3 * step}
@@ -560,10 +698,17 @@ def measure_all(bench, sampled=False):
 
     # step at every code from edge 15, edge 2 from the straight line over the codes searched
     known = {c: dict(line.edges.get(c, {})) for c in range(CODES)}
-    wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), 0.03) for c in range(CODES) if LAST_EDGE not in known[c]]
-    if wanted:
-        for (c, k), value in locate(bench, wanted, 0.04, beyond=True).items():
+    # outward from the codes searched two at a time, so each guess comes from a line over the nearer codes
+    remaining = [c for c in range(CODES) if LAST_EDGE not in known[c]]
+    while remaining:
+        seen = [c for c in line.edges if LAST_EDGE in line.edges[c]]
+        remaining.sort(key=lambda c: min(abs(c - other) for other in seen))
+        batch, remaining = remaining[:2], remaining[2:]
+        wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), STEP_WIDTH_NS) for c in batch]
+        for (c, k), value in locate(bench, wanted, 0.04, beyond=True, history=line.readings, fan=3).items():
             known[c][k] = value
+            if math.isfinite(value):
+                line.add(c, k, value)
     for c in range(CODES):
         known[c].setdefault(FIRST_EDGE, line.guess(c, FIRST_EDGE))
     steps = {c: (known[c][LAST_EDGE] - known[c][FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE) for c in range(CODES)}
@@ -578,7 +723,7 @@ def measure_all(bench, sampled=False):
 
     # joint at the chosen code
     step = (edges[LAST_EDGE] - edges[FIRST_EDGE]) / (LAST_EDGE - FIRST_EDGE)
-    readings = joint_sweep(bench, code, step)
+    readings = joint_sweep(bench, code, step, known=line.readings.get(code, []))
     inner = {k: edges[k] for k in range(3, STEPS - 1)}
     figures["joint_error_ps"] = 1e3 * joint_error(readings, inner)
 

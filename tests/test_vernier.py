@@ -303,11 +303,11 @@ def test_edge_past_one_period_is_infinite():
 
 
 def test_search_with_edge_past_one_period():
-    # edge 15 lies past one period up to code 4; 5.0 ns is reached at code 7
-    line = FakeLine(lambda code: (6.4 - 0.2 * code) / 16)
+    # edge 15 lies past one period up to code 9, the middle code among them; 5.0 ns is reached at code 12
+    line = FakeLine(lambda code: (7.4 - 0.2 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
-    assert code == 7
-    assert any(math.isinf(value) for value in spans.values())
+    assert code == 12
+    assert math.isinf(spans[7])
 
 
 def test_edge_past_one_period_stops_probing():
@@ -356,3 +356,117 @@ def test_span_only_measure():
     assert figures["stop_code"] == 10
     assert figures["code_margin"] == 5
     assert figures["span_ns"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_search_interpolates_the_code():
+    # 5.0 ns at code 3; a bisection from the middle code would visit five codes
+    line = FakeLine(lambda code: (5.36 - 0.12 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 3
+    assert len(spans) <= 3
+    # 5.0 ns between codes 11 and 12, nearer 12
+    line = FakeLine(lambda code: (6.4 - 0.12 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 12
+    assert {11, 12} <= set(spans)
+
+
+def test_search_reaches_a_far_code_with_a_steep_trim():
+    line = FakeLine(lambda code: (6.1 - 0.3 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 4
+    assert {3, 4} <= set(spans) and len(spans) <= 4
+
+
+def test_edge_guesses_follow_the_alternation():
+    edges = {k: 0.1 + 0.3 * k + 0.04 * (-1) ** k for k in (2, 4, 7, 10, 13, 15)}
+    guesses = vernier.edge_guesses(edges, [3, 8, 16])
+    assert guesses[3] == pytest.approx(0.96, abs=1e-6)
+    assert guesses[8] == pytest.approx(2.54, abs=1e-6)
+    assert guesses[16] == pytest.approx(4.94, abs=1e-6)
+
+
+def test_edge_guesses_from_two_edges_are_a_line():
+    guesses = vernier.edge_guesses({2: 0.5, 15: 4.4}, [8, 1])
+    assert guesses[8] == pytest.approx(2.3)
+    assert guesses[1] == pytest.approx(0.2)
+    # one parity alone gives no alternation, so the line is kept
+    guesses = vernier.edge_guesses({2: 0.5, 4: 1.1, 6: 1.7, 8: 2.3, 10: 2.9}, [5])
+    assert guesses[5] == pytest.approx(1.4)
+
+
+def test_edge_guesses_refuse_too_few_or_broken_edges():
+    with pytest.raises(MeasureError):
+        vernier.edge_guesses({2: 0.5}, [3])
+    with pytest.raises(MeasureError):
+        vernier.edge_guesses({2: 0.5, 15: math.nan}, [3])
+
+
+def test_locate_starts_from_the_readings_known():
+    line = FakeLine(lambda code: 0.3, offset=0.013)
+    history = {4: [(0.605, 2), (0.62, 3), (2.0, 7)]}
+    found = vernier.locate(line, [(4, 2, 0.5, 0.3)], 0.02, history=history)
+    assert found[(4, 2)] == pytest.approx(0.6125, abs=0.001)
+    assert line.frames == 0
+    # the new readings join the history of their code, and those of another code do not count
+    history[5] = [(0.605, 2), (0.62, 3)]
+    found = vernier.locate(line, [(4, 9, 2.6, 0.04)], 0.02, history=history)
+    assert found[(4, 9)] == pytest.approx(2.713, abs=0.01)
+    assert len(history[4]) == 3 + line.frames
+    assert len(history[5]) == 2
+
+
+def test_locate_brackets_a_good_guess_in_one_run():
+    line = FakeLine(lambda code: 0.3, offset=0.013)
+    runs = []
+    original = line.run
+
+    def counted(frames):
+        runs.append(len(frames))
+        return original(frames)
+
+    line.run = counted
+    found = vernier.locate(line, [(4, 5, 1.52, 0.04, 0.05)], 0.05)
+    assert found[(4, 5)] == pytest.approx(1.513, abs=0.025)
+    assert runs == [2]
+
+
+def test_locate_unresolved_edge_fails():
+    # three runs cannot narrow edge 5 to 0.1 ps
+    line = FakeLine(lambda code: 0.3, offset=0.013)
+    with pytest.raises(MeasureError):
+        vernier.locate(line, [(4, 5, 0.3, 0.001, 0.0001)], 0.0001, rounds=3)
+
+
+def test_joint_sweep_takes_known_readings_in():
+    line = FakeLine(lambda code: 0.3125, offset=0.1)
+    known = [(0.4, 2), (0.43, 3), (2.5, 8), (4.8, 16)]
+    points = vernier.joint_sweep(line, 8, 0.3125, known=known)
+    coarse = len(vernier.joint_intervals(0.3125))
+    assert (0.4, 2) in points and (2.5, 8) not in points
+    assert not any(abs(a - 0.45) < 0.02 and (a, g) not in known for a, g in points[:coarse])
+    ordered = sorted(points)
+    for (a, ga), (b, gb) in zip(ordered, ordered[1:]):
+        if ga != gb and b - a < 1.0:
+            assert b - a <= vernier.JOINT_RESOLUTION_NS
+
+
+def test_search_calls_a_close_pair_on_finer_spans():
+    # 5.05 ns at code 4 and 4.92 ns at code 5: too close to call at 40 ps, plain at 10 ps
+    line = FakeLine(lambda code: (5.57 - 0.13 * code) / 16, offset=-0.037)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 4
+    assert span == pytest.approx(5.05, abs=0.013)
+    # and 5.08 ns against 4.95 ns the other way
+    line = FakeLine(lambda code: (5.60 - 0.13 * code) / 16, offset=-0.037)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 5
+    assert span == pytest.approx(4.95, abs=0.013)
+
+
+def test_search_leaves_a_tie_to_the_shorter_span():
+    # 5.065 ns at code 4 and 4.94 ns at code 5, 5 ps apart in distance either way
+    for lift in (0.0, -0.01):
+        line = FakeLine(lambda code: (5.585 + lift - 0.13 * code + 0.005 * (code == 5)) / 16, offset=-0.037)
+        code, span, spans = vernier.search_stop_code(line)
+        assert code == 5
