@@ -705,6 +705,9 @@ def measure_all(bench, sampled=False):
         remaining.sort(key=lambda c: min(abs(c - other) for other in seen))
         batch, remaining = remaining[:2], remaining[2:]
         wanted = [(c, LAST_EDGE, line.guess(c, LAST_EDGE), STEP_WIDTH_NS) for c in batch]
+        # edge 2 at the end codes as well, since its line over the codes searched alone would be steered
+        # by some 20 ps at each of them
+        wanted += [(c, FIRST_EDGE, line.guess(c, FIRST_EDGE), STEP_WIDTH_NS) for c in batch if c in (1, CODES - 1)]
         for (c, k), value in locate(bench, wanted, 0.04, beyond=True, history=line.readings, fan=3).items():
             known[c][k] = value
             if math.isfinite(value):
