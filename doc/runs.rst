@@ -222,6 +222,24 @@ machine with 2 cores. On this machine's 8 cores it fits CI's 120 minutes (below)
 Vernier search (fewer codes visited, fewer frames an edge) more than a cheaper frame, since the clock bursts,
 trtol and gear were tried and a frame stayed at 3.4 s to 4 s.
 
+The search was then made cheaper, with the frame left as it was. The stop-code search measures code 7, then the
+code where the line through the spans meets 5 ns, until two adjacent codes straddle it, and measures a close pair
+again to 10 ps. Every reading at a code seeds the later brackets there, and the inner edges at the trimmed code are
+guessed from a fit that has the alternation of odd and even edges. At tt on the schematic, ``signoff sim
+signoff/alkvern.toml vernier --corner tt --samples 0`` took 863 s before and 702 s after, in 67 runs of 182
+frames against 36 runs of 123 frames. Both runs chose stop code 6 and read an edge margin of −20 ps. The
+least code width read 228.8 ps before and 226.9 ps after, the joint error 58.7 ps and 52.0 ps, ``code_step_pct``
+3.51% and 3.02%, and the span 4.943 ns and 4.926 ns. An edge reads some 5 to 10 ps apart from one transient to
+the next (the run before read 4.3743 ns at code 6 as F 15 and 4.3691 ns as F 16), and the span, taken from two
+edges, moves by up to twice that. Other simulations shared the machine during the run after, and its frames cost
+5.7 s of CPU each against 4.7 s before, so the frame count is the steadier figure.
+A mismatch sample by hand, with ``SIGNOFF_SEED=3`` and the header signoff writes for a tt sample but with ``.option
+seed=3``, took 485 s before and 345 s after (97 and 72 frames). It chose stop code 6 both times, with a least code
+width of 155.3 ps and 151.4 ps and a span of 4.952 ns and 4.932 ns. The span mode, ``python3 -m alkvern.vernier
+--span`` by hand with signoff's tt header and schematic cells, took 234 s before and 135 s after (51 and 29 frames),
+with stop code 6 and a span of 4.937 ns and 4.925 ns. A nominal run and a sample still miss the 300 s and 150 s
+aimed at, since each edge costs two frames at least and a frame still costs about 4 s.
+
 CI run
 ------
 
