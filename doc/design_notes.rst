@@ -239,12 +239,27 @@ Input nets left out of the power
    with C from the load pins' Liberty capacitance.
 
 Bias branches mismatch in weak inversion
-   The start and stop branches each copy their current through a single W=5, L=0.5 lvt diode and mirror near
+   The start and stop branches each copied their current through a single W=5, L=0.5 lvt diode and mirror near
    weak inversion, chosen for a low VGS and so a flat (vdd − VGS)/R. There a threshold mismatch of about 3 mV moves
-   a branch current by 7% to 10%, and the step by about twice that. Both mismatch samples run at tt ended the
-   stop-code search on code 0. Larger, longer devices match better but raise VGS and with it the corner spread that
-   the code must cover, so the fix has to trade the two or take the mismatch out of the step, for example by
-   feeding both lines from one diode. This is open.
+   a branch current by 7% to 10%, and the step by about twice that, and 7 of CI's 24 mismatch samples ended the
+   stop-code search on an end code. ``make bias-match``, a DC run of the bias with nine stage starve devices on
+   each line over 30 samples at tt, put the spread of the start-to-stop current ratio at 8.8% on the n side and
+   11.7% on the p side. Three ways out were tried:
+
+   1. Starve units of W=10, L=1 in two fingers, with the diodes and copies as 2x2 arrays of them, cut the spread to
+      2.0% and 3.1%. In the line, though, the larger channel charge at each stage's virtual rail shared charge with
+      the output and kicked the bias by up to 21 mV, so the stop line sped up along its length, the span at tt fell
+      to 4.83 ns at code 0 and the step at ff_hot rose to about 450 ps. W=5, L=2 did the same, faster. W=2.5, L=1
+      evened the p and n currents over the corners but left the step at ff_hot 1.27 times that at tt.
+   2. Stage units as before and the diodes, copies and p diodes as series-parallel arrays of them. A 3x3 array
+      of a unit carries the unit's current density, so the stages still copy 1:1, with a third of the threshold
+      mismatch. With the p diode drawn 2x2, the p side kept most of its spread.
+   3. Every bias diode and copy a 3x3 array, with copies of W=4.1 so that the p and n currents stay within 3% of
+      each other at all three corners, gave 3.7% on the n side and 4.3% on the p side (``make bias-match``). What
+      remains is mostly the nine stage devices that each half of the line averages, and a larger starve unit
+      would cut that only at the price of the charge sharing of item 1.
+
+   The third is the design. Its figures under mismatch are in the runs.
 
 Drawing rules met by the layout script
    Magic refused contacts that partly overlapped between subcells, so guard rings were dropped for taps placed by
