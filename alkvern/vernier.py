@@ -353,6 +353,7 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False, hist
     state = {}
     for code, k, guess, width, *own in wanted:
         state[(code, k)] = {"low": None, "high": None, "guess": guess, "width": width, "fresh": True,
+                            "moved": None, "repeats": 0,
                             "tolerance": own[0] if own else tolerance}
 
     def narrow(code, interval, count):
@@ -387,7 +388,11 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False, hist
                 continue
             if low is not None and high is not None and high[0] - low[0] <= 2 * width:
                 share = (k + 0.5 - low[1]) / (high[1] - low[1])
+                # edges squeezed at one end of a bracket would keep the split there, so it is held to the
+                # middle half, and halved outright once one end has moved twice running
+                share = 0.5 if entry["repeats"] >= 2 else min(max(share, 0.25), 0.75)
                 probes.append((low[0] + share * (high[0] - low[0]), code))
+                entry["split"] = (low, high)
                 continue
             centre = entry["guess"]
             if low is not None:
@@ -413,6 +418,13 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False, hist
         for (_, code), (interval, count) in zip(probes, readings):
             history.setdefault(code, []).append((interval, count))
             narrow(code, interval, count)
+        for entry in state.values():
+            if entry.get("split") is None:
+                continue
+            low, high = entry.pop("split")
+            moved = "low" if entry["low"] != low else "high" if entry["high"] != high else None
+            entry["repeats"] = entry["repeats"] + 1 if moved and moved == entry["moved"] else 1
+            entry["moved"] = moved
         for entry in state.values():
             low, high = entry["low"], entry["high"]
             if entry["stepped"] and (low is None or high is None or high[0] - low[0] > 2 * entry["width"]):

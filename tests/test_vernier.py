@@ -470,3 +470,18 @@ def test_search_leaves_a_tie_to_the_shorter_span():
         line = FakeLine(lambda code: (5.585 + lift - 0.13 * code + 0.005 * (code == 5)) / 16, offset=-0.037)
         code, span, spans = vernier.search_stop_code(line)
         assert code == 5
+
+
+class SqueezedLine(FakeLine):
+    """Edges 1 and 2 crowded just after the clock edge, the rest a step apart, as at a joint."""
+
+    def edge(self, code, k):
+        return {0: 0.025, 1: 0.035, 2: 0.045}.get(k, 0.045 + (k - 2) * 0.3125)
+
+
+def test_locate_resolves_edges_crowded_at_one_end():
+    line = SqueezedLine(lambda code: 0.3125)
+    history = {7: [(0.0204, 0), (0.3, 3)]}
+    found = vernier.locate(line, [(7, 2, 0.3, 0.3)], 0.02, rounds=6, bounds=True, history=history)
+    low, high = found[(7, 2)]
+    assert low < 0.045 < high and high - low <= 0.02
