@@ -26,9 +26,10 @@ set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
 # then the head, so each line node's tracks stay inside its own stage. Tail
-# and head are cut into fingers of 2.5 um, which keeps both rows low.
+# and head are drawn as the bias unit, two fingers about one drain.
 set devices {}
-set tail_w 2.5; set tail_l 0.5; set tail_nf 2
+set unit_w 5; set unit_l 1; set unit_nf 2
+set tail_w $unit_w; set tail_l $unit_l; set tail_nf $unit_nf
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
 set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
@@ -54,7 +55,7 @@ set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
-set head_w 2.5; set head_l 0.5; set head_nf 6
+set head_w $unit_w; set head_l $unit_l; set head_nf [expr {3 * $unit_nf}]
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
 
@@ -113,17 +114,37 @@ set devices {}
 set inv_w 0.42;        dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
 set clamp_w 0.42;      dev xm5 nfet_01v8 vbn_start enb vss vss $clamp_w $lmin
                        dev xm15 nfet_01v8 vbn_stop enb vss vss $clamp_w $lmin
-set diode_w 5;  set diode_l 0.5
-                       dev xm6 nfet_01v8_lvt vbp_start vbn_start vss vss $diode_w $diode_l
-                       dev xm4 nfet_01v8_lvt vbn_start vbn_start vss vss $diode_w $diode_l
-                       dev xm14 nfet_01v8_lvt vbn_stop vbn_stop vss vss $diode_w $diode_l
-                       dev xm16 nfet_01v8_lvt vbp_stop vbn_stop vss vss $diode_w $diode_l
+
+# a 2x2 array of units for each branch, {name drain gate}: units A and B
+# in one string, C and D in the other. Both branches are interleaved on one
+# centroid between two dummy units.
+proc array {start stop model rail w l nf} {
+    upvar devices devices unit_nf unit_nf
+    foreach branch [list $start $stop] {
+        lassign $branch name drain gate
+        set units($name,A) [list $drain $gate ${name}_1]
+        set units($name,B) [list ${name}_1 $gate $rail]
+        set units($name,C) [list $drain $gate ${name}_2]
+        set units($name,D) [list ${name}_2 $gate $rail]
+    }
+    set one [lindex $start 0]
+    set two [lindex $stop 0]
+    dev x${one}_dummy $model $rail $rail $rail $rail $w $l $unit_nf
+    foreach {name unit} [list $one A $two A $one B $two B $two C $one C $two D $one D] {
+        lassign $units($name,$unit) d g s
+        dev x$name[string tolower $unit] $model $d $g $s $rail $w $l $nf
+    }
+    dev x${two}_dummy $model $rail $rail $rail $rail $w $l $unit_nf
+}
+
+set copy_w 4.5
+array {m4 vbn_start vbn_start} {m14 vbn_stop vbn_stop} nfet_01v8_lvt vss $unit_w $unit_l $unit_nf
+array {m6 vbp_start vbn_start} {m16 vbp_stop vbn_stop} nfet_01v8_lvt vss $copy_w $unit_l $unit_nf
+
                        dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
 set feed_w 2;          dev xm3 pfet_01v8 ta enb vdd vdd $feed_w $lmin
 set off_w 0.42;        dev xm8 pfet_01v8 vbp_start bias_en vdd vdd $off_w $lmin
-set mirror_w 5; set mirror_l 0.5; set mirror_nf 3
-                       dev xm7 pfet_01v8_lvt vbp_start vbp_start vdd vdd $mirror_w $mirror_l $mirror_nf
-                       dev xm17 pfet_01v8_lvt vbp_stop vbp_stop vdd vdd $mirror_w $mirror_l $mirror_nf
+array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l $head_nf
                        dev xm18 pfet_01v8 vbp_stop bias_en vdd vdd $off_w $lmin
                        dev xm9 pfet_01v8 s4 enb vdd vdd $feed_w $lmin
 set bypass_w 5; set bypass_l 0.35; set bypass_nf 8
@@ -150,21 +171,21 @@ proc chain_nodes {name from to count} {
 
 # the long fixed resistors are cut so that they stand no taller than the diodes
 set res_w 0.35
-set start_res_l 87; set start_res_cuts 14
+set start_res_l 95.7; set start_res_cuts 14
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
-set unit_l 2.1
-dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $unit_l
+set code_l 2.31
+dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $code_l
 set code_nodes {s4 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3 s2_1 s2_2 s2_3 s2 s1_1 s1 s0}
 for {set i 1} {$i < [llength $code_nodes]} {incr i} {
     set a [lindex $code_nodes [expr {$i - 1}]]
     set b [lindex $code_nodes $i]
     if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
-    dev xr[expr {$i + 1}] res_high_po_0p35 {*}$ends - vss $res_w $unit_l
+    dev xr[expr {$i + 1}] res_high_po_0p35 {*}$ends - vss $res_w $code_l
 }
-dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $unit_l
+dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $code_l
 
-set stop_res_l 59; set stop_res_cuts 10
+set stop_res_l 64.9; set stop_res_cuts 10
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
