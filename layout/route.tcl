@@ -179,11 +179,12 @@ proc route::pack {runs first} {
 
 # devices are {instance model d g s b w l nf}, a resistor {instance model top
 # bottom - body w l 1}; options are left and right (ports bridged at the cell
-# edges), at (bridges at given places, {net x ...}), width (the least cell
-# width), probes (inner nets to label), bottom (nets that must also have a
-# track in the bottom channel), line (nets whose tracks lie next to the rows,
-# so their bridges stay short) and outward (devices whose gates face the outer
-# channel and whose sources and drains face the middle one)
+# edges, inward in the order given), at (bridges at given places, {net x
+# ...}), width (the least cell width), probes (inner nets to label), bottom
+# (nets that must also have a track in the bottom channel), line (nets whose
+# tracks lie next to the rows, so their bridges stay short), outward (devices
+# whose gates face the outer channel and whose sources and drains face the
+# middle one) and deep (tall devices that reach out into their outer channel)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable mcon; variable via2
     variable m2_width; variable m2_pitch; variable m3_width
@@ -197,6 +198,7 @@ proc route::cell {name ports devices {options {}}} {
     set forced [expr {[dict exists $options bottom] ? [dict get $options bottom] : {}}]
     set line [expr {[dict exists $options line] ? [dict get $options line] : {}}]
     set outward [expr {[dict exists $options outward] ? [dict get $options outward] : {}}]
+    set deep [expr {[dict exists $options deep] ? [dict get $options deep] : {}}]
 
     # generator cells first, since load switches the edit cell
     set lower {}
@@ -212,9 +214,10 @@ proc route::cell {name ports devices {options {}}} {
     # n devices and resistors in the lower row, p devices flipped in the upper
     # row, so both rows bring their gates to the middle channel
     set start [expr {$edge + 2 * $m3_width}]
-    lassign [place_row $lower $start {}] lower_placed lower_end lo_min lo_max
+    lassign [place_row $lower $start {} $deep] lower_placed lower_end lo_min lo_max
     set lower_middle [concat {*}[lmap item $lower_placed {lindex $item 6}]]
-    lassign [place_row $upper $start $lower_middle] upper_placed upper_end up_min up_max
+    lassign [place_row $upper $start $lower_middle $deep] upper_placed upper_end up_min up_max
+    set lowest $lo_min
 
     set pins {}
     foreach item $lower_placed {
@@ -224,7 +227,8 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        set y [outer_offset $cellname $lo_min 1]
+        set y [outer_offset $cellname $lo_min 1 [expr {$inst in $deep ? $lo_max : ""}]]
+        set lowest [expr {min($lowest, $y + [lindex [dict get [terminals $cellname] extent] 1])}]
         box values $x $y $x $y
         getcell $cellname child 0 0
         identify $inst
@@ -257,45 +261,55 @@ proc route::cell {name ports devices {options {}}} {
     dict for {net used_channels} $channels {
         if {[dict size $used_channels] > 1 && $net ni $bridged} {lappend bridged $net}
     }
-    set bridges [dict create]
-    set slot_left [expr {$edge + $m3_width / 2}]
-    set slot_right [expr {$width - $edge - $m3_width / 2}]
-    set slot_next [expr {$slot_left + 2 * $m3_width}]
-    foreach net $left {dict set bridges $net $slot_left}
-    foreach net $right {dict set bridges $net $slot_right}
-    dict for {net x} $fixed {dict set bridges $net $x}
-    # a line node's bridge keeps its neighbours at a distance, since long
-    # parallel bridges couple more than anything else in the cell
-    set used [dict values [dict map {net x} $bridges {list $x [expr {$net in $line}]}]]
-    foreach net [first $bridged $line] {
-        if {[dict exists $bridges $net]} continue
-        set xs {}
-        foreach channel {bottom middle top} {
-            if {[dict exists $pin_xs $channel,$net]} {lappend xs {*}[dict get $pin_xs $channel,$net]}
-        }
-        if {![llength $xs]} {set xs [list $slot_next]}
-        set xs [lsort -integer $xs]
-        set center [lindex $xs [expr {[llength $xs] / 2}]]
-        set grid {}
-        for {set gx $slot_left} {$gx <= $slot_right} {incr gx 20} {
-            lappend grid [list $gx [expr {abs($gx - $center)}]]
-        }
-        set found ""
-        foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
-            set clash 0
-            foreach item $used {
-                lassign $item ux near
-                set least_gap [expr {$near || $net in $line ? $line_guard : 2 * $m3_width}]
-                if {abs($ux - $cx) < $least_gap} {set clash 1}
+    # a cell too crowded for its bridges grows to the right until they fit
+    while 1 {
+        set crowded 0
+        set bridges [dict create]
+        set slot_left [expr {$edge + $m3_width / 2}]
+        set slot_right [expr {$width - $edge - $m3_width / 2}]
+        set slot_next [expr {$slot_left + 2 * $m3_width}]
+        # edge bridges stand in the order given, inward from their edge
+        set step [expr {[llength $line] ? $line_guard : 2 * $m3_width}]
+        set i 0
+        foreach net $left {dict set bridges $net [expr {$slot_left + [incr i] * $step - $step}]}
+        set i 0
+        foreach net $right {dict set bridges $net [expr {$slot_right - [incr i] * $step + $step}]}
+        dict for {net x} $fixed {dict set bridges $net $x}
+        # a line node's bridge keeps its neighbours at a distance, since long
+        # parallel bridges couple more than anything else in the cell
+        set used [dict values [dict map {net x} $bridges {list $x [expr {$net in $line}]}]]
+        foreach net [first $bridged $line] {
+            if {[dict exists $bridges $net]} continue
+            set xs {}
+            foreach channel {bottom middle top} {
+                if {[dict exists $pin_xs $channel,$net]} {lappend xs {*}[dict get $pin_xs $channel,$net]}
             }
-            foreach vx $xs {
-                if {abs($vx - $cx) < 80} {set clash 1}
+            if {![llength $xs]} {set xs [list $slot_next]}
+            set xs [lsort -integer $xs]
+            set center [lindex $xs [expr {[llength $xs] / 2}]]
+            set grid {}
+            for {set gx $slot_left} {$gx <= $slot_right} {incr gx 20} {
+                lappend grid [list $gx [expr {abs($gx - $center)}]]
             }
-            if {!$clash} {set found $cx; break}
+            set found ""
+            foreach cx [lmap item [lsort -integer -index 1 $grid] {lindex $item 0}] {
+                set clash 0
+                foreach item $used {
+                    lassign $item ux near
+                    set least_gap [expr {$near || $net in $line ? $line_guard : 2 * $m3_width}]
+                    if {abs($ux - $cx) < $least_gap} {set clash 1}
+                }
+                foreach vx $xs {
+                    if {abs($vx - $cx) < 80} {set clash 1}
+                }
+                if {!$clash} {set found $cx; break}
+            }
+            if {$found eq ""} {set crowded 1; break}
+            dict set bridges $net $found
+            lappend used [list $found [expr {$net in $line}]]
         }
-        if {$found eq ""} {error "no room for a bridge of $net in $name"}
-        dict set bridges $net $found
-        lappend used [list $found [expr {$net in $line}]]
+        if {!$crowded} break
+        incr width 20
     }
 
     # runs of each channel's tracks, packed so that tracks apart share a height
@@ -326,6 +340,7 @@ proc route::cell {name ports devices {options {}}} {
     set y [expr {$y + $middle_levels * $m2_pitch}]
     set upper_y [expr {$y - $m2_pitch / 2 + $channel_gap + $up_max}]
     set upper_top [expr {$upper_y - $up_min}]
+    set highest_device $upper_top
     foreach item $upper_placed {
         lassign $item kind cellname x net_list gate_x inst
         if {$kind eq "tap"} {
@@ -334,7 +349,8 @@ proc route::cell {name ports devices {options {}}} {
             continue
         }
         lassign $net_list d g s b
-        set y [expr {$upper_y + [outer_offset $cellname $up_min -1]}]
+        set y [expr {$upper_y + [outer_offset $cellname $up_min -1 [expr {$inst in $deep ? $up_max : ""}]]}]
+        set highest_device [expr {max($highest_device, $y - [lindex [dict get [terminals $cellname] extent] 1])}]
         box values $x $y $x $y
         getcell $cellname v child 0 0
         identify $inst
@@ -342,7 +358,7 @@ proc route::cell {name ports devices {options {}}} {
     }
     if {[llength $upper_placed]} {
         rect nwell [expr {$start - $well_margin}] [expr {$upper_y - $up_max - $well_margin}] \
-            [expr {$upper_end + $well_margin}] [expr {$upper_top + $well_margin}]
+            [expr {$upper_end + $well_margin}] [expr {$highest_device + $well_margin}]
     }
 
     # outer channels
@@ -354,7 +370,7 @@ proc route::cell {name ports devices {options {}}} {
         dict set bottom_y $net [expr {$y - $level * $m2_pitch}]
         set deepest [expr {max($deepest, $level + 1)}]
     }
-    set cell_bottom [expr {$y - $deepest * $m2_pitch}]
+    set cell_bottom [expr {min($y - $deepest * $m2_pitch, $lowest - $channel_gap)}]
     dict set tracks bottom $bottom_y
     set top_y [dict create]
     set y [expr {max($upper_top, $middle_levels ? $y : 0) + $channel_gap + $m2_pitch / 2}]
@@ -364,7 +380,7 @@ proc route::cell {name ports devices {options {}}} {
         dict set top_y $net [expr {$y + $level * $m2_pitch}]
         set highest [expr {max($highest, $level + 1)}]
     }
-    set cell_top [expr {$y + $highest * $m2_pitch}]
+    set cell_top [expr {max($y + $highest * $m2_pitch, $highest_device + $well_margin)}]
     dict set tracks top $top_y
 
     # straps and their vias
@@ -432,7 +448,7 @@ proc route::cell {name ports devices {options {}}} {
 # another within every 10 um; a device whose gate strap would meet one of the
 # other row's (avoid) slides right. Items are {kind cell x nets gate_x inst
 # middle_xs}, the last being the places of the straps into the middle channel.
-proc route::place_row {row x avoid} {
+proc route::place_row {row x avoid {deep {}}} {
     variable ring_gap; variable device_gap; variable group_gap; variable tap_reach
     variable tap_gap; variable mcon; variable tap_half; variable tap_reach
     set items {}
@@ -488,18 +504,26 @@ proc route::place_row {row x avoid} {
         set x [expr {$x - $rx1}]
         lappend items [list device $cellname $x [list $d $g $s $b] [expr {$x + $gx}] $inst \
             [lmap pair $inner {list [expr {$x + [lindex $pair 0]}] [lindex $pair 1]}]]
-        set ymin [expr {min($ymin, $ry1)}]
-        set ymax [expr {max($ymax, $ry2)}]
+        if {$inst ni $deep} {
+            set ymin [expr {min($ymin, $ry1)}]
+            set ymax [expr {max($ymax, $ry2)}]
+        }
         set x [expr {$x + $rx2}]
     }
     return [list $items $x $ymin $ymax]
 }
 
 # a transistor stands against the outer edge of its row, so its source and
-# drain straps, which run side by side, stay short; resistors stay centred
-proc route::outer_offset {cellname row_edge flip} {
+# drain straps, which run side by side, stay short; resistors stay centred.
+# A deep device stands against the inner edge and reaches into the outer
+# channel, whose tracks pass over it, so the rows stay as close as the small
+# devices allow.
+proc route::outer_offset {cellname row_edge flip {inner_edge ""}} {
     set info [terminals $cellname]
     if {[dict get $info type] eq "r"} {return 0}
+    if {$inner_edge ne ""} {
+        return [expr {$flip * ($inner_edge - [lindex [dict get $info extent] 3])}]
+    }
     set edge [lindex [dict get $info extent] 1]
     return [expr {$flip * ($row_edge - $edge)}]
 }

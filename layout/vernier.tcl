@@ -225,19 +225,21 @@ foreach cell $cells {
     dict set ports $cell [dict get $leaf $cell]
 }
 
-# stage cells at one width, with the stop cell's input and output bridges
-# where the latch has its own, so both lines have equal links
+# stage cells at one width, each line entering at the left edge, and the stop
+# cell's output bridge where the latch has its own, so both lines have equal
+# links. The first stop stage turns its gates outward, so that p0 meets the
+# second stage's gates in the middle channel without a bridge.
 set shapes [dict create]
+set stop_options {line {p0 p1 d} left {d} outward {xm4 xm3 xm2 xm1} deep {xm4 xm8}}
+set trial [route::cell vernier_stop_trial [dict get $ports vernier_stop] $stop_devices $stop_options]
 set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
-    {probes {a} line {a q d en0 en1}}]
+    [list probes {a} line {a q d en0 en1} left {d} deep {xm4 xm15} width [dict get $trial width]]]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
-# the first stop stage turns its gates outward, so that p0 meets the second
-# stage's gates in the middle channel without a bridge
-dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
-    [list at [list d [dict get $latch bridges d] p1 [dict get $latch bridges q]] width $pitch \
-        line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
-if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
+set stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
+    [dict merge $stop_options [list width $pitch at [list p1 [dict get $latch bridges q]]]]]
+dict set shapes vernier_stop $stop
+if {[dict get $stop width] != $pitch} {error "the stop cell is wider than the latch"}
 dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
     [list width $pitch]]
 dict set shapes vernier_stop_end [route::cell vernier_stop_end {vdd vss} [dummy_of $stop_devices] \
