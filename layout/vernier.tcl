@@ -25,8 +25,10 @@ proc dummy_of {devices} {
 set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
-# then the head, so each line node's tracks stay inside its own stage. Tail
-# and head are drawn as the bias unit, two fingers about one drain.
+# then the head, so each line node's tracks stay inside its own stage. The
+# tail is drawn as the bias unit, two fingers about one drain. The head, three
+# units, is drawn as four long fingers about two drains, which keeps the cell
+# narrow, since the head reaches up into the top channel.
 set devices {}
 set unit_w 5; set unit_l 1; set unit_nf 2
 set tail_w $unit_w; set tail_l $unit_l; set tail_nf $unit_nf
@@ -55,7 +57,7 @@ set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
-set head_w $unit_w; set head_l $unit_l; set head_nf [expr {3 * $unit_nf}]
+set head_nf 4; set head_l $unit_l; set head_w [expr {3.0 * $unit_w * $unit_nf / $head_nf}]
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
 
@@ -144,7 +146,7 @@ array {m6 vbp_start vbn_start} {m16 vbp_stop vbn_stop} nfet_01v8_lvt vss $copy_w
                        dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
 set feed_w 2;          dev xm3 pfet_01v8 ta enb vdd vdd $feed_w $lmin
 set off_w 0.42;        dev xm8 pfet_01v8 vbp_start bias_en vdd vdd $off_w $lmin
-array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l $head_nf
+array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l [expr {3 * $unit_nf}]
                        dev xm18 pfet_01v8 vbp_stop bias_en vdd vdd $off_w $lmin
                        dev xm9 pfet_01v8 s4 enb vdd vdd $feed_w $lmin
 set bypass_w 5; set bypass_l 0.35; set bypass_nf 8
@@ -230,10 +232,10 @@ foreach cell $cells {
 # links. The first stop stage turns its gates outward, so that p0 meets the
 # second stage's gates in the middle channel without a bridge.
 set shapes [dict create]
-set stop_options {line {p0 p1 d} left {d} outward {xm4 xm3 xm2 xm1} deep {xm4 xm8}}
+set stop_options {line {p0 p1 d} left {d} right {p0} outward {xm4 xm3 xm2 xm1} deep {xm4 xm8}}
 set trial [route::cell vernier_stop_trial [dict get $ports vernier_stop] $stop_devices $stop_options]
 set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
-    [list probes {a} line {a q d en0 en1} left {d} deep {xm4 xm15} width [dict get $trial width]]]
+    [list probes {a} line {a q d en0 en1} left {d en0} deep {xm4 xm15} width [dict get $trial width]]]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
 set stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
