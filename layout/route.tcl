@@ -11,7 +11,8 @@ namespace eval route {
     variable via3 64
     variable mcon 34
     variable m2_width 64
-    variable m2_pitch 112
+    variable thin 28
+    variable m2_pitch 96
     variable m3_width 80
     variable m4_width 80
     variable m4_pitch 160
@@ -187,7 +188,7 @@ proc route::pack {runs first} {
 # middle one) and deep (tall devices that reach out into their outer channel)
 proc route::cell {name ports devices {options {}}} {
     variable strap; variable mcon; variable via2
-    variable m2_width; variable m2_pitch; variable m3_width
+    variable m2_width; variable m2_pitch; variable m3_width; variable thin
     variable channel_gap; variable edge; variable tap_half; variable well_margin; variable line_guard
 
     set left [expr {[dict exists $options left] ? [dict get $options left] : {}}]
@@ -390,11 +391,14 @@ proc route::cell {name ports devices {options {}}} {
         lassign $pin net px py channel kind
         set ty [dict get $tracks $channel $net]
         set dir [expr {$ty > $py ? 1 : -1}]
+        # signal straps at the least width, which keeps them apart from their neighbours
+        set half [expr {$thin / 2}]
         if {$kind eq "body"} {
             square mcon $px $py $mcon
             set py [expr {$py - $dir * ($mcon / 2 + 12)}]
+            set half $hw
         }
-        rect metal1 [expr {$px - $hw}] $py [expr {$px + $hw}] $ty
+        rect metal1 [expr {$px - $half}] $py [expr {$px + $half}] $ty
         via_pad $px $ty
         dict lappend vias $channel,$net $px
     }
@@ -408,7 +412,22 @@ proc route::cell {name ports devices {options {}}} {
             if {[dict exists $bridges $net]} {lappend xs [dict get $bridges $net]}
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
-            rect metal2 $x1 [expr {$ty - $hw2}] $x2 [expr {$ty + $hw2}]
+            set ht [expr {$thin / 2}]
+            rect metal2 $x1 [expr {$ty - $ht}] $x2 [expr {$ty + $ht}]
+            # via pads closer than a notch would allow merge into one
+            set spans {}
+            foreach vx [lsort -integer $xs] {
+                set a [expr {max($x1, $vx - 60)}]
+                set b [expr {min($x2, $vx + 60)}]
+                if {[llength $spans] && $a - [lindex $spans end 1] < 100} {
+                    lset spans end 1 $b
+                } else {
+                    lappend spans [list $a $b]
+                }
+            }
+            foreach span $spans {
+                rect metal2 [lindex $span 0] [expr {$ty - $hw2}] [lindex $span 1] [expr {$ty + $hw2}]
+            }
             if {$net in $probes} {
                 box values $x1 [expr {$ty - $hw2}] $x2 [expr {$ty + $hw2}]
                 label $net c metal2
