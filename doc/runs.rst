@@ -65,6 +65,22 @@ against 4.943 ns on the schematic, 0.4% apart. At ff_hot it also chose code 9, a
 the thermometer was read, because the extracted wire slows the line there past the read. A frame costs 7.9 s of CPU
 on the extraction against 4 s on the schematic.
 
+After the starve devices became W10 L1 units and the bias diodes and copies 2x2 arrays of them, the layout draws
+the tail as one unit and the head as four fingers of 7.5 µm, lets both reach into the outer channels, bridges each
+line's input at the left edge of its cell, and draws signal straps and tracks at the least width with pads at the
+vias. ``signoff run signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC, LVS and the extraction, and the cell
+is 34,339 µm². Summing every capacitor on the node in the extracted netlist, the middle slice (xlatch4 and xstop4)
+carries 7.9 fF on the start line's inner node and 14.1 fF on its output, and 7.9 fF and 13.4 fF on the two stop
+nodes. The same sum on the previous drawing gives 8.9, 15.3, 10.5 and 15.7 fF. The start line now carries 21.9 fF a
+slice and the stop line 21.3 fF, where the previous drawing put 8% more on the stop line.
+
+On the extraction the span bench (``signoff sim signoff/vernier_drawn.toml vernier --corner tt``) chose stop code 14,
+one from the end, and the span was 5.243 ns, outside the row's 4.85 ns to 5.15 ns (503 s of CPU). At ss_cold the
+search found edge 15 past the clock period at codes 14 and 15, and the bench stopped on a KeyError. The drawn cell's
+schematic, without wire, ended the tt search on end code 0 at 4.440 ns and chose code 13 at ss_cold with 4.971 ns.
+Wire that both lines carry alike delays the start line more, since its current is the lower one, so the extracted
+line needs a higher code than the schematic at every corner.
+
 Converter
 ---------
 
