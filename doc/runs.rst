@@ -77,10 +77,10 @@ slice and the stop line 21.3 fF, where the previous drawing put 8% more on the s
 On the extraction the span bench (``signoff sim signoff/vernier_drawn.toml vernier --corner tt``) chose stop code 14,
 one from the end, and the span was 5.243 ns, outside the row's 4.85 ns to 5.15 ns (503 s of CPU). At ss_cold the
 search found edge 15 past the clock period at codes 14 and 15, and the bench stopped on a KeyError. At ff_hot it
-stopped because it found no edge 2 at code 7 within 10 runs. The drawn cell's
-schematic, without wire, ended the tt search on end code 0 at 4.440 ns and chose code 13 at ss_cold with 4.971 ns.
-Wire that both lines carry alike delays the start line more, since its current is the lower one, so the extracted
-line needs a higher code than the schematic at every corner.
+stopped because it found no edge 2 at code 7 within 10 runs. The drawn cell's schematic, without wire, ended the tt
+search on end code 0 at 4.440 ns and chose code 13 at ss_cold with 4.971 ns. Wire that both lines carry alike delays
+the start line more, since its current is the lower one, so the extracted line needs a higher code than the
+schematic at every corner.
 
 Converter
 ---------
