@@ -25,13 +25,10 @@ proc dummy_of {devices} {
 set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
-# then the head, so each line node's tracks stay inside its own stage. The
-# tail is drawn as the bias unit, two fingers about one drain. The head, three
-# units, is drawn as four long fingers about two drains, which keeps the cell
-# narrow, since the head reaches up into the top channel.
+# then the head, so each line node's tracks stay inside its own stage. Tail
+# and head are cut into fingers of 2.5 um, which keeps both rows low.
 set devices {}
-set unit_w 5; set unit_l 1; set unit_nf 2
-set tail_w $unit_w; set tail_l $unit_l; set tail_nf $unit_nf
+set tail_w 2.5; set tail_l 0.5; set tail_nf 2
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
 set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
@@ -57,7 +54,7 @@ set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
-set head_nf 4; set head_l $unit_l; set head_w [expr {3.0 * $unit_w * $unit_nf / $head_nf}]
+set head_w 2.5; set head_l 0.5; set head_nf 6
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
 
@@ -117,36 +114,49 @@ set inv_w 0.42;        dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
 set clamp_w 0.42;      dev xm5 nfet_01v8 vbn_start enb vss vss $clamp_w $lmin
                        dev xm15 nfet_01v8 vbn_stop enb vss vss $clamp_w $lmin
 
-# a 2x2 array of units for each branch, {name drain gate}: units A and B
-# in one string, C and D in the other. Both branches are interleaved on one
-# centroid between two dummy units.
+# a 3x3 array of units for each branch, {name drain gate}, three strings of
+# three in series from the drain to the rail. Both branches share one row
+# between two dummy units, start and stop alternating in pairs. Eighteen units
+# in a row cannot share a centroid, and this order leaves the two centroids a
+# ninth of a unit apart. Each string keeps to three neighbouring places of its
+# branch, so the inner nodes' tracks stay short.
 proc array {start stop model rail w l nf} {
-    upvar devices devices unit_nf unit_nf
+    upvar devices devices
     foreach branch [list $start $stop] {
         lassign $branch name drain gate
-        set units($name,A) [list $drain $gate ${name}_1]
-        set units($name,B) [list ${name}_1 $gate $rail]
-        set units($name,C) [list $drain $gate ${name}_2]
-        set units($name,D) [list ${name}_2 $gate $rail]
+        set units($name) {}
+        for {set string 1} {$string <= 3} {incr string} {
+            set top $drain
+            for {set k 1} {$k <= 3} {incr k} {
+                set bottom [expr {$k < 3 ? "${name}_${string}_$k" : $rail}]
+                lappend units($name) [list $top $gate $bottom]
+                set top $bottom
+            }
+        }
     }
     set one [lindex $start 0]
     set two [lindex $stop 0]
-    dev x${one}_dummy $model $rail $rail $rail $rail $w $l $unit_nf
-    foreach {name unit} [list $one A $two A $one B $two B $two C $one C $two D $one D] {
-        lassign $units($name,$unit) d g s
-        dev x$name[string tolower $unit] $model $d $g $s $rail $w $l $nf
+    set letters {a b c d e f g h i}
+    set next [dict create $one 0 $two 0]
+    dev x${one}_dummy $model $rail $rail $rail $rail $w $l $nf
+    for {set place 0} {$place < 18} {incr place} {
+        set name [expr {($place % 4 == 0 || $place % 4 == 3) ? $one : $two}]
+        set k [dict get $next $name]
+        dict incr next $name
+        lassign [lindex $units($name) $k] d g s
+        dev x$name[lindex $letters $k] $model $d $g $s $rail $w $l $nf
     }
-    dev x${two}_dummy $model $rail $rail $rail $rail $w $l $unit_nf
+    dev x${two}_dummy $model $rail $rail $rail $rail $w $l $nf
 }
 
-set copy_w 4.5
-array {m4 vbn_start vbn_start} {m14 vbn_stop vbn_stop} nfet_01v8_lvt vss $unit_w $unit_l $unit_nf
-array {m6 vbp_start vbn_start} {m16 vbp_stop vbn_stop} nfet_01v8_lvt vss $copy_w $unit_l $unit_nf
+set unit_w 5; set unit_l 0.5; set copy_w 4.1
+array {m4 vbn_start vbn_start} {m14 vbn_stop vbn_stop} nfet_01v8_lvt vss $unit_w $unit_l 1
+array {m6 vbp_start vbn_start} {m16 vbp_stop vbn_stop} nfet_01v8_lvt vss $copy_w $unit_l 1
 
                        dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
 set feed_w 2;          dev xm3 pfet_01v8 ta enb vdd vdd $feed_w $lmin
 set off_w 0.42;        dev xm8 pfet_01v8 vbp_start bias_en vdd vdd $off_w $lmin
-array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l [expr {3 * $unit_nf}]
+array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l 3
                        dev xm18 pfet_01v8 vbp_stop bias_en vdd vdd $off_w $lmin
                        dev xm9 pfet_01v8 s4 enb vdd vdd $feed_w $lmin
 set bypass_w 5; set bypass_l 0.35; set bypass_nf 8
@@ -173,10 +183,10 @@ proc chain_nodes {name from to count} {
 
 # the long fixed resistors are cut so that they stand no taller than the diodes
 set res_w 0.35
-set start_res_l 95.7; set start_res_cuts 14
+set start_res_l 93.7; set start_res_cuts 14
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
-set code_l 2.31
+set code_l 2.27
 dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $code_l
 set code_nodes {s4 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3 s2_1 s2_2 s2_3 s2 s1_1 s1 s0}
 for {set i 1} {$i < [llength $code_nodes]} {incr i} {
@@ -187,7 +197,7 @@ for {set i 1} {$i < [llength $code_nodes]} {incr i} {
 }
 dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $code_l
 
-set stop_res_l 64.9; set stop_res_cuts 10
+set stop_res_l 63.5; set stop_res_cuts 10
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
