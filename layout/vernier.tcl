@@ -26,34 +26,37 @@ set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
 # then the head, so each line node's tracks stay inside its own stage. Tail
-# and head are cut into fingers of 2.5 um, which keeps both rows low.
+# and head are cut into fingers of 2.5 um, which keeps both rows low. Within a
+# stage the devices stand in the order that lets the p row's gate straps pass
+# the n row's with the least sliding, since each slide widens every slice and
+# so lengthens both lines' links.
 set devices {}
 set tail_w 2.5; set tail_l 0.5; set tail_nf 2
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
-set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
-set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
+set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
 set load_w 1.0; set load_l 0.5
                       dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
 set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
-set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
+set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
+set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
+set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
 set in_p_w 0.42;      dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
 set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
 set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
-set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
-set out_p_w 1.68; set out_p_l 0.35
-                      dev xm13 pfet_01v8_lvt q a xb1 vdd $out_p_w $out_p_l
+set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
+set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
 set en_p_w 1.68; set en_p_l 0.35
                       dev xm14 pfet_01v8_lvt xb1 en1 xb2 vdd $en_p_w $en_p_l
-set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
-set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
+set out_p_w 1.68; set out_p_l 0.35
+                      dev xm13 pfet_01v8_lvt q a xb1 vdd $out_p_w $out_p_l
 set tap2_p_w 0.42;    dev xm16 pfet_01v8 t1 q vdd vdd $tap2_p_w $lmin
 set out_n_w 1.0;      dev xm12 nfet_01v8 q a vss vss $out_n_w $lmin
 set hold2_n_w 1.0;    dev xm20 nfet_01v8 q en1 kd vss $hold2_n_w $lmin
-set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
-set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
+set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
+set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set head_w 2.5; set head_l 0.5; set head_nf 6
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
