@@ -184,9 +184,11 @@ proc chain_nodes {name from to count} {
     lappend nodes $to
 }
 
-# the long fixed resistors are cut so that they stand no taller than the diodes
+# the long fixed resistors are cut into segments about 4.2 um long. The tallest
+# segment sets the height of the whole row and each cut widens the cell, and
+# these counts gave the least area.
 set res_w 0.35
-set start_res_l 93.7; set start_res_cuts 14
+set start_res_l 93.7; set start_res_cuts 22
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
 set code_l 2.27
@@ -200,7 +202,7 @@ for {set i 1} {$i < [llength $code_nodes]} {incr i} {
 }
 dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $code_l
 
-set stop_res_l 63.5; set stop_res_cuts 10
+set stop_res_l 63.5; set stop_res_cuts 15
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
