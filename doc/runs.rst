@@ -82,6 +82,22 @@ search on end code 0 at 4.440 ns and chose code 13 at ss_cold with 4.971 ns. Wir
 the start line more, since its current is the lower one, so the extracted line needs a higher code than the
 schematic at every corner.
 
+After the starve devices went back to W5 L0.5 units and the bias diodes and copies became 3x3 series-parallel arrays
+of them, the layout draws the tail and head in 2.5 µm fingers again. Each start array shares a row with its stop
+array between two dummy units, start and stop alternating in pairs, and each string keeps to neighbouring places.
+Within each stage the latch's devices stand in a new order, in which fewer of the p row's gate straps have to slide
+past the n row's, so the stage cells are 23.2 µm wide where the old order, with these fingers, made them 27.0 µm.
+The fixed bias resistors are cut into segments of about 4.2 µm, which lowers the bias row. ``signoff run
+signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC, LVS and the extraction, and the cell is 35,216 µm².
+Summing every capacitor on the node in the extracted netlist, the middle slice (xlatch4 and xstop4) carries 8.2 fF
+on the start line's inner node and 12.6 fF on its output, and 7.7 fF and 12.5 fF on the two stop nodes. The start
+line carries 20.9 fF a slice and the stop line 20.2 fF, against 21.9 fF and 21.3 fF on the W10 L1 drawing.
+
+The span bench gave no figure on this extraction. ``signoff sim signoff/vernier_drawn.toml vernier --corner tt``
+stopped after 14 runs because edge 15 at code 10 was not resolved within 10 runs. The same bench on the drawing
+before the resistors were cut further stopped the same way at code 8, after 12 runs. Why the edge stays open is not
+known yet.
+
 Converter
 ---------
 
