@@ -26,34 +26,37 @@ set lmin 0.15
 
 # delay latch, two stages, placed in the order listed: stage one, stage two,
 # then the head, so each line node's tracks stay inside its own stage. Tail
-# and head are cut into fingers of 2.5 um, which keeps both rows low.
+# and head are cut into fingers of 2.5 um, which keeps both rows low. Within a
+# stage the devices stand in the order that lets the p row's gate straps pass
+# the n row's with the least sliding, since each slide widens every slice and
+# so lengthens both lines' links.
 set devices {}
 set tail_w 2.5; set tail_l 0.5; set tail_nf 2
                       dev xm4 nfet_01v8_lvt xa2 vbn vss vss $tail_w $tail_l $tail_nf
-set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
 set in_n_w 0.84;      dev xm2 nfet_01v8_lvt a d xa1 vss $in_n_w $lmin
-set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
+set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
 set load_w 1.0; set load_l 0.5
                       dev xm11 nfet_01v8 vss a vss vss $load_w $load_l
 set tap_n_w 0.42;     dev xm6 nfet_01v8 t0 a vss vss $tap_n_w $lmin
-set keep_n_w 1.0;     dev xm10 nfet_01v8 kb t0 vss vss $keep_n_w $lmin
+set hold_n_w 1.0;     dev xm9 nfet_01v8 a en1 kb vss $hold_n_w $lmin
+set en_n_w 0.84;      dev xm3 nfet_01v8_lvt xa1 en0 xa2 vss $en_n_w $lmin
+set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
 set in_p_w 0.42;      dev xm1 pfet_01v8 a d vdd vdd $in_p_w $lmin
 set hold_p_w 1.0;     dev xm8 pfet_01v8 a en0 ka vdd $hold_p_w $lmin
 set keep_p_w 1.0;     dev xm7 pfet_01v8 ka t0 vdd vdd $keep_p_w $lmin
-set tap_p_w 0.42;     dev xm5 pfet_01v8 t0 a vdd vdd $tap_p_w $lmin
-set out_p_w 1.68; set out_p_l 0.35
-                      dev xm13 pfet_01v8_lvt q a xb1 vdd $out_p_w $out_p_l
+set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
+set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
 set en_p_w 1.68; set en_p_l 0.35
                       dev xm14 pfet_01v8_lvt xb1 en1 xb2 vdd $en_p_w $en_p_l
-set hold2_p_w 1.0;    dev xm19 pfet_01v8 q en0 kc vdd $hold2_p_w $lmin
-set keep2_p_w 1.0;    dev xm18 pfet_01v8 kc t1 vdd vdd $keep2_p_w $lmin
+set out_p_w 1.68; set out_p_l 0.35
+                      dev xm13 pfet_01v8_lvt q a xb1 vdd $out_p_w $out_p_l
 set tap2_p_w 0.42;    dev xm16 pfet_01v8 t1 q vdd vdd $tap2_p_w $lmin
 set out_n_w 1.0;      dev xm12 nfet_01v8 q a vss vss $out_n_w $lmin
 set hold2_n_w 1.0;    dev xm20 nfet_01v8 q en1 kd vss $hold2_n_w $lmin
-set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
-set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
 set load2_w 1.2; set load2_l 2.0
                       dev xm22 nfet_01v8 vss q vss vss $load2_w $load2_l
+set tap2_n_w 0.42;    dev xm17 nfet_01v8 t1 q vss vss $tap2_n_w $lmin
+set keep2_n_w 1.0;    dev xm21 nfet_01v8 kd t1 vss vss $keep2_n_w $lmin
 set head_w 2.5; set head_l 0.5; set head_nf 6
                       dev xm15 pfet_01v8_lvt xb2 vbp vdd vdd $head_w $head_l $head_nf
 set latch_devices $devices
@@ -113,17 +116,50 @@ set devices {}
 set inv_w 0.42;        dev xm2 nfet_01v8 enb bias_en vss vss $inv_w $lmin
 set clamp_w 0.42;      dev xm5 nfet_01v8 vbn_start enb vss vss $clamp_w $lmin
                        dev xm15 nfet_01v8 vbn_stop enb vss vss $clamp_w $lmin
-set diode_w 5;  set diode_l 0.5
-                       dev xm6 nfet_01v8_lvt vbp_start vbn_start vss vss $diode_w $diode_l
-                       dev xm4 nfet_01v8_lvt vbn_start vbn_start vss vss $diode_w $diode_l
-                       dev xm14 nfet_01v8_lvt vbn_stop vbn_stop vss vss $diode_w $diode_l
-                       dev xm16 nfet_01v8_lvt vbp_stop vbn_stop vss vss $diode_w $diode_l
+
+# a 3x3 array of units for each branch, {name drain gate}, three strings of
+# three in series from the drain to the rail. Both branches share one row
+# between two dummy units, start and stop alternating in pairs. Eighteen units
+# in a row cannot share a centroid, and this order leaves the two centroids a
+# ninth of a unit apart. Each string keeps to three neighbouring places of its
+# branch, so the inner nodes' tracks stay short.
+proc array {start stop model rail w l nf} {
+    upvar devices devices
+    foreach branch [list $start $stop] {
+        lassign $branch name drain gate
+        set units($name) {}
+        for {set string 1} {$string <= 3} {incr string} {
+            set top $drain
+            for {set k 1} {$k <= 3} {incr k} {
+                set bottom [expr {$k < 3 ? "${name}_${string}_$k" : $rail}]
+                lappend units($name) [list $top $gate $bottom]
+                set top $bottom
+            }
+        }
+    }
+    set one [lindex $start 0]
+    set two [lindex $stop 0]
+    set letters {a b c d e f g h i}
+    set next [dict create $one 0 $two 0]
+    dev x${one}_dummy $model $rail $rail $rail $rail $w $l $nf
+    for {set place 0} {$place < 18} {incr place} {
+        set name [expr {($place % 4 == 0 || $place % 4 == 3) ? $one : $two}]
+        set k [dict get $next $name]
+        dict incr next $name
+        lassign [lindex $units($name) $k] d g s
+        dev x$name[lindex $letters $k] $model $d $g $s $rail $w $l $nf
+    }
+    dev x${two}_dummy $model $rail $rail $rail $rail $w $l $nf
+}
+
+set unit_w 5; set unit_l 0.5; set copy_w 4.1
+array {m4 vbn_start vbn_start} {m14 vbn_stop vbn_stop} nfet_01v8_lvt vss $unit_w $unit_l 1
+array {m6 vbp_start vbn_start} {m16 vbp_stop vbn_stop} nfet_01v8_lvt vss $copy_w $unit_l 1
+
                        dev xm1 pfet_01v8 enb bias_en vdd vdd $inv_w $lmin
 set feed_w 2;          dev xm3 pfet_01v8 ta enb vdd vdd $feed_w $lmin
 set off_w 0.42;        dev xm8 pfet_01v8 vbp_start bias_en vdd vdd $off_w $lmin
-set mirror_w 5; set mirror_l 0.5; set mirror_nf 3
-                       dev xm7 pfet_01v8_lvt vbp_start vbp_start vdd vdd $mirror_w $mirror_l $mirror_nf
-                       dev xm17 pfet_01v8_lvt vbp_stop vbp_stop vdd vdd $mirror_w $mirror_l $mirror_nf
+array {m7 vbp_start vbp_start} {m17 vbp_stop vbp_stop} pfet_01v8_lvt vdd $unit_w $unit_l 3
                        dev xm18 pfet_01v8 vbp_stop bias_en vdd vdd $off_w $lmin
                        dev xm9 pfet_01v8 s4 enb vdd vdd $feed_w $lmin
 set bypass_w 5; set bypass_l 0.35; set bypass_nf 8
@@ -148,23 +184,25 @@ proc chain_nodes {name from to count} {
     lappend nodes $to
 }
 
-# the long fixed resistors are cut so that they stand no taller than the diodes
+# the long fixed resistors are cut into segments about 4.2 um long. The tallest
+# segment sets the height of the whole row and each cut widens the cell, and
+# these counts gave the least area.
 set res_w 0.35
-set start_res_l 87; set start_res_cuts 14
+set start_res_l 93.7; set start_res_cuts 22
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
-set unit_l 2.1
-dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $unit_l
+set code_l 2.27
+dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $code_l
 set code_nodes {s4 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3 s2_1 s2_2 s2_3 s2 s1_1 s1 s0}
 for {set i 1} {$i < [llength $code_nodes]} {incr i} {
     set a [lindex $code_nodes [expr {$i - 1}]]
     set b [lindex $code_nodes $i]
     if {$i % 2} {set ends [list $a $b]} else {set ends [list $b $a]}
-    dev xr[expr {$i + 1}] res_high_po_0p35 {*}$ends - vss $res_w $unit_l
+    dev xr[expr {$i + 1}] res_high_po_0p35 {*}$ends - vss $res_w $code_l
 }
-dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $unit_l
+dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $code_l
 
-set stop_res_l 59; set stop_res_cuts 10
+set stop_res_l 63.5; set stop_res_cuts 15
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 
@@ -204,19 +242,21 @@ foreach cell $cells {
     dict set ports $cell [dict get $leaf $cell]
 }
 
-# stage cells at one width, with the stop cell's input and output bridges
-# where the latch has its own, so both lines have equal links
+# stage cells at one width, each line entering at the left edge, and the stop
+# cell's output bridge where the latch has its own, so both lines have equal
+# links. The first stop stage turns its gates outward, so that p0 meets the
+# second stage's gates in the middle channel without a bridge.
 set shapes [dict create]
+set stop_options {line {p0 p1 d} left {d} right {p0} outward {xm4 xm3 xm2 xm1} deep {xm4 xm8}}
+set trial [route::cell vernier_stop_trial [dict get $ports vernier_stop] $stop_devices $stop_options]
 set latch [route::cell vernier_latch [dict get $ports vernier_latch] $latch_devices \
-    {probes {a} line {a q d en0 en1}}]
+    [list probes {a} line {a q d en0 en1} left {d en0} deep {xm4 xm15} width [dict get $trial width]]]
 set pitch [dict get $latch width]
 dict set shapes vernier_latch $latch
-# the first stop stage turns its gates outward, so that p0 meets the second
-# stage's gates in the middle channel without a bridge
-dict set shapes vernier_stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
-    [list at [list d [dict get $latch bridges d] p1 [dict get $latch bridges q]] width $pitch \
-        line {p0 p1 d} outward {xm4 xm3 xm2 xm1}]]
-if {[dict get $shapes vernier_stop width] != $pitch} {error "the stop cell is wider than the latch"}
+set stop [route::cell vernier_stop [dict get $ports vernier_stop] $stop_devices \
+    [dict merge $stop_options [list width $pitch at [list p1 [dict get $latch bridges q]]]]]
+dict set shapes vernier_stop $stop
+if {[dict get $stop width] != $pitch} {error "the stop cell is wider than the latch"}
 dict set shapes vernier_latch_end [route::cell vernier_latch_end {vdd vss} [dummy_of $latch_devices] \
     [list width $pitch]]
 dict set shapes vernier_stop_end [route::cell vernier_stop_end {vdd vss} [dummy_of $stop_devices] \
