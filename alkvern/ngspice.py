@@ -54,7 +54,8 @@ def netlist_lines():
     """The leaf cells: signoff's netlist file, or build/netlist by hand."""
     if "SIGNOFF_NETLIST" in os.environ:
         return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    files = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    # the drawn cell's schematic repeats the leaves, so it stays out of a bench by hand
+    files = sorted(path for path in (ROOT / "build" / "netlist").glob("*.spice") if not path.stem.endswith("_drawn"))
     if not files:
         raise SpiceError("build/netlist holds no leaf netlist: run make netlist")
     return [f'.include "{path}"' for path in files]
