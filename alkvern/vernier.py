@@ -228,7 +228,8 @@ def least_step(bounds):
     inner = [k for k in range(FIRST_EDGE, STEPS) if not all(math.isfinite(value) for value in bounds[k])]
     if inner:
         raise MeasureError(f"F edges {inner} lie outside one clock period")
-    widths = [bounds[k + 1][0] - bounds[k][1] for k in range(1, STEPS)
+    # an edge whose readings crossed (not monotonic) spans both of its bounds
+    widths = [min(bounds[k + 1]) - max(bounds[k]) for k in range(1, STEPS)
               if all(math.isfinite(value) for value in bounds[k] + bounds[k + 1])]
     return min(widths)
 
@@ -237,8 +238,8 @@ def edge_margin(bounds, period=PERIOD_NS, outside=PROBE_MARGIN_NS):
     """Least distance, ns, of edges 1 and 16 inside the clock period; an edge found outside it reads as
     outside less its distance to the period end that was probed, so the figure is negative."""
     first, last = bounds[1], bounds[STEPS]
-    low = first[0] if math.isfinite(first[0]) else -outside
-    high = last[1] if math.isfinite(last[1]) else period + outside
+    low = min(first) if math.isfinite(first[0]) else -outside
+    high = max(last) if math.isfinite(last[1]) else period + outside
     return min(low, period - high)
 
 
@@ -436,8 +437,9 @@ def locate(bench, wanted, tolerance, rounds=10, beyond=False, bounds=False, hist
             side = outside(entry)
             found[key] = (side, side) if bounds else side
             continue
-        # readings of one interval in different frames may disagree by a few ps at an edge
-        if low is None or high is None or abs(high[0] - low[0]) > entry["tolerance"]:
+        # readings of one interval in different frames may disagree by a few ps at an edge, and by more where
+        # the count is not monotonic; such an edge keeps its crossed bounds, so the widths beside it read negative
+        if low is None or high is None or high[0] - low[0] > entry["tolerance"]:
             unresolved.append(key)
         else:
             found[key] = (low[0], high[0]) if bounds else (low[0] + high[0]) / 2

@@ -485,3 +485,29 @@ def test_locate_resolves_edges_crowded_at_one_end():
     found = vernier.locate(line, [(7, 2, 0.3, 0.3)], 0.02, rounds=6, bounds=True, history=history)
     low, high = found[(7, 2)]
     assert low < 0.045 < high and high - low <= 0.02
+
+
+class OutlierLine(FakeLine):
+    """A line that reads one count too high at one interval near the clock edge, as a late launch would."""
+
+    def run(self, frames):
+        readings, table, starts = super().run(frames)
+        return [(interval, count + 2 if abs(interval - 0.12) < 1e-9 else count)
+                for interval, count in readings], table, starts
+
+
+def test_crossed_readings_give_a_negative_width_not_a_failure():
+    line = OutlierLine(lambda code: 0.3125, offset=0.1)
+    history = {6: line.run([(interval, 6, 0) for interval in (0.12, 0.18, 0.95)])[0]}
+    wanted = [(6, k, 0.1 + k * 0.3125, 0.05) for k in range(1, vernier.STEPS + 1)]
+    bounds = vernier.locate(line, wanted, 0.02, beyond=True, bounds=True, history=history)
+    bounds = {k: bounds[(6, k)] for k in range(1, vernier.STEPS + 1)}
+    assert bounds[1][0] > bounds[1][1]
+    assert vernier.least_step(bounds) < 0
+
+
+def test_least_step_reads_crossed_bounds_at_their_extremes():
+    bounds = {k: (0.1 + k * 0.3, 0.11 + k * 0.3) for k in range(1, vernier.STEPS + 1)}
+    assert vernier.least_step(bounds) == pytest.approx(0.29)
+    bounds[5] = (1.81, 1.25)
+    assert vernier.least_step(bounds) == pytest.approx(1.25 - 1.31)
