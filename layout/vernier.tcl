@@ -188,10 +188,10 @@ proc chain_nodes {name from to count} {
 # segment sets the height of the whole row and each cut widens the cell, and
 # these counts gave the least area.
 set res_w 0.35
-set start_res_l 93.7; set start_res_cuts 22
+set start_res_l 69.4; set start_res_cuts 22
 chain xr1 [chain_nodes r1 ta vbn_start $start_res_cuts] $res_w [expr {double($start_res_l) / $start_res_cuts}]
 
-set code_l 2.27
+set code_l 1.68
 dev xr_dummy_left res_high_po_0p35 vss vss - vss $res_w $code_l
 set code_nodes {s4 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3 s2_1 s2_2 s2_3 s2 s1_1 s1 s0}
 for {set i 1} {$i < [llength $code_nodes]} {incr i} {
@@ -202,7 +202,7 @@ for {set i 1} {$i < [llength $code_nodes]} {incr i} {
 }
 dev xr_dummy_right res_high_po_0p35 vss vss - vss $res_w $code_l
 
-set stop_res_l 63.5; set stop_res_cuts 15
+set stop_res_l 47.0; set stop_res_cuts 15
 chain xr17 [chain_nodes r17 s0 vbn_stop $stop_res_cuts] $res_w [expr {double($stop_res_l) / $stop_res_cuts}]
 set bias_devices $devices
 

@@ -33,11 +33,11 @@ C {lab_pin.sym} 720 100 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 760 130 0 0 {name=l11 lab=ta}
 C {lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
 T {enable switch at the vdd end, no body effect at ss_cold} 780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 100 0 0 {name=R1 W=0.35 L=93.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 100 0 0 {name=R1 W=0.35 L=69.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 70 0 0 {name=l13 lab=ta}
 C {lab_pin.sym} 1060 130 0 0 {name=l14 lab=vbn_start}
 C {lab_pin.sym} 1040 100 0 0 {name=l15 lab=vss}
-T {start line, 7% under the stop current at code 7, sets tau1} 1100 140 0 0 0.2 0.2 {}
+T {start line, 7% under the stop current at code 7, sets tau1 with the drawn wire} 1100 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 0 {name=l20 lab=vbn_start}
 C {lab_pin.sym} 1680 100 0 0 {name=l21 lab=enb}
@@ -64,106 +64,106 @@ C {lab_pin.sym} 1680 300 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 1720 330 0 0 {name=l42 lab=s4}
 C {lab_pin.sym} 1720 300 0 0 {name=l43 lab=vdd}
 T {enable switch, as in the start branch} 1740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=R2 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=R2 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 470 0 0 {name=l44 lab=s4}
 C {lab_pin.sym} 100 530 0 0 {name=l45 lab=s3_1}
 C {lab_pin.sym} 80 500 0 0 {name=l46 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 140 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 500 0 0 {name=R3 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 140 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 500 0 0 {name=R3 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 470 0 0 {name=l47 lab=s3_1}
 C {lab_pin.sym} 420 530 0 0 {name=l48 lab=s3_2}
 C {lab_pin.sym} 400 500 0 0 {name=l49 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 740 500 0 0 {name=R4 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 740 500 0 0 {name=R4 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 740 470 0 0 {name=l50 lab=s3_2}
 C {lab_pin.sym} 740 530 0 0 {name=l51 lab=s3_3}
 C {lab_pin.sym} 720 500 0 0 {name=l52 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 780 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 500 0 0 {name=R5 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 780 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 500 0 0 {name=R5 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 470 0 0 {name=l53 lab=s3_3}
 C {lab_pin.sym} 1060 530 0 0 {name=l54 lab=s3_4}
 C {lab_pin.sym} 1040 500 0 0 {name=l55 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1100 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 500 0 0 {name=R6 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1100 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 500 0 0 {name=R6 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 470 0 0 {name=l56 lab=s3_4}
 C {lab_pin.sym} 1380 530 0 0 {name=l57 lab=s3_5}
 C {lab_pin.sym} 1360 500 0 0 {name=l58 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1420 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 500 0 0 {name=R7 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1420 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 500 0 0 {name=R7 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 470 0 0 {name=l59 lab=s3_5}
 C {lab_pin.sym} 1700 530 0 0 {name=l60 lab=s3_6}
 C {lab_pin.sym} 1680 500 0 0 {name=l61 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1740 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 700 0 0 {name=R8 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1740 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 700 0 0 {name=R8 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 670 0 0 {name=l62 lab=s3_6}
 C {lab_pin.sym} 100 730 0 0 {name=l63 lab=s3_7}
 C {lab_pin.sym} 80 700 0 0 {name=l64 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 140 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 700 0 0 {name=R9 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 700 0 0 {name=R9 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 670 0 0 {name=l65 lab=s3_7}
 C {lab_pin.sym} 420 730 0 0 {name=l66 lab=s3}
 C {lab_pin.sym} 400 700 0 0 {name=l67 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 460 740 0 0 0.2 0.2 {}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 700 0 0 {name=M10 L=0.35 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 670 0 0 {name=l68 lab=s4}
 C {lab_pin.sym} 720 700 0 0 {name=l69 lab=sc3}
 C {lab_pin.sym} 760 730 0 0 {name=l70 lab=s3}
 C {lab_pin.sym} 760 700 0 0 {name=l71 lab=vdd}
 T {bypass, as bit 0 so every bit drops alike} 780 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 700 0 0 {name=R10 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 700 0 0 {name=R10 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 670 0 0 {name=l72 lab=s3}
 C {lab_pin.sym} 1060 730 0 0 {name=l73 lab=s2_1}
 C {lab_pin.sym} 1040 700 0 0 {name=l74 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 700 0 0 {name=R11 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1100 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 700 0 0 {name=R11 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 670 0 0 {name=l75 lab=s2_1}
 C {lab_pin.sym} 1380 730 0 0 {name=l76 lab=s2_2}
 C {lab_pin.sym} 1360 700 0 0 {name=l77 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1420 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 700 0 0 {name=R12 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1420 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 700 0 0 {name=R12 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 670 0 0 {name=l78 lab=s2_2}
 C {lab_pin.sym} 1700 730 0 0 {name=l79 lab=s2_3}
 C {lab_pin.sym} 1680 700 0 0 {name=l80 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1740 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 900 0 0 {name=R13 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1740 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 900 0 0 {name=R13 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 870 0 0 {name=l81 lab=s2_3}
 C {lab_pin.sym} 100 930 0 0 {name=l82 lab=s2}
 C {lab_pin.sym} 80 900 0 0 {name=l83 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 140 940 0 0 0.2 0.2 {}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 140 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 900 0 0 {name=M11 L=0.35 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 870 0 0 {name=l84 lab=s3}
 C {lab_pin.sym} 400 900 0 0 {name=l85 lab=sc2}
 C {lab_pin.sym} 440 930 0 0 {name=l86 lab=s2}
 C {lab_pin.sym} 440 900 0 0 {name=l87 lab=vdd}
 T {bypass, as bit 0 so every bit drops alike} 460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 740 900 0 0 {name=R14 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 740 900 0 0 {name=R14 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 740 870 0 0 {name=l88 lab=s2}
 C {lab_pin.sym} 740 930 0 0 {name=l89 lab=s1_1}
 C {lab_pin.sym} 720 900 0 0 {name=l90 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 780 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 900 0 0 {name=R15 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 780 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 900 0 0 {name=R15 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 870 0 0 {name=l91 lab=s1_1}
 C {lab_pin.sym} 1060 930 0 0 {name=l92 lab=s1}
 C {lab_pin.sym} 1040 900 0 0 {name=l93 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1100 940 0 0 0.2 0.2 {}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1100 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 900 0 0 {name=M12 L=0.35 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 0 {name=l94 lab=s2}
 C {lab_pin.sym} 1360 900 0 0 {name=l95 lab=sc1}
 C {lab_pin.sym} 1400 930 0 0 {name=l96 lab=s1}
 C {lab_pin.sym} 1400 900 0 0 {name=l97 lab=vdd}
 T {bypass, as bit 0 so every bit drops alike} 1420 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 900 0 0 {name=R16 W=0.35 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 900 0 0 {name=R16 W=0.35 L=1.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 870 0 0 {name=l98 lab=s1}
 C {lab_pin.sym} 1700 930 0 0 {name=l99 lab=s0}
 C {lab_pin.sym} 1680 900 0 0 {name=l100 lab=vss}
-T {code unit, about 3 kohm and 7 ps of step at tt} 1740 940 0 0 0.2 0.2 {}
+T {code unit, about 2.3 kohm and 15 ps of step at tt} 1740 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1100 0 0 {name=M13 L=0.35 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 0 {name=l101 lab=s1}
 C {lab_pin.sym} 80 1100 0 0 {name=l102 lab=sc0}
 C {lab_pin.sym} 120 1130 0 0 {name=l103 lab=s0}
 C {lab_pin.sym} 120 1100 0 0 {name=l104 lab=vdd}
 T {bypass, under 160 ohm at ss_cold} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1100 0 0 {name=R17 W=0.35 L=63.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1100 0 0 {name=R17 W=0.35 L=47.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1070 0 0 {name=l105 lab=s0}
 C {lab_pin.sym} 420 1130 0 0 {name=l106 lab=vbn_stop}
 C {lab_pin.sym} 400 1100 0 0 {name=l107 lab=vss}

@@ -80,10 +80,10 @@ C {lab_pin.sym} 1360 300 0 0 {name=l42 lab=a}
 C {lab_pin.sym} 1400 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1400 300 0 0 {name=l44 lab=vss}
 T {added load, n half of the start stage, step near 312 ps at code 7} 1420 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 300 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 1700 300 0 0 {name=Cw1 m=1 value=8.2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1700 270 0 0 {name=l45 lab=a}
 C {lab_pin.sym} 1700 330 0 0 {name=l46 lab=vss}
-T {wire estimate, start line stage to stage} 1740 340 0 0 0.2 0.2 {}
+T {wire of the drawn middle slice, from its extraction} 1740 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l47 lab=q}
 C {lab_pin.sym} 80 500 0 0 {name=l48 lab=a}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1360 700 0 0 {name=l88 lab=q}
 C {lab_pin.sym} 1400 730 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1400 700 0 0 {name=l90 lab=vss}
 T {added load, larger since only its upper part is inverted while q rises} 1420 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 700 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 1700 700 0 0 {name=Cw2 m=1 value=12.6f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1700 670 0 0 {name=l91 lab=q}
 C {lab_pin.sym} 1700 730 0 0 {name=l92 lab=vss}
-T {wire estimate, start line stage to stage} 1740 740 0 0 0.2 0.2 {}
+T {wire of the drawn middle slice, from its extraction} 1740 740 0 0 0.2 0.2 {}

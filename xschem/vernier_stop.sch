@@ -35,10 +35,10 @@ C {lab_pin.sym} 1040 100 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1080 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
 T {starve, single unit, small drain so no charge sharing} 1100 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1380 100 0 0 {name=Cw1 m=1 value=1.5f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 1380 100 0 0 {name=Cw1 m=1 value=7.7f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1380 70 0 0 {name=l17 lab=p0}
 C {lab_pin.sym} 1380 130 0 0 {name=l18 lab=vss}
-T {wire estimate, next stage and latch enable} 1420 140 0 0 0.2 0.2 {}
+T {wire of the drawn middle slice, from its extraction} 1420 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M5 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 0 {name=l19 lab=p1}
 C {lab_pin.sym} 1680 100 0 0 {name=l20 lab=p0}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 720 300 0 0 {name=l32 lab=vbp}
 C {lab_pin.sym} 760 270 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 300 0 0 {name=l34 lab=vdd}
 T {starve, single unit, small drain so no charge sharing} 780 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1060 300 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 1060 300 0 0 {name=Cw2 m=1 value=12.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1060 270 0 0 {name=l35 lab=p1}
 C {lab_pin.sym} 1060 330 0 0 {name=l36 lab=vss}
-T {wire estimate, next stage and latch enable} 1100 340 0 0 0.2 0.2 {}
+T {wire of the drawn middle slice, from its extraction} 1100 340 0 0 0.2 0.2 {}
