@@ -268,8 +268,12 @@ Drawing rules met by the layout script
    capacitors are spaced from the plate edge (capm.11), and metal3 bridges are at least 0.8 µm long (met3.6).
 
 Wire on the drawn line nodes
-   The first drawing put 12 fF to 21 fF of wire on every line node against estimates of 1 fF to 1.5 fF, and a
-   second pass brought it to 9 fF to 15 fF. Because both lines carry about the same wire per slice and about the
-   same current, the step barely moved: on the extraction at tt the search chose the same code as on the schematic,
-   and the span differed by 0.4%. The frames cost twice the CPU time, which keeps the extraction out of the models
-   configuration for now.
+   The first drawing put 12 fF to 21 fF of wire on every line node against estimates of 1 fF to 1.5 fF, and later
+   passes brought it to about 8 fF on each line's inner node and 12.5 fF on its output. With the bias arrays the
+   extracted step at tt grew to about 380 ps at code 7 against 298 ps on the schematic, because that wire about
+   doubles every stage delay and the start line, on the lower current, gains more than the stop line. The span
+   search then found edge 15 past the clock period. The schematic now carries the middle slice's extracted wire
+   in place of the estimates, and the bias resistors are 26% shorter, so both lines run about as fast as before.
+   On the extraction the search then trims at tt and ff_hot. The same change makes the stop delay more
+   current-bound, so a code moves the step by 15 ps to 25 ps, over the 4% of finding 18. Halving the code unit
+   would meet that but halve the range, which the corner spread and the mismatch already fill.
