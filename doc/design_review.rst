@@ -150,8 +150,8 @@ No.     Result
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The dnl row waits for the
         model.
 3       Ramp code 11 at tt, 13 at ss_cold and 9 at ff_hot, each at least 9 codes from an end.
-4, 18   The stop code moves the step by 7 ps to 13 ps a code, falling at every code, by at most 3.5% of 312.5 ps at
-        tt, 3.7% at ss_cold and 4.2% at ff_hot, which stays open.
+4, 18   The stop code moves the step by 14 ps to 27 ps a code and it falls at every code, but by up to 6.2% of
+        312.5 ps at tt, 6.8% at ss_cold and 8.8% at ff_hot, which stays open.
 5       The converter's raw codes are not on multiples of 16, and the Vernier bench finds t[17:0] and stop held
         for 30 cycles at all three corners.
 6       Largest on-resistance 7.69 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at 0.85 V to 1.0 V is
@@ -159,16 +159,17 @@ No.     Result
 7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
 8       Supply current 0.431 mA at tt, of which the logic takes 0.276 mA from OpenSTA.
 9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The sndr rows wait for the model.
-10      The joint is resolved to 20 ps. Its largest error is 58.7 ps at tt, 132.1 ps at ss_cold and 171.1 ps at
-        ff_hot, which stays open.
+10      The joint is resolved to 20 ps. Its largest error is 67.1 ps at tt, 234.4 ps at ss_cold and 133.6 ps at
+        ff_hot, which stays open at ss_cold.
 11      The Vernier is drawn, DRC clean and LVS matched, and its configuration of kind analog runs in CI. The models
         configuration still simulates the schematic.
 12, 17  Stop code 6 at tt, 14 at ss_cold (margin 1) and 9 at ff_hot. Without mismatch every corner trims, but two
         mismatch samples at tt end on code 0, so the branch mismatch is open.
 13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
         ramp slope, which stays open.
-14      At tt the extraction trims to the same code as the schematic and the span differs by 0.4%. At ss_cold the
-        extracted line is too slow for the read, which stays open.
+14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.991 ns) and
+        ff_hot (code 9, 4.994 ns), where its step lies 5.5% and 19% from the schematic's at the same code. At
+        ss_cold its counts skip and fall back and the span is 4.724 ns, which stays open.
 15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.

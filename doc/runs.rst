@@ -7,96 +7,71 @@ from the schematic or the extraction. None comes from the model, which is not wr
 Vernier at the corners
 ----------------------
 
-Schematic with estimated wire loads, ``signoff sim signoff/alkvern.toml vernier --corner CORNER --samples 0``,
-with the stop-line bias code of two branches, lvt stage inputs and the crossed lead slices:
+Schematic with the wire of the drawn middle slice on every stage, ``signoff sim signoff/alkvern.toml vernier
+--corner CORNER --samples 0``, with the bias diodes and copies as 3x3 arrays of the starve unit:
 
 =============================  ==========  ==========  ==========
 Figure                         tt          ss_cold     ff_hot
 =============================  ==========  ==========  ==========
-stop code (margin)             6 (6)       14 (1)      9 (6)
-span after trim                4.943 ns    5.036 ns    5.095 ns
-untrimmed step at code 7       301.3 ps    past 5 ns   336.7 ps
-least code width               228.8 ps    233.2 ps    129.5 ps
-edge margin (edges 1 and 16)   −20 ps      53.7 ps     33.0 ps
-joint error                    58.7 ps     132.1 ps    171.1 ps
+stop code (margin)             6 (6)       10 (5)      6 (6)
+span after trim                5.045 ns    5.004 ns    5.120 ns
+least code width               220.8 ps    181.1 ps    194.2 ps
+edge margin (edges 1 and 16)   70.6 ps     22.1 ps     54.3 ps
+joint error                    67.1 ps     234.4 ps    133.6 ps
+largest change a code          6.2%        6.8%        8.8%
 hold for 30 cycles             1           1           1
-runs, frames                   67, 182     54, 172     56, 173
-CPU time                       828 s       745 s       784 s
+runs, frames                   47, 136     53, 137     56, 149
+CPU time                       751 s       735 s       836 s
 =============================  ==========  ==========  ==========
 
 The step at every code whose edge 15 lies within one period, in ps, from the same runs:
 
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Corner   1      2      3      4      5      6      7      8      9      10     11     12     13     14     15
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       345.1  337.6  330.7  322.6  318.3  307.5  301.3  290.3  285.1  277.6  270.1  262.6  255.1  247.5  240.0
-ss_cold                                                                             327.5  323.5  311.9  305.0
-ff_hot                                      345.0  336.7  325.6  317.8  305.4  292.8  282.0  271.1  257.8  246.9
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   4      5      6      7      8      9      10     11     12     13     14     15
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       346.9  329.9  315.3  301.0  281.4  267.8  252.5  239.7  221.5  207.5  192.0  174.7
+ss_cold                                          313.1  296.8  275.6  260.2  244.6  226.3
+ff_hot          337.1  318.2  300.8  284.9  262.4  241.6  218.2  198.1  175.9  152.1  124.7
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The step falls at every code, by at most 11.0 ps (3.5%) at tt, 11.7 ps (3.7%) at ss_cold and 13.2 ps (4.2%) at
-ff_hot. Those runs printed ``code_step_pct`` and ``code_order`` as ``none`` because code 0 has no step within one
-period, and the bench now leaves such codes out. ss_cold trims one code from the end, so the window sits too low
-for it by about two codes.
+The step falls at every code, by 14 ps to 27 ps a code, which is over the 4% of the project's row at all three
+corners. ``make bias-match`` (30 samples at tt, DC) puts the spread of the start-to-stop starve current ratio at
+3.4% on the n side and 3.9% on the p side, against 8.8% and 11.7% with the single-unit diodes of the first bias
+code cut.
 
-Under mismatch (CI's run of ``signoff run signoff/alkvern.toml``, 8 samples a corner, schematic) 15 of the 24
-samples trimmed, with stop codes from 2 to 10 at tt, 6 to 10 at ss_cold and 3 to 12 at ff_hot, and least code widths
-of 118 ps to 157 ps at tt, 78 ps to 117 ps at ss_cold and 39 ps to 158 ps at ff_hot, all positive. Seven samples
-ended the search on an end code (tt samples 1, 2 and 7, ss_cold 3, 6 and 8, ff_hot 7), and two at ss_cold (5 and 7)
-stopped on a frame with neither a cmp nor a stop edge, a bench fault not yet traced. The start and stop branches
-mirror their currents through single W=5, L=0.5 lvt devices in weak inversion, where a threshold mismatch of some
-3 mV moves a branch current by 7% to 10% and the step by twice that. That is beyond the code kept at each end, so
-vernier_step_positive and midscale_typical stay open (``doc/design_notes.rst``). The converter's third sample at
-tt trimmed and read 1 LSB at midscale with 0.438 mA.
+Under mismatch (``signoff sim signoff/alkvern.toml vernier --samples 8``, schematic) the first seven samples at tt
+trimmed at codes 4 to 8 with least code widths of 47.5 ps to 167.1 ps. The first sample at ss_cold trimmed at code 11
+but read a least code width of −28.1 ps, so vernier_step_positive stays open. CI's figures for every sample are
+under CI run below.
 
 Drawn Vernier
 -------------
 
-``make layout`` draws the Vernier from ``layout/vernier.tcl`` in about 1 s, and
-``signoff run signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC in Magic's full rules and the PDK's KLayout
-deck, LVS and the extraction in 11 s. The cell is 36,291 µm². In the extraction a middle slice carries 8.9 fF of
-wire on the start line's inner node, 14.6 fF on its output, and 10.4 fF and 15.2 fF on the two stop nodes, against
-1 fF to 1.5 fF in the schematic's estimates, so the two lines carry about the same wire per slice.
+``make layout`` draws the Vernier from ``layout/vernier.tcl`` in about 1 s, and ``signoff run
+signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC in Magic's full rules and the PDK's KLayout deck, LVS and
+the extraction in about 11 s. The cell is 34,302 µm². Each start bias array shares a row with its stop array
+between two dummy units, start and stop alternating in pairs. Summing every capacitor on the node in the extracted
+netlist, the middle slice (xlatch4 and xstop4) carries 8.2 fF on the start line's inner node and 12.6 fF on its
+output, and 7.7 fF and 12.5 fF on the two stop nodes, 20.9 fF and 20.2 fF a slice. Those four figures are the
+schematic's wire on every stage.
 
-With the span bench of the drawn cell's configuration (``signoff sim signoff/vernier_drawn.toml vernier --corner
-tt``, extraction) the stop-code search chose code 6, as on the schematic, and the span at that code was 4.961 ns
-against 4.943 ns on the schematic, 0.4% apart. At ff_hot it also chose code 9, as on the schematic, with a span of
-4.878 ns against 5.095 ns, 4.3% apart (460 s of CPU). At ss_cold the run failed: a latch output sat at 0.71 V when
-the thermometer was read, because the extracted wire slows the line there past the read. A frame costs 7.9 s of CPU
-on the extraction against 4 s on the schematic.
+The span bench on the extraction, ``signoff sim signoff/vernier_drawn.toml vernier --corner CORNER``:
 
-After the starve devices became W10 L1 units and the bias diodes and copies 2x2 arrays of them, the layout draws
-the tail as one unit and the head as four fingers of 7.5 µm, lets both reach into the outer channels, bridges each
-line's input at the left edge of its cell, and draws signal straps and tracks at the least width with pads at the
-vias. ``signoff run signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC, LVS and the extraction, and the cell
-is 34,339 µm². Summing every capacitor on the node in the extracted netlist, the middle slice (xlatch4 and xstop4)
-carries 7.9 fF on the start line's inner node and 14.1 fF on its output, and 7.9 fF and 13.4 fF on the two stop
-nodes. The same sum on the previous drawing gives 8.9, 15.3, 10.5 and 15.7 fF. The start line now carries 21.9 fF a
-slice and the stop line 21.3 fF, where the previous drawing put 8% more on the stop line.
+=====================  ==========  ==========  ==========
+Figure                 tt          ss_cold     ff_hot
+=====================  ==========  ==========  ==========
+stop code (margin)     5 (5)       9 (6)       9 (6)
+span after trim        4.991 ns    4.724 ns    4.994 ns
+step at that code      311.7 ps    296.1 ps    311.8 ps
+same code, schematic   329.9 ps    past 5 ns   262.4 ps
+CPU time               255 s       433 s       334 s
+=====================  ==========  ==========  ==========
 
-On the extraction the span bench (``signoff sim signoff/vernier_drawn.toml vernier --corner tt``) chose stop code 14,
-one from the end, and the span was 5.243 ns, outside the row's 4.85 ns to 5.15 ns (503 s of CPU). At ss_cold the
-search found edge 15 past the clock period at codes 14 and 15, and the bench stopped on a KeyError. At ff_hot it
-stopped because it found no edge 2 at code 7 within 10 runs. The drawn cell's schematic, without wire, ended the tt
-search on end code 0 at 4.440 ns and chose code 13 at ss_cold with 4.971 ns. Wire that both lines carry alike delays
-the start line more, since its current is the lower one, so the extracted line needs a higher code than the
-schematic at every corner.
-
-After the starve devices went back to W5 L0.5 units and the bias diodes and copies became 3x3 series-parallel arrays
-of them, the layout draws the tail and head in 2.5 µm fingers again. Each start array shares a row with its stop
-array between two dummy units, start and stop alternating in pairs, and each string keeps to neighbouring places.
-Within each stage the latch's devices stand in a new order, in which fewer of the p row's gate straps have to slide
-past the n row's, so the stage cells are 23.2 µm wide where the old order, with these fingers, made them 27.0 µm.
-The fixed bias resistors are cut into segments of about 4.2 µm, which lowers the bias row. ``signoff run
-signoff/vernier_drawn.toml --only drc,lvs,pex`` passes DRC, LVS and the extraction, and the cell is 35,216 µm².
-Summing every capacitor on the node in the extracted netlist, the middle slice (xlatch4 and xstop4) carries 8.2 fF
-on the start line's inner node and 12.6 fF on its output, and 7.7 fF and 12.5 fF on the two stop nodes. The start
-line carries 20.9 fF a slice and the stop line 20.2 fF, against 21.9 fF and 21.3 fF on the W10 L1 drawing.
-
-The span bench gave no figure on this extraction. ``signoff sim signoff/vernier_drawn.toml vernier --corner tt``
-stopped after 14 runs because edge 15 at code 10 was not resolved within 10 runs. The same bench on the drawing
-before the resistors were cut further stopped the same way at code 8, after 12 runs. Why the edge stays open is not
-known yet.
+At tt the step at the extraction's code lies 5.5% under the schematic's, and at ff_hot 19% over it, so the
+schematic's wire, taken from one slice and lumped on each node, does not carry the corners of the drawn line. At
+ss_cold the extraction reads counts that skip or fall back (at code 12, F 2 at 1.10 ns and F 4 at 1.14 ns, F 16 at
+4.51 ns and F 14 at 4.56 ns, from the same bench by hand with ``VERNIER_TRACE`` set), and the search settles on
+code 9 with a span of 4.724 ns, under the row's 4.85 ns.
 
 Converter
 ---------

@@ -22,8 +22,8 @@ real-number model is not written, so no figure comes from the model. The runs ar
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| vernier_span | 4.85 ns to 5.15 ns | 4.943 (code 6) | 5.036 (code 14) | 5.095 (code 9) | schematic, bench `vernier` |
-| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.961 (code 6) | fails: a latch unresolved at the read | 4.878 (code 9) | extraction, bench `vernier --span` |
+| vernier_span | 4.85 ns to 5.15 ns | 5.045 (code 6) | 5.004 (code 10) | 5.120 (code 6) | schematic, bench `vernier` |
+| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.991 (code 5) | 4.724 (code 9, open) | 4.994 (code 9) | extraction, bench `vernier --span` |
 | vernier_step_positive | above 0 ps, 8 samples | 118 to 157 ps in 5 samples, 3 do not trim | 78 to 117 ps in 3 samples, 5 do not trim | 39 to 158 ps in 7 samples, 1 does not trim | schematic, CI's run |
 | midscale_typical | 2 LSB, 3 samples | 1 LSB in sample 3; samples 1 and 2 do not trim | | | schematic, bench `converter`, CI's run |
 | midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter` |
@@ -40,10 +40,10 @@ The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| vernier_stop_code_margin | at least 1 | 6 | 1 | 6 | schematic, bench `vernier` |
-| vernier_joint_error | at most 156 ps | 58.7 ps | 132.1 ps | 171.1 ps (open) | schematic, bench `vernier` |
-| vernier_edge_margin | at least 0 ps | −20 ps (open) | 53.7 ps | 33.0 ps | schematic, bench `vernier` |
-| vernier_code_step | at most 4% | 3.5% | 3.7% | 4.2% (open) | schematic, bench `vernier` |
+| vernier_stop_code_margin | at least 1 | 6 | 5 | 6 | schematic, bench `vernier` |
+| vernier_joint_error | at most 156 ps | 67.1 ps | 234.4 ps (open) | 133.6 ps | schematic, bench `vernier` |
+| vernier_edge_margin | at least 0 ps | 70.6 ps | 22.1 ps | 54.3 ps | schematic, bench `vernier` |
+| vernier_code_step | at most 4% | 6.2% (open) | 6.8% (open) | 8.8% (open) | schematic, bench `vernier` |
 | vernier_code_order | 1 | 1 | 1 | 1 | schematic, bench `vernier` |
 | vernier_hold | 1 | 1 | 1 | 1 | schematic, bench `vernier` |
 | autozero_residual | at most 0.5 LSB | 0.179 | 0.400 | 0.134 | schematic, bench `comparator` |
