@@ -157,14 +157,15 @@ No.     Result
 6       Largest on-resistance 7.69 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at 0.85 V to 1.0 V is
         not run.
 7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
-8       Supply current 0.431 mA at tt, of which the logic takes 0.276 mA from OpenSTA.
+8       Supply current 0.434 mA at tt, of which the logic takes 0.276 mA from OpenSTA.
 9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The sndr rows wait for the model.
 10      The joint is resolved to 20 ps. Its largest error is 67.1 ps at tt, 234.4 ps at ss_cold and 133.6 ps at
         ff_hot, which stays open at ss_cold.
 11      The Vernier is drawn, DRC clean and LVS matched, and its configuration of kind analog runs in CI. The models
         configuration still simulates the schematic.
-12, 17  Stop code 6 at tt, 14 at ss_cold (margin 1) and 9 at ff_hot. Without mismatch every corner trims, but two
-        mismatch samples at tt end on code 0, so the branch mismatch is open.
+12, 17  Stop code 6 at tt, 10 at ss_cold and 6 at ff_hot, each at least 5 codes from an end, and every one of CI's
+        24 mismatch samples trims. At ss_cold two samples read a negative least code width, so the branch
+        mismatch stays open.
 13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
         ramp slope, which stays open.
 14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.991 ns) and
@@ -173,7 +174,7 @@ No.     Result
 15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.
-20      A Vernier frame costs about 4 s of CPU on the schematic and 7.9 s on the extraction, so the CI run is over
-        the 160 core-minutes of a 2-core machine (``doc/runs.rst``).
+20      A Vernier frame costs 4 s to 5 s of CPU on the schematic, and CI's run took 351 core-minutes, over the
+        160 of a 2-core machine (CPU time in the runs).
 21      No bench changes the stop code within a transient.
 ======  =====================================================================================================

@@ -39,10 +39,11 @@ corners. ``make bias-match`` (30 samples at tt, DC) puts the spread of the start
 3.4% on the n side and 3.9% on the p side, against 8.8% and 11.7% with the single-unit diodes of the first bias
 code cut.
 
-Under mismatch (``signoff sim signoff/alkvern.toml vernier --samples 8``, schematic) the first seven samples at tt
-trimmed at codes 4 to 8 with least code widths of 47.5 ps to 167.1 ps. The first sample at ss_cold trimmed at code 11
-but read a least code width of −28.1 ps, so vernier_step_positive stays open. CI's figures for every sample are
-under CI run below.
+Under mismatch (CI's run of ``signoff run signoff/alkvern.toml``, 8 samples a corner, schematic) every one of the
+24 samples trimmed, at codes 4 to 8 at tt, 7 to 12 at ss_cold and 5 to 8 at ff_hot, where the first bias code cut
+left 7 of 24 on an end code. The least code width was 47.5 ps to 186.7 ps at tt and 53.9 ps to 124.7 ps at ff_hot.
+At ss_cold it was 40.9 ps to 157.2 ps in five samples, but 0 ps in sample 2 and −28.1 ps and −35.9 ps in samples 1
+and 6, so vernier_step_positive stays open there.
 
 Drawn Vernier
 -------------
@@ -75,6 +76,13 @@ code 9 with a span of 4.724 ns, under the row's 4.85 ns.
 
 Converter
 ---------
+
+CI's run (below) with the bias-array Vernier, schematic: stop code 6, 10 and 6 at tt, ss_cold and ff_hot, midscale
+error 0, 0 and 1 LSB, supply current 0.434 mA (analog 0.158 mA, logic 0.276 mA), 0.395 mA and 0.500 mA, top plate
+least 0.079 V, −0.048 V and 0.200 V, comparator to arm 7.56 ns, 4.9995 ns and 8.93 ns. Under mismatch at tt,
+samples 1 and 2 trimmed at stop codes 7 and 6 and read 0 LSB at midscale, while in sample 3 the operating point of
+the conversion transient did not converge and ngspice fell back to a transient op, which the bench refuses. The
+tables below are from the earlier Vernier.
 
 Schematic, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 0``, with the Vernier above. This run
 was made before the Vernier bench gave each code a transient of its own; CI's run of the same bench met midscale and
@@ -206,15 +214,15 @@ The temperature drift comes from the ramp slope, about −0.16 %/K, and stands i
 CPU time
 --------
 
-CPU time of one run, one thread, on this machine:
+CPU time of one run, one thread, from CI's run below (8 cores, the machine otherwise idle):
 
 ============================  ===========  ===================================================================
 Bench                         CPU time     What it runs
 ============================  ===========  ===================================================================
-vernier, schematic            745–828 s    stop-code search, every edge, the step at every code, joint, hold
-vernier sample, schematic     437–641 s    stop-code search and every edge at twice the tolerance
-vernier span, extraction      404–547 s    stop-code search and the span
-converter                     692–835 s    Vernier and ramp trims, one transient of eight frames, power
+vernier, schematic            792–951 s    stop-code search, every edge, the step at every code, joint, hold
+vernier sample, schematic     324–658 s    stop-code search and every edge at twice the tolerance
+vernier span, extraction      247–420 s    stop-code search and the span
+converter                     743–835 s    Vernier and ramp trims, one transient of eight frames, power
 ramp                          116–135 s    ramp-code search, output resistance, steps, one run per bow input
 ramp_loop                     2 s          .ac with double injection
 bias                          11 s         start-up from zero, slow supply ramp, ramp current settling
@@ -223,37 +231,23 @@ sampler                       1 s          on-resistance sweep of both gates
 logic                         9 s          Icarus testbenches on the RTL and the netlist
 ============================  ===========  ===================================================================
 
-Before this change a Vernier run took 620 s and a converter run 889 s at tt. A Vernier frame of 35 ns now costs
-about 4 s of CPU, and the bench spends some 180 frames a nominal run, so the Vernier's 27 runs alone come to some
-240 core-minutes. The whole of ``.ci/run`` is therefore well over the 160 core-minutes that would land on a
-machine with 2 cores. On this machine's 8 cores it fits CI's 120 minutes (below). Cutting it needs a cheaper
-Vernier search (fewer codes visited, fewer frames an edge) more than a cheaper frame, since the clock bursts,
-trtol and gear were tried and a frame stayed at 3.4 s to 4 s.
-
-The search was then made cheaper, with the frame left as it was. The stop-code search measures code 7, then the
-code where the line through the spans meets 5 ns, until two adjacent codes straddle it, and measures a close pair
-again to 10 ps. Every reading at a code seeds the later brackets there, and the inner edges at the trimmed code are
-guessed from a fit that has the alternation of odd and even edges. At tt on the schematic, ``signoff sim
-signoff/alkvern.toml vernier --corner tt --samples 0`` took 863 s before and 702 s after, in 67 runs of 182
-frames against 36 runs of 123 frames. Both runs chose stop code 6 and read an edge margin of −20 ps. The
-least code width read 228.8 ps before and 226.9 ps after, the joint error 58.7 ps and 52.0 ps, ``code_step_pct``
-3.51% and 3.02%, and the span 4.943 ns and 4.926 ns. An edge reads some 5 to 10 ps apart from one transient to
-the next (the run before read 4.3743 ns at code 6 as F 15 and 4.3691 ns as F 16), and the span, taken from two
-edges, moves by up to twice that. Other simulations shared the machine during the run after, and its frames cost
-5.7 s of CPU each against 4.7 s before, so the frame count is the steadier figure.
-A mismatch sample by hand, with ``SIGNOFF_SEED=3`` and the header signoff writes for a tt sample but with ``.option
-seed=3``, took 485 s before and 345 s after (97 and 72 frames). It chose stop code 6 both times, with a least code
-width of 155.3 ps and 151.4 ps and a span of 4.952 ns and 4.932 ns. The span mode, ``python3 -m alkvern.vernier
---span`` by hand with signoff's tt header and schematic cells, took 234 s before and 135 s after (51 and 29 frames),
-with stop code 6 and a span of 4.937 ns and 4.925 ns. A nominal run and a sample still miss the 300 s and 150 s
-aimed at, since each edge costs two frames at least and a frame still costs about 4 s.
+The ramp, ramp_loop, bias, comparator, sampler and logic figures are those of the earlier runs. The Vernier's 27
+runs took 14,746 s (246 core-minutes), the converter's six about 4,700 s and the drawn span's three 982 s, so the
+whole of ``.ci/run`` stays well over the 160 core-minutes that would land on a machine with 2 cores. A frame of
+35 ns costs 4 s to 5 s of CPU on the schematic, and each edge costs two frames at least. The search was made
+cheaper once: the stop-code search measures code 7, then the code where the line through the spans meets 5 ns,
+until two adjacent codes straddle it, every reading at a code seeds the later brackets there, and the inner edges
+are guessed from a fit that has the odd and even alternation. At tt on the earlier bias code that cut a nominal
+run from 182 frames to 123, a sample from 97 to 72 and the span mode from 51 to 29. Cutting further needs a
+cheaper frame, for example a read time chosen per corner, which has not been tried.
 
 CI run
 ------
 
-The whole of ``.ci/run`` ran once on a clean clone with an empty HOME, on this machine's 8 cores (``nproc`` 8). It
-took 51 min 32 s of wall time and 18,375 s of CPU time (306 core-minutes), and exited 0 with 117 tests passed.
-``signoff run signoff/alkvern.toml`` ended SIGNOFF OPEN, its spec check taking 2511 s, with 26 of 41 items passed and
-every other item in ``signoff/pending``; the comparator fault was caught. ``signoff run signoff/vernier_drawn.toml``
-ended SIGNOFF OPEN: DRC, LVS and extraction passed, the span row failed at ss_cold (pending), and the layout fault
-was caught by LVS.
+The whole of ``.ci/run`` ran once on a clean clone of 7741495 with an empty HOME, on this machine's 8 cores
+(``nproc`` 8) with nothing else running. It took 54 min 8 s of wall time and 21,040 s of CPU time (351
+core-minutes), and exited 0 with 137 tests passed. ``signoff run signoff/alkvern.toml`` ended SIGNOFF OPEN, its spec
+check taking 2789 s, with 27 of 41 items passed and every other item in ``signoff/pending``; the comparator fault was
+caught. ``signoff run signoff/vernier_drawn.toml`` ended SIGNOFF OPEN: DRC, LVS and extraction passed, the span row
+failed at ss_cold (pending), and the layout fault was caught by LVS. Later commits change the documents and the
+reasons in ``signoff/pending`` only.

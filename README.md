@@ -24,10 +24,10 @@ real-number model is not written, so no figure comes from the model. The runs ar
 |---|---|---|---|---|---|
 | vernier_span | 4.85 ns to 5.15 ns | 5.045 (code 6) | 5.004 (code 10) | 5.120 (code 6) | schematic, bench `vernier` |
 | vernier_drawn_span | 4.85 ns to 5.15 ns | 4.991 (code 5) | 4.724 (code 9, open) | 4.994 (code 9) | extraction, bench `vernier --span` |
-| vernier_step_positive | above 0 ps, 8 samples | 118 to 157 ps in 5 samples, 3 do not trim | 78 to 117 ps in 3 samples, 5 do not trim | 39 to 158 ps in 7 samples, 1 does not trim | schematic, CI's run |
-| midscale_typical | 2 LSB, 3 samples | 1 LSB in sample 3; samples 1 and 2 do not trim | | | schematic, bench `converter`, CI's run |
+| vernier_step_positive | above 0 ps, 8 samples | 47.5 to 186.7 ps, all 8 trim | −35.9 to 157.2 ps, all 8 trim, 2 below 0 (open) | 53.9 to 124.7 ps, all 8 trim | schematic, CI's run |
+| midscale_typical | 2 LSB, 3 samples | 0 LSB in samples 1 and 2; sample 3 stops on its operating point (open) | | | schematic, bench `converter`, CI's run |
 | midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter` |
-| supply_current | 0.8 mA | 0.431 mA (analog 0.155, logic 0.276) | | | schematic and OpenSTA on the synthesised logic |
+| supply_current | 0.8 mA | 0.434 mA (analog 0.158, logic 0.276) | | | schematic and OpenSTA on the synthesised logic |
 | autozero_stability | 45 degrees | 58.3 | 50.9 | 62.5 | schematic, bench `comparator` |
 | comparator_noise (stretch) | 0.3 mV | 0.086 mV | 0.073 mV | 0.104 mV | schematic, estimate from .noise |
 | bias_settle | 2 µs | 0.69 µs | 0.83 µs | 0.56 µs | schematic, bench `bias` |
@@ -57,7 +57,7 @@ The project's own rows:
 | ramp_bow | −0.2 to 0.2 LSB | +0.173 | −0.151 | +0.167 | schematic, bench `ramp` |
 | ramp_loop_stability | at least 45 degrees | 66.3 | 68.5 | 69.5 | schematic, bench `ramp_loop` |
 | ramp_settle | at most 3 µs | 0.891 | 0.953 | 0.747 | schematic, bench `bias` |
-| top_plate_low | at least 0 V | 0.079 V | −0.048 V (open) | 0.201 V | schematic, bench `converter` |
+| top_plate_low | at least 0 V | 0.079 V | −0.048 V (open) | 0.200 V | schematic, bench `converter` |
 | top_plate_high | at least 0 V below vdd | 0.348 V | 0.285 V | 0.424 V | schematic, bench `converter` |
 | comparator_arm_margin | at least 5 ns | 7.56 | 4.9995 (open) | 8.93 | schematic, bench `converter` |
 | above_span | 1023 | 1023 | 1023 | 1023 | schematic, bench `converter` |
