@@ -259,7 +259,8 @@ Bias branches mismatch in weak inversion
       remains is mostly the nine stage devices that each half of the line averages, and a larger starve unit
       would cut that only at the price of the charge sharing of item 1.
 
-   The third is the design. Its figures under mismatch are in the runs.
+   The third is the design, at 3.4% and 3.9% once the bias resistors were shortened for the drawn wire (below).
+   Its figures under mismatch are in the runs.
 
 Drawing rules met by the layout script
    Magic refused contacts that partly overlapped between subcells, so guard rings were dropped for taps placed by
