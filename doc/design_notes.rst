@@ -219,12 +219,32 @@ Start-to-stop offset across the corners
    Without the latch enables that every stop slice drives, the start's lead slice was fast and the shift came to
    3.5 steps. A dummy latch on its nodes brings it to about 2 steps. At the trimmed codes the least margin of edges 1
    and 16 inside the period is then -20 ps at tt, 54 ps at ss_cold and 33 ps at ff_hot, so the corner spread of the
-   latch's decision point uses up the 0.31 ns window. The bench reports it as ``edge_margin_ps``, and tt is open.
+   latch's decision point uses up the 0.31 ns window. The bench reports it as ``edge_margin_ps``. With the
+   drawn wire on every stage and the shorter bias resistors the margins are 70.6 ps, 22.1 ps and 54.3 ps at tt,
+   ss_cold and ff_hot (CI's run, schematic), so the row is met.
 
 Clock as a piecewise source
    A clock written as one pwl source over many frames stopped launching the stop after some 30 frames, because
    ngspice cut the long alter line. The bench clock is a pulse source again, since the bursts had saved no CPU
    time (3.4 s a frame either way).
+
+Search stalled at crowded edges
+   Under mismatch at ff_hot the counts jumped from 0 to 3 within 0.08 ns of the clock edge, and the bracket of
+   edge 2 was split where the counts placed it, 83% of the way up, so it shrank by only 17% a run and was not
+   resolved in 10 runs. A split is now held to the middle half of its bracket and halved once one end has moved
+   twice running. The same sample then trimmed at code 12 with a least code width of 65 ps.
+
+Counts that fall back
+   At ss_cold a start 0.12 ns to 0.13 ns ahead of the clock edge read F 4 to 6 where 1 or 2 was due, so the
+   brackets crossed and the bench stopped with no figure. An edge whose readings cross now keeps both bounds, and
+   the least code width is taken from the extreme bounds, so such a sample reads a negative width. The cause in
+   the circuit, the start detector's launch near the clock edge at ss_cold, is open (vernier_joint_error, and the
+   drawn span at ss_cold).
+
+Operating point of a mismatch sample
+   In the third converter sample at tt the operating point of the conversion transient did not converge, and
+   ngspice fell back to a transient operating point, which the bench refuses because it leaves latches undecided.
+   The cause is not traced, and midscale_typical stays open.
 
 Logic power
 -----------

@@ -195,41 +195,49 @@ C {lab_pin.sym} 120 1530 0 0 {name=m4as lab=m4_1_1}
 C {lab_pin.sym} 120 1500 0 0 {name=m4ab lab=vss}
 T {diode, 3x3 of the starve unit for a third of its mismatch} 140 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1500 0 0 {name=M4B L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 460 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1470 0 0 {name=m4bt lab=m4_1_1}
 C {lab_pin.sym} 400 1500 0 0 {name=m4bg lab=vbn_start}
 C {lab_pin.sym} 440 1530 0 0 {name=m4bs lab=m4_1_2}
 C {lab_pin.sym} 440 1500 0 0 {name=m4bb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1500 0 0 {name=M4C L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 780 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 1470 0 0 {name=m4ct lab=m4_1_2}
 C {lab_pin.sym} 720 1500 0 0 {name=m4cg lab=vbn_start}
 C {lab_pin.sym} 760 1530 0 0 {name=m4cs lab=vss}
 C {lab_pin.sym} 760 1500 0 0 {name=m4cb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1500 0 0 {name=M4D L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 1100 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 1470 0 0 {name=m4dt lab=vbn_start}
 C {lab_pin.sym} 1040 1500 0 0 {name=m4dg lab=vbn_start}
 C {lab_pin.sym} 1080 1530 0 0 {name=m4ds lab=m4_2_1}
 C {lab_pin.sym} 1080 1500 0 0 {name=m4db lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1500 0 0 {name=M4E L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 1420 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1470 0 0 {name=m4et lab=m4_2_1}
 C {lab_pin.sym} 1360 1500 0 0 {name=m4eg lab=vbn_start}
 C {lab_pin.sym} 1400 1530 0 0 {name=m4es lab=m4_2_2}
 C {lab_pin.sym} 1400 1500 0 0 {name=m4eb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1500 0 0 {name=M4F L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 1740 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 1470 0 0 {name=m4ft lab=m4_2_2}
 C {lab_pin.sym} 1680 1500 0 0 {name=m4fg lab=vbn_start}
 C {lab_pin.sym} 1720 1530 0 0 {name=m4fs lab=vss}
 C {lab_pin.sym} 1720 1500 0 0 {name=m4fb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1500 0 0 {name=M4G L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 2060 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1470 0 0 {name=m4gt lab=vbn_start}
 C {lab_pin.sym} 2000 1500 0 0 {name=m4gg lab=vbn_start}
 C {lab_pin.sym} 2040 1530 0 0 {name=m4gs lab=m4_3_1}
 C {lab_pin.sym} 2040 1500 0 0 {name=m4gb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1500 0 0 {name=M4H L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 2380 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 1470 0 0 {name=m4ht lab=m4_3_1}
 C {lab_pin.sym} 2320 1500 0 0 {name=m4hg lab=vbn_start}
 C {lab_pin.sym} 2360 1530 0 0 {name=m4hs lab=m4_3_2}
 C {lab_pin.sym} 2360 1500 0 0 {name=m4hb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 1500 0 0 {name=M4I L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M4, as M4A} 2700 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 1470 0 0 {name=m4it lab=m4_3_2}
 C {lab_pin.sym} 2640 1500 0 0 {name=m4ig lab=vbn_start}
 C {lab_pin.sym} 2680 1530 0 0 {name=m4is lab=vss}
@@ -241,41 +249,49 @@ C {lab_pin.sym} 120 1730 0 0 {name=m6as lab=m6_1_1}
 C {lab_pin.sym} 120 1700 0 0 {name=m6ab lab=vss}
 T {copy, narrower units even the p and n starving currents} 140 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1700 0 0 {name=M6B L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 460 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1670 0 0 {name=m6bt lab=m6_1_1}
 C {lab_pin.sym} 400 1700 0 0 {name=m6bg lab=vbn_start}
 C {lab_pin.sym} 440 1730 0 0 {name=m6bs lab=m6_1_2}
 C {lab_pin.sym} 440 1700 0 0 {name=m6bb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1700 0 0 {name=M6C L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 780 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 1670 0 0 {name=m6ct lab=m6_1_2}
 C {lab_pin.sym} 720 1700 0 0 {name=m6cg lab=vbn_start}
 C {lab_pin.sym} 760 1730 0 0 {name=m6cs lab=vss}
 C {lab_pin.sym} 760 1700 0 0 {name=m6cb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1700 0 0 {name=M6D L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 1100 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 1670 0 0 {name=m6dt lab=vbp_start}
 C {lab_pin.sym} 1040 1700 0 0 {name=m6dg lab=vbn_start}
 C {lab_pin.sym} 1080 1730 0 0 {name=m6ds lab=m6_2_1}
 C {lab_pin.sym} 1080 1700 0 0 {name=m6db lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1700 0 0 {name=M6E L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 1420 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1670 0 0 {name=m6et lab=m6_2_1}
 C {lab_pin.sym} 1360 1700 0 0 {name=m6eg lab=vbn_start}
 C {lab_pin.sym} 1400 1730 0 0 {name=m6es lab=m6_2_2}
 C {lab_pin.sym} 1400 1700 0 0 {name=m6eb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1700 0 0 {name=M6F L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 1740 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 1670 0 0 {name=m6ft lab=m6_2_2}
 C {lab_pin.sym} 1680 1700 0 0 {name=m6fg lab=vbn_start}
 C {lab_pin.sym} 1720 1730 0 0 {name=m6fs lab=vss}
 C {lab_pin.sym} 1720 1700 0 0 {name=m6fb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1700 0 0 {name=M6G L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 2060 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1670 0 0 {name=m6gt lab=vbp_start}
 C {lab_pin.sym} 2000 1700 0 0 {name=m6gg lab=vbn_start}
 C {lab_pin.sym} 2040 1730 0 0 {name=m6gs lab=m6_3_1}
 C {lab_pin.sym} 2040 1700 0 0 {name=m6gb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1700 0 0 {name=M6H L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 2380 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 1670 0 0 {name=m6ht lab=m6_3_1}
 C {lab_pin.sym} 2320 1700 0 0 {name=m6hg lab=vbn_start}
 C {lab_pin.sym} 2360 1730 0 0 {name=m6hs lab=m6_3_2}
 C {lab_pin.sym} 2360 1700 0 0 {name=m6hb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 1700 0 0 {name=M6I L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M6, as M6A} 2700 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 1670 0 0 {name=m6it lab=m6_3_2}
 C {lab_pin.sym} 2640 1700 0 0 {name=m6ig lab=vbn_start}
 C {lab_pin.sym} 2680 1730 0 0 {name=m6is lab=vss}
@@ -287,41 +303,49 @@ C {lab_pin.sym} 120 1930 0 0 {name=m7as lab=vbp_start}
 C {lab_pin.sym} 120 1900 0 0 {name=m7ab lab=vdd}
 T {p diode, 3x3 of the p starve unit} 140 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1900 0 0 {name=M7B L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 460 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1870 0 0 {name=m7bt lab=m7_1_2}
 C {lab_pin.sym} 400 1900 0 0 {name=m7bg lab=vbp_start}
 C {lab_pin.sym} 440 1930 0 0 {name=m7bs lab=m7_1_1}
 C {lab_pin.sym} 440 1900 0 0 {name=m7bb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1900 0 0 {name=M7C L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 780 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 1870 0 0 {name=m7ct lab=vdd}
 C {lab_pin.sym} 720 1900 0 0 {name=m7cg lab=vbp_start}
 C {lab_pin.sym} 760 1930 0 0 {name=m7cs lab=m7_1_2}
 C {lab_pin.sym} 760 1900 0 0 {name=m7cb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1900 0 0 {name=M7D L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 1100 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 1870 0 0 {name=m7dt lab=m7_2_1}
 C {lab_pin.sym} 1040 1900 0 0 {name=m7dg lab=vbp_start}
 C {lab_pin.sym} 1080 1930 0 0 {name=m7ds lab=vbp_start}
 C {lab_pin.sym} 1080 1900 0 0 {name=m7db lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1900 0 0 {name=M7E L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 1420 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1870 0 0 {name=m7et lab=m7_2_2}
 C {lab_pin.sym} 1360 1900 0 0 {name=m7eg lab=vbp_start}
 C {lab_pin.sym} 1400 1930 0 0 {name=m7es lab=m7_2_1}
 C {lab_pin.sym} 1400 1900 0 0 {name=m7eb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1900 0 0 {name=M7F L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 1740 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 1870 0 0 {name=m7ft lab=vdd}
 C {lab_pin.sym} 1680 1900 0 0 {name=m7fg lab=vbp_start}
 C {lab_pin.sym} 1720 1930 0 0 {name=m7fs lab=m7_2_2}
 C {lab_pin.sym} 1720 1900 0 0 {name=m7fb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1900 0 0 {name=M7G L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 2060 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1870 0 0 {name=m7gt lab=m7_3_1}
 C {lab_pin.sym} 2000 1900 0 0 {name=m7gg lab=vbp_start}
 C {lab_pin.sym} 2040 1930 0 0 {name=m7gs lab=vbp_start}
 C {lab_pin.sym} 2040 1900 0 0 {name=m7gb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1900 0 0 {name=M7H L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 2380 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 1870 0 0 {name=m7ht lab=m7_3_2}
 C {lab_pin.sym} 2320 1900 0 0 {name=m7hg lab=vbp_start}
 C {lab_pin.sym} 2360 1930 0 0 {name=m7hs lab=m7_3_1}
 C {lab_pin.sym} 2360 1900 0 0 {name=m7hb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1900 0 0 {name=M7I L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M7, as M7A} 2700 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 1870 0 0 {name=m7it lab=vdd}
 C {lab_pin.sym} 2640 1900 0 0 {name=m7ig lab=vbp_start}
 C {lab_pin.sym} 2680 1930 0 0 {name=m7is lab=m7_3_2}
@@ -333,41 +357,49 @@ C {lab_pin.sym} 120 2130 0 0 {name=m14as lab=m14_1_1}
 C {lab_pin.sym} 120 2100 0 0 {name=m14ab lab=vss}
 T {diode, 3x3 of the starve unit for a third of its mismatch} 140 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2100 0 0 {name=M14B L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 460 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 2070 0 0 {name=m14bt lab=m14_1_1}
 C {lab_pin.sym} 400 2100 0 0 {name=m14bg lab=vbn_stop}
 C {lab_pin.sym} 440 2130 0 0 {name=m14bs lab=m14_1_2}
 C {lab_pin.sym} 440 2100 0 0 {name=m14bb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2100 0 0 {name=M14C L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 780 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 2070 0 0 {name=m14ct lab=m14_1_2}
 C {lab_pin.sym} 720 2100 0 0 {name=m14cg lab=vbn_stop}
 C {lab_pin.sym} 760 2130 0 0 {name=m14cs lab=vss}
 C {lab_pin.sym} 760 2100 0 0 {name=m14cb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 2100 0 0 {name=M14D L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 1100 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 2070 0 0 {name=m14dt lab=vbn_stop}
 C {lab_pin.sym} 1040 2100 0 0 {name=m14dg lab=vbn_stop}
 C {lab_pin.sym} 1080 2130 0 0 {name=m14ds lab=m14_2_1}
 C {lab_pin.sym} 1080 2100 0 0 {name=m14db lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 2100 0 0 {name=M14E L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 1420 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 2070 0 0 {name=m14et lab=m14_2_1}
 C {lab_pin.sym} 1360 2100 0 0 {name=m14eg lab=vbn_stop}
 C {lab_pin.sym} 1400 2130 0 0 {name=m14es lab=m14_2_2}
 C {lab_pin.sym} 1400 2100 0 0 {name=m14eb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2100 0 0 {name=M14F L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 1740 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 2070 0 0 {name=m14ft lab=m14_2_2}
 C {lab_pin.sym} 1680 2100 0 0 {name=m14fg lab=vbn_stop}
 C {lab_pin.sym} 1720 2130 0 0 {name=m14fs lab=vss}
 C {lab_pin.sym} 1720 2100 0 0 {name=m14fb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 2100 0 0 {name=M14G L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 2060 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2070 0 0 {name=m14gt lab=vbn_stop}
 C {lab_pin.sym} 2000 2100 0 0 {name=m14gg lab=vbn_stop}
 C {lab_pin.sym} 2040 2130 0 0 {name=m14gs lab=m14_3_1}
 C {lab_pin.sym} 2040 2100 0 0 {name=m14gb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 2100 0 0 {name=M14H L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 2380 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 2070 0 0 {name=m14ht lab=m14_3_1}
 C {lab_pin.sym} 2320 2100 0 0 {name=m14hg lab=vbn_stop}
 C {lab_pin.sym} 2360 2130 0 0 {name=m14hs lab=m14_3_2}
 C {lab_pin.sym} 2360 2100 0 0 {name=m14hb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 2100 0 0 {name=M14I L=0.5 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M14, as M14A} 2700 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 2070 0 0 {name=m14it lab=m14_3_2}
 C {lab_pin.sym} 2640 2100 0 0 {name=m14ig lab=vbn_stop}
 C {lab_pin.sym} 2680 2130 0 0 {name=m14is lab=vss}
@@ -379,41 +411,49 @@ C {lab_pin.sym} 120 2330 0 0 {name=m16as lab=m16_1_1}
 C {lab_pin.sym} 120 2300 0 0 {name=m16ab lab=vss}
 T {copy, narrower units even the p and n starving currents} 140 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2300 0 0 {name=M16B L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 460 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 2270 0 0 {name=m16bt lab=m16_1_1}
 C {lab_pin.sym} 400 2300 0 0 {name=m16bg lab=vbn_stop}
 C {lab_pin.sym} 440 2330 0 0 {name=m16bs lab=m16_1_2}
 C {lab_pin.sym} 440 2300 0 0 {name=m16bb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2300 0 0 {name=M16C L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 780 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 2270 0 0 {name=m16ct lab=m16_1_2}
 C {lab_pin.sym} 720 2300 0 0 {name=m16cg lab=vbn_stop}
 C {lab_pin.sym} 760 2330 0 0 {name=m16cs lab=vss}
 C {lab_pin.sym} 760 2300 0 0 {name=m16cb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 2300 0 0 {name=M16D L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 1100 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 2270 0 0 {name=m16dt lab=vbp_stop}
 C {lab_pin.sym} 1040 2300 0 0 {name=m16dg lab=vbn_stop}
 C {lab_pin.sym} 1080 2330 0 0 {name=m16ds lab=m16_2_1}
 C {lab_pin.sym} 1080 2300 0 0 {name=m16db lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 2300 0 0 {name=M16E L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 1420 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 2270 0 0 {name=m16et lab=m16_2_1}
 C {lab_pin.sym} 1360 2300 0 0 {name=m16eg lab=vbn_stop}
 C {lab_pin.sym} 1400 2330 0 0 {name=m16es lab=m16_2_2}
 C {lab_pin.sym} 1400 2300 0 0 {name=m16eb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2300 0 0 {name=M16F L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 1740 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 2270 0 0 {name=m16ft lab=m16_2_2}
 C {lab_pin.sym} 1680 2300 0 0 {name=m16fg lab=vbn_stop}
 C {lab_pin.sym} 1720 2330 0 0 {name=m16fs lab=vss}
 C {lab_pin.sym} 1720 2300 0 0 {name=m16fb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 2300 0 0 {name=M16G L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 2060 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2270 0 0 {name=m16gt lab=vbp_stop}
 C {lab_pin.sym} 2000 2300 0 0 {name=m16gg lab=vbn_stop}
 C {lab_pin.sym} 2040 2330 0 0 {name=m16gs lab=m16_3_1}
 C {lab_pin.sym} 2040 2300 0 0 {name=m16gb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 2300 0 0 {name=M16H L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 2380 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 2270 0 0 {name=m16ht lab=m16_3_1}
 C {lab_pin.sym} 2320 2300 0 0 {name=m16hg lab=vbn_stop}
 C {lab_pin.sym} 2360 2330 0 0 {name=m16hs lab=m16_3_2}
 C {lab_pin.sym} 2360 2300 0 0 {name=m16hb lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 2300 0 0 {name=M16I L=0.5 W=4.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit of M16, as M16A} 2700 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 2270 0 0 {name=m16it lab=m16_3_2}
 C {lab_pin.sym} 2640 2300 0 0 {name=m16ig lab=vbn_stop}
 C {lab_pin.sym} 2680 2330 0 0 {name=m16is lab=vss}
@@ -425,41 +465,49 @@ C {lab_pin.sym} 120 2530 0 0 {name=m17as lab=vbp_stop}
 C {lab_pin.sym} 120 2500 0 0 {name=m17ab lab=vdd}
 T {p diode, 3x3 of the p starve unit} 140 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=M17B L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 460 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 2470 0 0 {name=m17bt lab=m17_1_2}
 C {lab_pin.sym} 400 2500 0 0 {name=m17bg lab=vbp_stop}
 C {lab_pin.sym} 440 2530 0 0 {name=m17bs lab=m17_1_1}
 C {lab_pin.sym} 440 2500 0 0 {name=m17bb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2500 0 0 {name=M17C L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 780 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 2470 0 0 {name=m17ct lab=vdd}
 C {lab_pin.sym} 720 2500 0 0 {name=m17cg lab=vbp_stop}
 C {lab_pin.sym} 760 2530 0 0 {name=m17cs lab=m17_1_2}
 C {lab_pin.sym} 760 2500 0 0 {name=m17cb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2500 0 0 {name=M17D L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 1100 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 2470 0 0 {name=m17dt lab=m17_2_1}
 C {lab_pin.sym} 1040 2500 0 0 {name=m17dg lab=vbp_stop}
 C {lab_pin.sym} 1080 2530 0 0 {name=m17ds lab=vbp_stop}
 C {lab_pin.sym} 1080 2500 0 0 {name=m17db lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2500 0 0 {name=M17E L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 1420 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 2470 0 0 {name=m17et lab=m17_2_2}
 C {lab_pin.sym} 1360 2500 0 0 {name=m17eg lab=vbp_stop}
 C {lab_pin.sym} 1400 2530 0 0 {name=m17es lab=m17_2_1}
 C {lab_pin.sym} 1400 2500 0 0 {name=m17eb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2500 0 0 {name=M17F L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 1740 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 2470 0 0 {name=m17ft lab=vdd}
 C {lab_pin.sym} 1680 2500 0 0 {name=m17fg lab=vbp_stop}
 C {lab_pin.sym} 1720 2530 0 0 {name=m17fs lab=m17_2_2}
 C {lab_pin.sym} 1720 2500 0 0 {name=m17fb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 2500 0 0 {name=M17G L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 2060 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2470 0 0 {name=m17gt lab=m17_3_1}
 C {lab_pin.sym} 2000 2500 0 0 {name=m17gg lab=vbp_stop}
 C {lab_pin.sym} 2040 2530 0 0 {name=m17gs lab=vbp_stop}
 C {lab_pin.sym} 2040 2500 0 0 {name=m17gb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 2500 0 0 {name=M17H L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 2380 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 2470 0 0 {name=m17ht lab=m17_3_2}
 C {lab_pin.sym} 2320 2500 0 0 {name=m17hg lab=vbp_stop}
 C {lab_pin.sym} 2360 2530 0 0 {name=m17hs lab=m17_3_1}
 C {lab_pin.sym} 2360 2500 0 0 {name=m17hb lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 2500 0 0 {name=M17I L=0.5 W=5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {unit of M17, as M17A} 2700 2540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 2470 0 0 {name=m17it lab=vdd}
 C {lab_pin.sym} 2640 2500 0 0 {name=m17ig lab=vbp_stop}
 C {lab_pin.sym} 2680 2530 0 0 {name=m17is lab=m17_3_2}
