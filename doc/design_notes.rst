@@ -232,7 +232,8 @@ Search stalled at crowded edges
    Under mismatch at ff_hot the counts jumped from 0 to 3 within 0.08 ns of the clock edge, and the bracket of
    edge 2 was split where the counts placed it, 83% of the way up, so it shrank by only 17% a run and was not
    resolved in 10 runs. A split is now held to the middle half of its bracket and halved once one end has moved
-   twice running. The same sample then trimmed at code 12 with a least code width of 65 ps.
+   twice running. The same sample, rerun by hand on the earlier resistor lengths, then trimmed at code 12 with a
+   least code width of 65 ps.
 
 Counts that fall back
    At ss_cold a start 0.12 ns to 0.13 ns ahead of the clock edge read F 4 to 6 where 1 or 2 was due, so the
