@@ -93,8 +93,9 @@ def bench_body():
     for name in ["stop", *BITS]:
         lines.append(f"x{name}_logic {name} vss vss vdd vdd {name}_logic sky130_fd_sc_hd__buf_1")
     # at the default trtol the same frame read up to 25 ps apart from one run to the next,
-    # because the step control of the slow starved edges depends on where the breakpoints fall
-    lines += ["", ".option trtol=1", ".save " + " ".join(f"v({name})" for name in PORTS)]
+    # because the step control of the slow starved edges depends on where the breakpoints fall;
+    # KLU reads the same frames to 0.1 ps at about three quarters of the CPU time
+    lines += ["", ".option trtol=1 klu", ".save " + " ".join(f"v({name})" for name in PORTS)]
     return "\n".join(lines)
 
 
