@@ -22,13 +22,13 @@ C {lab_pin.sym} 380 0 0 0 {name=p106 lab=bias_en}
 C {lab_pin.sym} 420 30 0 0 {name=p107 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p108 lab=vss}
 T {local complement of bias_en} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=p109 lab=vn}
 C {lab_pin.sym} 780 0 0 0 {name=p110 lab=vn}
 C {lab_pin.sym} 820 30 0 0 {name=p111 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=p112 lab=vss}
-T {long core diode} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {long core diode, large for low flicker noise} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 W=4 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=p113 lab=vp}
 C {lab_pin.sym} 1180 0 0 0 {name=p114 lab=vn}
 C {lab_pin.sym} 1220 30 0 0 {name=p115 lab=rs}
@@ -99,19 +99,19 @@ C {lab_pin.sym} 780 600 0 0 {name=p157 lab=vp}
 C {lab_pin.sym} 820 570 0 0 {name=p158 lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=p159 lab=vdd}
 T {feeds the vgs/r cell} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M14 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M14 W=60 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=p160 lab=nb}
 C {lab_pin.sym} 1180 600 0 0 {name=p161 lab=na}
 C {lab_pin.sym} 1220 630 0 0 {name=p162 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=p163 lab=vss}
-T {short and weakly inverted, vgs tracks r and c} 1240 640 0 0 0.2 0.2 {}
+T {short and weakly inverted, vgs tracks r and c, 18 um2 for its flicker noise} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M15 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=p164 lab=iramp}
 C {lab_pin.sym} 1580 600 0 0 {name=p165 lab=nb}
 C {lab_pin.sym} 1620 630 0 0 {name=p166 lab=na}
 C {lab_pin.sym} 1620 600 0 0 {name=p167 lab=vss}
 T {lvt and wide for headroom at 1.62 V} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=R2 L=123 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=R2 L=41 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=p168 lab=na}
 C {lab_pin.sym} 2000 630 0 0 {name=p169 lab=vss}
 C {lab_pin.sym} 1980 600 0 0 {name=p170 lab=vss}

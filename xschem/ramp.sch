@@ -14,19 +14,19 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=rc2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=rc3}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=rc4}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ramp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=2 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=2 nf=1 mult=36 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=p101 lab=xr}
 C {lab_pin.sym} -20 0 0 0 {name=p102 lab=g}
 C {lab_pin.sym} 20 -30 0 0 {name=p103 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=p104 lab=vdd}
-T {reference, 12 units} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=40 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {reference, 36 units, so its noise reaches the ramp at about unity gain} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=40 L=0.5 nf=1 mult=9 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=p105 lab=g}
 C {lab_pin.sym} 380 0 0 0 {name=p106 lab=iramp}
 C {lab_pin.sym} 420 -30 0 0 {name=p107 lab=xr}
 C {lab_pin.sym} 420 0 0 0 {name=p108 lab=vdd}
 T {wide and weakly inverted, sets the vsd of the top devices} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=10 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=3.33 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=p109 lab=g}
 C {lab_pin.sym} 800 30 0 0 {name=p110 lab=iramp}
 C {lab_pin.sym} 780 0 0 0 {name=p111 lab=vss}
