@@ -38,32 +38,32 @@ C {lab_pin.sym} 1220 -30 0 0 {name=p114 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=p115 lab=vdd}
 T {base, 22 units, small gates for a fast start} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M20 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=p116 lab=x}
-C {lab_pin.sym} 1580 0 0 0 {name=p117 lab=g0}
+C {lab_pin.sym} 1620 30 0 0 {name=p116 lab=d0}
+C {lab_pin.sym} 1580 0 0 0 {name=p117 lab=g}
 C {lab_pin.sym} 1620 -30 0 0 {name=p118 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=p119 lab=vdd}
 T {leg of 1 unit} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=p120 lab=x}
-C {lab_pin.sym} 1980 0 0 0 {name=p121 lab=g1}
+C {lab_pin.sym} 2020 30 0 0 {name=p120 lab=d1}
+C {lab_pin.sym} 1980 0 0 0 {name=p121 lab=g}
 C {lab_pin.sym} 2020 -30 0 0 {name=p122 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=p123 lab=vdd}
 T {leg of 2 units} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M22 W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 330 0 0 {name=p124 lab=x}
-C {lab_pin.sym} -20 300 0 0 {name=p125 lab=g2}
+C {lab_pin.sym} 20 330 0 0 {name=p124 lab=d2}
+C {lab_pin.sym} -20 300 0 0 {name=p125 lab=g}
 C {lab_pin.sym} 20 270 0 0 {name=p126 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=p127 lab=vdd}
 T {leg of 4 units} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M23 W=8 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=p128 lab=x}
-C {lab_pin.sym} 380 300 0 0 {name=p129 lab=g3}
+C {lab_pin.sym} 420 330 0 0 {name=p128 lab=d3}
+C {lab_pin.sym} 380 300 0 0 {name=p129 lab=g}
 C {lab_pin.sym} 420 270 0 0 {name=p130 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=p131 lab=vdd}
 T {leg of 8 units} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M24 W=8 L=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 330 0 0 {name=p132 lab=x}
-C {lab_pin.sym} 780 300 0 0 {name=p133 lab=g4}
+C {lab_pin.sym} 820 330 0 0 {name=p132 lab=d4}
+C {lab_pin.sym} 780 300 0 0 {name=p133 lab=g}
 C {lab_pin.sym} 820 270 0 0 {name=p134 lab=vdd}
 C {lab_pin.sym} 820 300 0 0 {name=p135 lab=vdd}
 T {leg of 16 units} 840 340 0 0 0.2 0.2 {}
@@ -127,24 +127,12 @@ C {lab_pin.sym} -20 900 0 0 {name=p173 lab=rc0}
 C {lab_pin.sym} 20 930 0 0 {name=p174 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=p175 lab=vss}
 T {complement of rc0} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=M10 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=p176 lab=g0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M10 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=p176 lab=x}
 C {lab_pin.sym} 380 900 0 0 {name=p177 lab=rc0_b}
-C {lab_pin.sym} 420 870 0 0 {name=p178 lab=g}
+C {lab_pin.sym} 420 870 0 0 {name=p178 lab=d0}
 C {lab_pin.sym} 420 900 0 0 {name=p179 lab=vdd}
-T {lvt, only 0.9 V of vsg at ss cold} 440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M30 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=p180 lab=g0}
-C {lab_pin.sym} 780 900 0 0 {name=p181 lab=rc0}
-C {lab_pin.sym} 820 930 0 0 {name=p182 lab=g}
-C {lab_pin.sym} 820 900 0 0 {name=p183 lab=vss}
-T {lvt, conducts when g is near vdd} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=p184 lab=g0}
-C {lab_pin.sym} 1180 900 0 0 {name=p185 lab=rc0}
-C {lab_pin.sym} 1220 870 0 0 {name=p186 lab=vdd}
-C {lab_pin.sym} 1220 900 0 0 {name=p187 lab=vdd}
-T {parks the leg off} 1240 940 0 0 0.2 0.2 {}
+T {drain switch, width follows the leg for an equal drop} 440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M6p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 0 {name=p188 lab=rc1_b}
 C {lab_pin.sym} 1580 900 0 0 {name=p189 lab=rc1}
@@ -157,24 +145,12 @@ C {lab_pin.sym} 1980 900 0 0 {name=p193 lab=rc1}
 C {lab_pin.sym} 2020 930 0 0 {name=p194 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=p195 lab=vss}
 T {complement of rc1} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M11 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p196 lab=g1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=p196 lab=x}
 C {lab_pin.sym} -20 1200 0 0 {name=p197 lab=rc1_b}
-C {lab_pin.sym} 20 1170 0 0 {name=p198 lab=g}
+C {lab_pin.sym} 20 1170 0 0 {name=p198 lab=d1}
 C {lab_pin.sym} 20 1200 0 0 {name=p199 lab=vdd}
-T {lvt, only 0.9 V of vsg at ss cold} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=M31 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=p200 lab=g1}
-C {lab_pin.sym} 380 1200 0 0 {name=p201 lab=rc1}
-C {lab_pin.sym} 420 1230 0 0 {name=p202 lab=g}
-C {lab_pin.sym} 420 1200 0 0 {name=p203 lab=vss}
-T {lvt, conducts when g is near vdd} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=p204 lab=g1}
-C {lab_pin.sym} 780 1200 0 0 {name=p205 lab=rc1}
-C {lab_pin.sym} 820 1170 0 0 {name=p206 lab=vdd}
-C {lab_pin.sym} 820 1200 0 0 {name=p207 lab=vdd}
-T {parks the leg off} 840 1240 0 0 0.2 0.2 {}
+T {drain switch, width follows the leg for an equal drop} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M7p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=p208 lab=rc2_b}
 C {lab_pin.sym} 1180 1200 0 0 {name=p209 lab=rc2}
@@ -187,24 +163,12 @@ C {lab_pin.sym} 1580 1200 0 0 {name=p213 lab=rc2}
 C {lab_pin.sym} 1620 1230 0 0 {name=p214 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=p215 lab=vss}
 T {complement of rc2} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=M12 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1230 0 0 {name=p216 lab=g2}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=p216 lab=x}
 C {lab_pin.sym} 1980 1200 0 0 {name=p217 lab=rc2_b}
-C {lab_pin.sym} 2020 1170 0 0 {name=p218 lab=g}
+C {lab_pin.sym} 2020 1170 0 0 {name=p218 lab=d2}
 C {lab_pin.sym} 2020 1200 0 0 {name=p219 lab=vdd}
-T {lvt, only 0.9 V of vsg at ss cold} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M32 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=p220 lab=g2}
-C {lab_pin.sym} -20 1500 0 0 {name=p221 lab=rc2}
-C {lab_pin.sym} 20 1530 0 0 {name=p222 lab=g}
-C {lab_pin.sym} 20 1500 0 0 {name=p223 lab=vss}
-T {lvt, conducts when g is near vdd} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=p224 lab=g2}
-C {lab_pin.sym} 380 1500 0 0 {name=p225 lab=rc2}
-C {lab_pin.sym} 420 1470 0 0 {name=p226 lab=vdd}
-C {lab_pin.sym} 420 1500 0 0 {name=p227 lab=vdd}
-T {parks the leg off} 440 1540 0 0 0.2 0.2 {}
+T {drain switch, width follows the leg for an equal drop} 2040 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=M8p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=p228 lab=rc3_b}
 C {lab_pin.sym} 780 1500 0 0 {name=p229 lab=rc3}
@@ -217,24 +181,12 @@ C {lab_pin.sym} 1180 1500 0 0 {name=p233 lab=rc3}
 C {lab_pin.sym} 1220 1530 0 0 {name=p234 lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=p235 lab=vss}
 T {complement of rc3} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=M13 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 0 {name=p236 lab=g3}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 0 {name=p236 lab=x}
 C {lab_pin.sym} 1580 1500 0 0 {name=p237 lab=rc3_b}
-C {lab_pin.sym} 1620 1470 0 0 {name=p238 lab=g}
+C {lab_pin.sym} 1620 1470 0 0 {name=p238 lab=d3}
 C {lab_pin.sym} 1620 1500 0 0 {name=p239 lab=vdd}
-T {lvt, only 0.9 V of vsg at ss cold} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=M33 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 0 {name=p240 lab=g3}
-C {lab_pin.sym} 1980 1500 0 0 {name=p241 lab=rc3}
-C {lab_pin.sym} 2020 1530 0 0 {name=p242 lab=g}
-C {lab_pin.sym} 2020 1500 0 0 {name=p243 lab=vss}
-T {lvt, conducts when g is near vdd} 2040 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 0 {name=p244 lab=g3}
-C {lab_pin.sym} -20 1800 0 0 {name=p245 lab=rc3}
-C {lab_pin.sym} 20 1770 0 0 {name=p246 lab=vdd}
-C {lab_pin.sym} 20 1800 0 0 {name=p247 lab=vdd}
-T {parks the leg off} 40 1840 0 0 0.2 0.2 {}
+T {drain switch, width follows the leg for an equal drop} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M9p W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 0 {name=p248 lab=rc4_b}
 C {lab_pin.sym} 380 1800 0 0 {name=p249 lab=rc4}
@@ -247,24 +199,12 @@ C {lab_pin.sym} 780 1800 0 0 {name=p253 lab=rc4}
 C {lab_pin.sym} 820 1830 0 0 {name=p254 lab=vss}
 C {lab_pin.sym} 820 1800 0 0 {name=p255 lab=vss}
 T {complement of rc4} 840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=M14 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 0 {name=p256 lab=g4}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M14 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 0 {name=p256 lab=x}
 C {lab_pin.sym} 1180 1800 0 0 {name=p257 lab=rc4_b}
-C {lab_pin.sym} 1220 1770 0 0 {name=p258 lab=g}
+C {lab_pin.sym} 1220 1770 0 0 {name=p258 lab=d4}
 C {lab_pin.sym} 1220 1800 0 0 {name=p259 lab=vdd}
-T {lvt, only 0.9 V of vsg at ss cold} 1240 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=M34 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 0 {name=p260 lab=g4}
-C {lab_pin.sym} 1580 1800 0 0 {name=p261 lab=rc4}
-C {lab_pin.sym} 1620 1830 0 0 {name=p262 lab=g}
-C {lab_pin.sym} 1620 1800 0 0 {name=p263 lab=vss}
-T {lvt, conducts when g is near vdd} 1640 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1830 0 0 {name=p264 lab=g4}
-C {lab_pin.sym} 1980 1800 0 0 {name=p265 lab=rc4}
-C {lab_pin.sym} 2020 1770 0 0 {name=p266 lab=vdd}
-C {lab_pin.sym} 2020 1800 0 0 {name=p267 lab=vdd}
-T {parks the leg off} 2040 1840 0 0 0.2 0.2 {}
+T {drain switch, width follows the leg for an equal drop} 1240 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=p268 lab=ramp}
 C {lab_pin.sym} -20 2100 0 0 {name=p269 lab=ramp_rst}
