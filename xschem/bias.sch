@@ -22,13 +22,13 @@ C {lab_pin.sym} 380 0 0 0 {name=p106 lab=bias_en}
 C {lab_pin.sym} 420 30 0 0 {name=p107 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p108 lab=vss}
 T {local complement of bias_en} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=p109 lab=vn}
 C {lab_pin.sym} 780 0 0 0 {name=p110 lab=vn}
 C {lab_pin.sym} 820 30 0 0 {name=p111 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=p112 lab=vss}
-T {long core diode, large for low flicker noise} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 W=4 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {long core diode} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=p113 lab=vp}
 C {lab_pin.sym} 1180 0 0 0 {name=p114 lab=vn}
 C {lab_pin.sym} 1220 30 0 0 {name=p115 lab=rs}
