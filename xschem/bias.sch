@@ -99,19 +99,19 @@ C {lab_pin.sym} 780 600 0 0 {name=p157 lab=vp}
 C {lab_pin.sym} 820 570 0 0 {name=p158 lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=p159 lab=vdd}
 T {feeds the vgs/r cell} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M14 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M14 W=60 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=p160 lab=nb}
 C {lab_pin.sym} 1180 600 0 0 {name=p161 lab=na}
 C {lab_pin.sym} 1220 630 0 0 {name=p162 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=p163 lab=vss}
-T {short and weakly inverted, vgs tracks r and c} 1240 640 0 0 0.2 0.2 {}
+T {short and weakly inverted, vgs tracks r and c, 18 um2 for its flicker noise} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M15 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=p164 lab=iramp}
 C {lab_pin.sym} 1580 600 0 0 {name=p165 lab=nb}
 C {lab_pin.sym} 1620 630 0 0 {name=p166 lab=na}
 C {lab_pin.sym} 1620 600 0 0 {name=p167 lab=vss}
 T {lvt and wide for headroom at 1.62 V} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=R2 L=123 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=R2 L=41 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=p168 lab=na}
 C {lab_pin.sym} 2000 630 0 0 {name=p169 lab=vss}
 C {lab_pin.sym} 1980 600 0 0 {name=p170 lab=vss}
