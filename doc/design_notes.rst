@@ -73,11 +73,27 @@ Ramp current settling after enable
 
 Slow trim legs at ss_cold
    The first leg switches were pfet_01v8 with 0.92 V of source-gate voltage at ss_cold, so the leg gates charged
-   through megohms and the ramp current still crept at 10 µs. Low-threshold transmission gates switch them now.
+   through megohms and the ramp current still crept at 10 µs. Low-threshold transmission gates switched them next,
+   and the legs are now switched at their drains (Ramp noise, below).
 
 Switch leakage at ff_hot
    Low-threshold gates of W=1 L=0.5 leaked from the parked leg gates into the reference node, and the step from code 0
-   to 1 grew to 5.07%. Gates of W=0.5 L=1 bring it back under 5%.
+   to 1 grew to 5.07%. Gates of W=0.5 L=1 brought it back under 5%. These gate switches have since gone.
+
+Ramp noise
+   The ramp noise from .noise, weighted by the 600 ns integration, was 0.315 mV, 0.319 mV and 0.353 mV at tt,
+   ss_cold and ff_hot against a share of 0.15 mV, and the model's SNDR missed 56 dB at ff_hot (55.65 dB). The
+   reference diode M1 gave about 44% of it, because the mirror gain of 2.6 multiplies its channel noise. At ss_cold
+   the leg gate switches were barely on at a 0.92 V gate, and their resistance against 0.64 pF of leg gate put a
+   pole near 1 MHz, inside the band, for another 27%. The reference now carries three times the current through a
+   diode three times as wide, the bias reference device is W=60 L=0.3 for less flicker noise, and the legs are
+   switched at their drains by pfet_01v8 switches sized with each leg, so the leg gates stay on the reference. The
+   ramp noise is now 0.232 mV, 0.198 mV and 0.262 mV, and the model's SNDR 57.44 dB, 57.76 dB and 56.60 dB
+   (model bench on the schematic, signoff sim at each corner). Three other cuts failed. Wider low-threshold gate
+   switches (W=4 L=0.35) leaked at ff_hot, so code 0 fell 46% and the largest step grew to 11.5%. Mirror units of
+   W=4 L=4 cut the noise to 0.210 mV but left the cascode 90 mV, and the output resistance fell to 42.9 MΩ at
+   ss_cold. Units of W=5.4 L=3 raised the bow at ff_hot to 0.267 LSB. A filtered bias line was not tried, because
+   its resistor's kT/C lands on the gate and would need over 46 pF to beat M1.
 
 Converter transient too slow
    The first converter transient ran about 4 ns of circuit time a second, so 8 µs took half an hour. ngspice cuts
@@ -397,4 +413,6 @@ Model fault aimed at a row that already misses
    The planted sampling capacitor a decade small drops the model's SNDR to 54.98 dB at tt, but the sndr row it
    aims at misses at ff_hot (55.65 dB) without the fault, so signoff counted the fault as able to catch nothing and
    CI's run ended SIGNOFF FAIL. The fault stands in ``signoff/pending`` until the SNDR meets 56 dB at every corner,
-   which needs the ramp source's noise brought to its share of the budget.
+   which needs the ramp source's noise brought to its share of the budget. With the quieter ramp (Ramp noise, under
+   Front end) the SNDR meets 56 dB at every corner, and the fault drops it to 55.23 dB at tt (model bench on a
+   patched copy, signoff sim at tt), so the fault is listed no longer.
