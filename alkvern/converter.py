@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -19,6 +20,7 @@ WAIT_CYCLES = 600
 ARM_LEAD_NS = 35 * CLOCK_NS
 EN_NS = 21.0
 WRITE_NS = 101.0
+SUPPLY_RAMP_NS = 5.0
 STD_CELLS = Path(ngspice.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 USED_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
 COSIM_TOP = ROOT / "benches" / "converter_cosim.sv"
@@ -119,9 +121,9 @@ def body(volts, stop_code, ramp_code, logic, cells, options=SOLVER):
         f'.include "{cells}"',
         *[f'.include "{ROOT / path}"' for path in ngspice.level_includes(["spice/vernier.spice", "spice/alkvern_core.spice"])],
         "",
-        "* supplies: the macro on vdd, bench drivers on vbench",
-        "vdd vdd 0 {vdd}",
-        "vbench vbench 0 {vdd}",
+        "* supplies from 0, the macro on vdd, bench drivers on vbench",
+        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_NS}n {{vdd}})",
+        f"vbench vbench 0 pwl(0 0 {SUPPLY_RAMP_NS}n {{vdd}})",
         "vss vss 0 0",
         "",
         "* clock and its buffer in the macro",
@@ -186,7 +188,9 @@ def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, op
     text = ngspice.deck("alkvern converter", body(volts, stop_code, ramp_code, logic, cells, options))
     (folder / "conversions.txt").unlink(missing_ok=True)
     with ngspice.Session(folder, "converter", text, timeout=3600) as session:
-        session.command(f"tran {step_ns}n {stop_ns:.1f}n 0 {step_ns}n")
+        # uic skips the operating point, which can fail on the latches and would leave them metastable.
+        # The bias then starts up during the logic's bias wait, and vrst holds the latches reset through it.
+        session.command(f"tran {step_ns}n {stop_ns:.1f}n 0 {step_ns}n uic")
         session.command("wrdata waves.txt " + " ".join(SAVED))
         try:
             conversions = reports((folder / "conversions.txt").read_text())
@@ -388,20 +392,50 @@ BENCH_FRACTIONS = (0.10, 0.50, 0.90)
 OVERRANGE_BELOW_VDD = 0.1
 
 
+class Plan(NamedTuple):
+    names: tuple
+    volts: list
+    codes: list
+    agreement: tuple
+    power_frame: int
+    outside: tuple
+
+    def coded(self, data):
+        """Output codes of the 10%, 50% and 90% frames."""
+        if len(data) != len(self.names):
+            raise ConverterError(f"{len(data)} codes for the {len(self.names)} frames {', '.join(self.names)}")
+        return [data[self.names.index(name)] for name in ("10", "50", "90")]
+
+
+def mismatch_sample():
+    """True in a mismatch sample, where signoff sets SIGNOFF_SEED to a number other than 0."""
+    return os.environ.get("SIGNOFF_SEED", "0").strip() not in ("", "0")
+
+
+def plan(vdd, sample):
+    """Frames of the bench, named from the trim points on, with the indices that each figure reads."""
+    codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
+    volts = [value for _, value in codes]
+    if sample:
+        return Plan(("5", "95", "10", "50", "90"), volts, codes, (0, 1, 2), 3, ())
+    volts.insert(2, vdd - OVERRANGE_BELOW_VDD)
+    return Plan(("5", "95", "10", "50", "above", "90"), volts, codes, (0, 1, 3), 3, (4,))
+
+
 def bench(trim_codes=None, **settings):
-    """Signoff's converter bench: trims, six conversions, midscale error and supply current.
+    """Signoff's converter bench: trims, the trim points and the bench inputs, midscale error and supply current.
 
     An input 0.1 V below vdd is converted between the 50% and 90% points, so the
-    90% frame also shows the recovery from an input above the span. The supply
-    current is taken over the 50% frame.
+    90% frame also shows the recovery from an input above the span. A mismatch
+    sample is judged on midscale_typical alone and leaves that frame out, with
+    raw_above and data_above. The supply current is taken over the 50% frame.
     """
     folder = ngspice.run_folder("converter")
-    codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
-    above = float(ngspice.corner()["vdd"]) - OVERRANGE_BELOW_VDD
-    volts = [codes[0][1], codes[1][1], above, codes[2][1]]
-    result = convert(volts, folder, trim_codes, agreement=(0, 1, 3), power_frame=3, outside=(4,), **settings)
-    coded = [result["data"][index] for index in (2, 3, 5)]
-    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, codes)]
+    frames = plan(float(ngspice.corner()["vdd"]), mismatch_sample())
+    result = convert(frames.volts, folder, trim_codes, agreement=frames.agreement, power_frame=frames.power_frame,
+                     outside=frames.outside, **settings)
+    coded = frames.coded(result["data"])
+    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, frames.codes)]
     figures = {
         "midscale_error_lsb": errors[1],
         "agreement_lsb": agreement_lsb(result["model_data"], coded),
@@ -420,8 +454,7 @@ def bench(trim_codes=None, **settings):
     waves = result["waves"]
     for name in ("top_min_v", "top_max_v", "top_headroom_v", "arm_margin_ns", "vcm_shift_mv"):
         figures[name] = waves[name]
-    names = ("5", "95", "10", "50", "above", "90")
-    for name, raw, data in zip(names, result["raws"], result["data"]):
+    for name, raw, data in zip(frames.names, result["raws"], result["data"], strict=True):
         figures[f"raw_{name}"] = raw
         figures[f"data_{name}"] = data
     return figures

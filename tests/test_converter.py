@@ -193,3 +193,44 @@ def test_agreement_is_the_largest_difference_either_way():
         converter.agreement_lsb([102, 512], [102, 512, 921])
     with pytest.raises(ConverterError):
         converter.agreement_lsb([], [])
+
+
+def test_mismatch_sample_only_for_a_seed_other_than_zero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert not converter.mismatch_sample()
+    for seed, sample in (("", False), ("0", False), ("3", True), ("1", True)):
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        assert converter.mismatch_sample() is sample
+
+
+def test_plan_keeps_the_input_above_the_span_out_of_the_figures():
+    frames = converter.plan(VDD, False)
+    codes = [code for code, _ in frames.codes]
+    assert codes == [102, 512, 922]
+    assert frames.volts[2] == pytest.approx(1.7)
+    assert [frames.volts[index] for index in frames.agreement] == [value for _, value in frames.codes]
+    assert [frames.names[index] for index in frames.outside] == ["above"]
+    assert frames.names[frames.power_frame] == "50"
+    assert frames.coded([51, 973, 101, 512, 1023, 921]) == [101, 512, 921]
+
+
+def test_plan_of_a_sample_drops_the_input_above_the_span():
+    frames = converter.plan(VDD, True)
+    assert "above" not in frames.names and len(frames.volts) == 3
+    assert len(frames.names) == len(frames.volts) + 2
+    assert [frames.volts[index] for index in frames.agreement] == [value for _, value in frames.codes]
+    assert frames.outside == () and frames.names[frames.power_frame] == "50"
+    assert frames.coded([51, 973, 101, 514, 920]) == [101, 514, 920]
+    assert frames.coded([51, 973, 920, 514, 101]) == [920, 514, 101]
+    with pytest.raises(ConverterError):
+        frames.coded([51, 973, 101, 514])
+    with pytest.raises(ConverterError):
+        converter.plan(VDD, False).coded([51, 973, 101, 514, 920])
+
+
+def test_supplies_start_from_zero(tmp_path):
+    text = converter.body([0.5], 6, 11, tmp_path / "logic.vvp", tmp_path / "cells.spice")
+    for name in ("vdd", "vbench"):
+        line = next(line for line in text.split("\n") if line.startswith(f"{name} "))
+        assert line == f"{name} {name} 0 pwl(0 0 {converter.SUPPLY_RAMP_NS}n {{vdd}})"
+    assert converter.SUPPLY_RAMP_NS < 10.0
