@@ -153,6 +153,21 @@ Top plate outside the rails
    95% frame, because vcm = 0.68·vdd is 1.093 V there, below a 1.15 V input. No order of the controls removes it,
    so vcm or the ramp start must move. This is open.
 
+Operating point of a mismatch sample
+   In mismatch sample 3 at tt the converter transient's operating point did not converge, ngspice fell back to a
+   transient operating point, and the bench refused the run because that leaves the latches undecided. The
+   supplies now ramp from 0 over 5 ns and the transient starts with uic, so the bias starts up inside the logic's
+   own 3 µs wait while vrst and ramp_rst hold the line and the ramp reset. Samples 1 to 3 read 0, 0 and 1 LSB at
+   midscale, and the nominal run's six raw codes did not move (converter bench, signoff sim at tt, schematic).
+
+Converter transient cost
+   The 200 MHz clock sets the time points. After each 50 ps clock edge ngspice restarts at about 5 ps and doubles
+   the step at most each time, so an edge takes about 20 points and a cycle about 43, and the 3 µs bias wait costs
+   as much a microsecond as the frames. Matrix load takes about four fifths of the CPU time, at about four Newton
+   iterations a point over 4,103 equations. reltol of 2e-3 and xtrtol of 14 left the point count and the CPU time
+   as they were, and a 1 ns step was slower and moved the midscale raw code by 3, so the options stay as they
+   were.
+
 Trapezoidal ringing
    Trapezoidal integration rang at alternate time steps after every clock edge. Gear removes the ringing at the same
    CPU time and keeps the trip within 45 ps when the step is halved, so the converter runs gear at 0.5 ns.
