@@ -153,7 +153,7 @@ Top plate outside the rails
    95% frame, because vcm = 0.68·vdd is 1.093 V there, below a 1.15 V input. No order of the controls removes it,
    so vcm or the ramp start must move. This is open.
 
-Operating point of a mismatch sample
+Converter operating point in a mismatch sample
    In mismatch sample 3 at tt the converter transient's operating point did not converge, ngspice fell back to a
    transient operating point, and the bench refused the run because that leaves the latches undecided. The
    supplies now ramp from 0 over 5 ns and the transient starts with uic, so the bias starts up inside the logic's
@@ -276,7 +276,8 @@ Counts that fall back
 Operating point of a mismatch sample
    In the third converter sample at tt the operating point of the conversion transient did not converge, and
    ngspice fell back to a transient operating point, which the bench refuses because it leaves latches undecided.
-   The cause is not traced, and midscale_typical stays open.
+   The converter now starts from a ramp of its supplies instead (Converter operating point in a mismatch sample,
+   under Converter).
 
 Free stage delays against the race
    The converter model takes its Vernier edges from ``python3 -m alkvern.vernier_free``. One transient holds the
@@ -301,6 +302,28 @@ Free stage delays against the race
    code widths alternate between about 0.12 ns and 0.55 ns, and the predictor misses a joint edge by 254 ps.
    Edge 16 read 27 ps to 39 ps earlier at tt than in the Vernier bench's own search at the same code. A delay
    figure moved by under 11 ps a stage, and the free span by 3 ps, at half the largest time step.
+
+Read time by the settling seen
+   Every frame read the line five periods after its launching edge, which ss_cold and the slow codes need, so at
+   tt and ff_hot each 35 ns frame idled for some 10 ns after its last latch settled. The bench now reads its first
+   run at five periods and later runs as soon as the slowest settling seen so far allows with 2.5 ns to spare, at
+   three periods at least, and runs a transient again at five periods when one of its frames settles later than
+   that. At tt and ff_hot most runs then read at three periods and at ss_cold at five. The figures moved within the
+   scatter of the search (span 5.014 ns against 5.004 ns at ss_cold, 5.134 ns against 5.133 ns at ff_hot, least
+   code width 180.5 ps against 181.1 ps and 201.6 ps against 187.9 ps), and a frame at ff_hot took 7.7 s of CPU
+   against 9.4 s (Vernier bench, signoff sim on the schematic, with other runs beside it). KLU, which reads the
+   same frames to 0.1 ps, cut a frame by about a quarter before that.
+
+Mismatch samples from the calibrated prediction
+   A mismatch sample was tried on the free-delay predictor, to save frames: the stop code from the free spans,
+   edges 2, 3, 14 and 15 located for a calibration with an offset for each parity and a tilt along the line, one
+   reading inside every predicted code, and full searches only of the codes that could be the narrowest. The trim
+   and calibration alone took 42 and 43 frames in ss_cold samples 1 and 2, and the predictor missed inner edges by
+   up to 245 ps there, and by 140 ps at edge 4 in the nominal ff_hot run, because each latch's own offset moves
+   under mismatch and the race gains are not those of a frame caught at every stage. So nearly every edge was
+   searched again, and the samples took 84 and 70 frames against 90 with the bench's own search (Vernier bench
+   run by hand on the signoff headers of those samples). The bench keeps its search. The fully searched edges at
+   ff_hot code 6 give code widths that truly alternate, between about 0.21 ns and 0.45 ns.
 
 Logic flow
 ----------
