@@ -43,8 +43,6 @@ STEP_WIDTH_NS = 0.032
 OFFSET_GUESS_NS = 0.05
 SAMPLE_COARSENESS = 2
 READ_CYCLES = 5
-LEAST_READ_CYCLES = 3
-READ_MARGIN_NS = 2.5
 LOGIC_READ_CYCLES = 4
 READ_AHEAD_NS = 0.3
 KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -104,9 +102,8 @@ def bench_body():
 class Schedule:
     """Frames of one transient: each frame resets, arms, raises cmp ahead of a clock edge and reads t."""
 
-    def __init__(self, vdd, frame_ns=FRAME_NS):
+    def __init__(self, vdd):
         self.vdd = vdd
-        self.frame_ns = frame_ns
         self.frames = []
 
     def add(self, lead_ns, code, hold_cycles=0):
@@ -121,7 +118,7 @@ class Schedule:
             if previous is not None and code != previous:
                 now += CODE_SETTLE_NS
             starts.append(now)
-            now += self.frame_ns + PERIOD_NS * hold
+            now += FRAME_NS + PERIOD_NS * hold
             previous = code
         return starts, now
 
@@ -154,7 +151,7 @@ class Schedule:
             step("vrst", start + 2.5, 0)
             step("arm", start + 3.0, 1)
             step("cmp", start + 10.0 - lead, 0)
-            step("cmp", start + self.frame_ns - 3.0 + PERIOD_NS * hold, 1)
+            step("cmp", start + FRAME_NS - 3.0 + PERIOD_NS * hold, 1)
         for name in waves:
             waves[name] += [(end + 1.0, waves[name][-1][1])]
         return waves, end
@@ -170,16 +167,15 @@ def alter_lines(waves):
     return lines
 
 
-def frame_readings(table, starts, frames, vdd, read_cycles=READ_CYCLES, frame_ns=FRAME_NS):
-    """(interval ns, F, periods late, read time, stop delay from its clock edge, settling time) of every frame,
-    from the ports; the settling time runs from the launching clock edge to the last edge of stop or t."""
+def frame_readings(table, starts, frames, vdd):
+    """(interval ns, F, periods late, read time, stop delay from its clock edge) of every frame, from the ports."""
     time_ns = table["time"] * 1e9
     cmp_rises = measure.crossings(time_ns, table["cmp"], vdd / 2, True)
     clk_rises = measure.crossings(time_ns, table["clk"], vdd / 2, True)
     stop_rises = measure.crossings(time_ns, table["stop"], vdd / 2, True)
     readings = []
     for start, (lead, code, hold) in zip(starts, frames):
-        end = start + frame_ns + PERIOD_NS * hold
+        end = start + FRAME_NS + PERIOD_NS * hold
         rise = cmp_rises[(cmp_rises > start) & (cmp_rises < end)]
         stop = stop_rises[(stop_rises > start) & (stop_rises < end)]
         if len(rise) != 1 or len(stop) != 1:
@@ -192,29 +188,10 @@ def frame_readings(table, starts, frames, vdd, read_cycles=READ_CYCLES, frame_ns
         launch = int(np.searchsorted(clk_rises, before[-1]))
         # at ss_cold and the slow codes the stop leaves the last stage close to the logic's read, so the
         # search reads one period later and the hold run checks the logic's own read time
-        read = before[-1] + read_cycles * PERIOD_NS - READ_AHEAD_NS
+        read = before[-1] + READ_CYCLES * PERIOD_NS - READ_AHEAD_NS
         late = launch - int(np.searchsorted(clk_rises, later[0]))
-        settled = last_edge(table, time_ns, vdd, before[-1], end) - before[-1]
-        readings.append((interval, thermometer(table, time_ns, read, vdd), late, read, stop[0] - before[-1], settled))
+        readings.append((interval, thermometer(table, time_ns, read, vdd), late, read, stop[0] - before[-1]))
     return readings
-
-
-def last_edge(table, time_ns, vdd, start, end):
-    """Time of the last crossing of stop or a t bit in (start, end), ns, or start where none crosses."""
-    last = start
-    for name in ["stop", *BITS]:
-        for rising in (True, False):
-            edges = measure.crossings(time_ns, table[name], vdd / 2, rising)
-            edges = edges[(edges > start) & (edges < end)]
-            if len(edges):
-                last = max(last, float(edges.max()))
-    return last
-
-
-def read_cycles_for(settled_ns, margin=READ_MARGIN_NS):
-    """Clock periods from the launching edge to the read that leave margin after the slowest settling seen."""
-    needed = int(math.ceil((settled_ns + margin + READ_AHEAD_NS) / PERIOD_NS))
-    return min(max(needed, LEAST_READ_CYCLES), READ_CYCLES)
 
 
 def thermometer(table, time_ns, when, vdd):
@@ -311,8 +288,6 @@ class Bench:
         self.frames = 0
         self.offset = OFFSET_GUESS_NS
         self.stop_delay = 0.0
-        self.read_cycles = READ_CYCLES
-        self.settled = 0.0
 
     def run(self, frames):
         """Readings [(interval ns, G)], the port table and frame starts, for frames [(interval, code, hold cycles)].
@@ -331,25 +306,8 @@ class Bench:
         return found, table, starts
 
     def transient(self, frames):
-        """One transient over frames of one code.
-
-        The first run reads at READ_CYCLES; later ones read as soon as the slowest settling seen so far
-        allows, with READ_MARGIN_NS to spare. A run with a frame that settled later than that is run again
-        at READ_CYCLES.
-        """
-        cycles = self.read_cycles
-        found, table, starts, settled = self.frames_at(frames, cycles)
-        self.settled = max(self.settled, settled)
-        if read_cycles_for(settled) > cycles:
-            self.read_cycles = READ_CYCLES
-            found, table, starts, settled = self.frames_at(frames, READ_CYCLES)
-            self.settled = max(self.settled, settled)
-        self.read_cycles = read_cycles_for(self.settled)
-        return found, table, starts
-
-    def frames_at(self, frames, cycles):
-        schedule = Schedule(self.vdd, FRAME_NS - (READ_CYCLES - cycles) * PERIOD_NS)
-        self.last_frame_ns = schedule.frame_ns
+        """One transient over frames of one code."""
+        schedule = Schedule(self.vdd)
         for interval, code, hold in frames:
             schedule.add(interval - self.offset, code, hold)
         waves, end = schedule.sources()
@@ -365,17 +323,17 @@ class Bench:
             raise VernierError("a frame schedule gave a pwl source times out of order")
         table = measure.read_table(path, PORTS)
         starts, _ = schedule.starts()
-        readings = frame_readings(table, starts, schedule.frames, self.vdd, cycles, schedule.frame_ns)
+        readings = frame_readings(table, starts, schedule.frames, self.vdd)
         if self.runs == 1:
             # the cmp driver and port thresholds shift the interval from the lead asked for, by some
             # OFFSET_GUESS_NS at tt; the first run measures it
             self.offset = float(np.mean([reading[0] - lead for reading, (lead, _, _) in zip(readings, schedule.frames)]))
-        found = [(interval, count - STEPS * late) for interval, count, late, *_ in readings]
-        self.stop_delay = max([self.stop_delay] + [delay for *_, delay, _ in readings])
+        found = [(interval, count - STEPS * late) for interval, count, late, read, delay in readings]
+        self.stop_delay = max([self.stop_delay] + [delay for *_, delay in readings])
         if os.environ.get("VERNIER_TRACE"):
             for (interval, count), (_, code, _) in zip(found, frames):
-                print(f"run {self.runs} code {code} interval {interval:.4f} G {count} read {cycles}", file=sys.stderr)
-        return found, table, starts, max(settled for *_, settled in readings)
+                print(f"run {self.runs} code {code} interval {interval:.4f} G {count}", file=sys.stderr)
+        return found, table, starts
 
     def close(self):
         self.session.close()
@@ -824,8 +782,6 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"runs = {bench.runs}")
     print(f"frames = {bench.frames}")
-    print(f"read_cycles = {bench.read_cycles}")
-    print(f"settled_ns = {bench.settled:.4g}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
     return 0

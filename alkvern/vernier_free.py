@@ -519,7 +519,7 @@ def race_frames(bench, code, delays, history):
         if count < RACE_LEAST_CATCH:
             raise MeasureError(f"a race frame at {interval:.3f} ns was caught at stage {count}, "
                                f"{RACE_LEAST_CATCH} or more due")
-        measured, found = race_arrivals(table, bench.probes, bench.vdd, start, start + bench.last_frame_ns, count)
+        measured, found = race_arrivals(table, bench.probes, bench.vdd, start, start + vernier.FRAME_NS, count)
         parts.append(race_gains(measured, found, free))
     return merge_gains(parts)
 

@@ -304,15 +304,16 @@ Free stage delays against the race
    figure moved by under 11 ps a stage, and the free span by 3 ps, at half the largest time step.
 
 Read time by the settling seen
-   Every frame read the line five periods after its launching edge, which ss_cold and the slow codes need, so at
-   tt and ff_hot each 35 ns frame idled for some 10 ns after its last latch settled. The bench now reads its first
-   run at five periods and later runs as soon as the slowest settling seen so far allows with 2.5 ns to spare, at
-   three periods at least, and runs a transient again at five periods when one of its frames settles later than
-   that. At tt and ff_hot most runs then read at three periods and at ss_cold at five. The figures moved within the
-   scatter of the search (span 5.014 ns against 5.004 ns at ss_cold, 5.134 ns against 5.133 ns at ff_hot, least
-   code width 180.5 ps against 181.1 ps and 201.6 ps against 187.9 ps), and a frame at ff_hot took 7.7 s of CPU
-   against 9.4 s (Vernier bench, signoff sim on the schematic, with other runs beside it). KLU, which reads the
-   same frames to 0.1 ps, cut a frame by about a quarter before that.
+   Every frame reads the line five periods after its launching edge, which ss_cold and the slow codes need, so at
+   tt and ff_hot each 35 ns frame idles for some 10 ns after its last latch has settled. A read as soon as the
+   slowest settling seen so far allowed, with 2.5 ns to spare and three periods at least, was tried. On the
+   nominal runs the figures moved only within the scatter of the search (span 5.014 ns against 5.004 ns at
+   ss_cold, least code width 201.6 ps against 187.9 ps at ff_hot), and a frame at ff_hot took 7.7 s of CPU
+   against 9.4 s. In CI's run, ss_cold samples 1 and 2 then stopped on a latch still between the rails at the
+   earlier read (t16 at 0.731 V), because a latch cut close to its decision resolves later than any frame before
+   it showed, and a read earlier than the logic's own can also take a latch that has not yet moved as decided. The
+   bench reads at five periods again. KLU, which reads the same frames to 0.1 ps, cuts a frame by about a quarter
+   (six frames at ss_cold, 49 s against 67 s with other runs beside them).
 
 Mismatch samples from the calibrated prediction
    A mismatch sample was tried on the free-delay predictor, to save frames: the stop code from the free spans,

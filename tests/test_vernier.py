@@ -76,17 +76,15 @@ def test_frame_reading_interval_and_late_launch():
     columns.update({name: np.full_like(time, level) for name, level in levels.items()})
     table = table_of(time * 1e-9, columns)
     table["time"] = time * 1e-9
-    (interval, count, late, read, delay, settled), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    (interval, count, late, read, delay), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
     assert interval == pytest.approx(1.3, abs=0.02)
     assert count == 4 and late == 0
     assert delay == pytest.approx(0.3, abs=0.02)
-    assert settled == pytest.approx(0.3, abs=0.02)
-    assert read == pytest.approx(20.0 + 5 * 5.0 - 0.3, abs=0.02)
     # the same stop one period later is a late launch
     stop = np.where(time > 25.3, VDD, 0.0)
     columns["stop"] = stop
     table = table_of(time * 1e-9, columns)
-    (interval, count, late, read, delay, settled), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
+    (interval, count, late, read, delay), = vernier.frame_readings(table, [start], [(1.3, 8, 0)], VDD)
     assert late == 1
 
 
@@ -513,54 +511,3 @@ def test_least_step_reads_crossed_bounds_at_their_extremes():
     assert vernier.least_step(bounds) == pytest.approx(0.29)
     bounds[5] = (1.81, 1.25)
     assert vernier.least_step(bounds) == pytest.approx(1.25 - 1.31)
-
-
-def test_settling_is_the_last_edge_of_stop_or_t():
-    time = np.arange(0.0, 60.0, 0.01)
-    clock = np.where((time % 5.0) < 2.5, VDD, 0.0)
-    levels = bits_for(6)
-    columns = {"cmp": np.where((time > 18.7) & (time < 27.0), VDD, 0.0), "clk": clock,
-               "stop": np.where(time > 20.3, VDD, 0.0)}
-    columns.update({name: np.full_like(time, level) for name, level in levels.items()})
-    # t3 settles last, 9.1 ns after the launching edge at 20 ns, and t5 falls back before it
-    columns["t3"] = np.where(time > 29.1, VDD - levels["t3"], levels["t3"])
-    columns["t5"] = np.where((time > 22.0) & (time < 24.0), VDD - levels["t5"], levels["t5"])
-    table = table_of(time * 1e-9, columns)
-    table["time"] = time * 1e-9
-    *_, settled = vernier.frame_readings(table, [10.0], [(1.3, 8, 0)], VDD, read_cycles=3, frame_ns=25.0)[0]
-    assert settled == pytest.approx(9.1, abs=0.02)
-
-
-def test_read_cycles_follow_the_settling():
-    assert vernier.read_cycles_for(4.0) == vernier.LEAST_READ_CYCLES
-    assert vernier.read_cycles_for(11.0) == 3
-    assert vernier.read_cycles_for(12.5) == 4
-    assert vernier.read_cycles_for(30.0) == vernier.READ_CYCLES
-
-
-class ShortBench(vernier.Bench):
-    """A bench whose frames settle at the times given, without a simulator."""
-
-    def __init__(self, settling):
-        self.settling = list(settling)
-        self.read_cycles, self.settled, self.asked = vernier.READ_CYCLES, 0.0, []
-
-    def frames_at(self, frames, cycles):
-        self.asked.append(cycles)
-        return [(1.0, 3)] * len(frames), None, None, self.settling.pop(0)
-
-
-def test_reads_early_once_the_line_settles_early():
-    bench = ShortBench([8.0, 8.5])
-    bench.transient([(1.0, 7, 0)])
-    bench.transient([(1.0, 7, 0)])
-    assert bench.asked == [5, 3]
-
-
-def test_late_settling_runs_again_at_the_full_read():
-    for late in (12.5, 16.0):
-        bench = ShortBench([8.0, late, late])
-        bench.transient([(1.0, 7, 0)])
-        bench.transient([(1.0, 7, 0)])
-        assert bench.asked == [5, 3, 5]
-        assert bench.read_cycles == vernier.read_cycles_for(late)
