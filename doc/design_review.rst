@@ -136,6 +136,46 @@ kept below with its failing case, severity, fix and the test or run that covers 
        its trim 3 µs before the first start.
      - ``test_schedule_settles_a_new_code`` in the Vernier tests. The step at one code reached from both neighbours
        is not compared, because no bench changes the code within a transient.
+   * - 22
+     - Each stage's single W=5, L=0.5 starve device runs near weak inversion, where 3 mV to 4 mV of threshold
+       mismatch moves its current by about 10%, so the least code width under mismatch fell to −36 ps at
+       ss_cold. A longer channel brings back the charge sharing at the virtual rail.
+     - serious
+     - Keep the unit and reach gm/ID of at most 10 /V by current density, about 60 µA at tt. Not built yet.
+     - ``make bias-match`` over the stage devices, and rows on a stop stage with doubled branch resistance and on
+       the starving gate nodes' kick in a frame. Not built yet (vernier_step_positive stays pending).
+   * - 23
+     - A code unit of 4% cannot cover the trimmed codes' spread under mismatch, and the change per code grows 1.5
+       to 1.7 times from the low codes to the high ones.
+     - serious
+     - Even the change per code, run the Vernier crossings, then size the unit to fit corners, crossings and
+       samples with a spare code at each end. Not built yet.
+     - The Vernier bench's step at every code at each corner (vernier_code_step, pending) and a crossings target
+       (crossings_vernier_converter, pending).
+   * - 24
+     - No 200 MHz frame shows every stage's free delay, and readings taken only beside predicted edges never fall
+       between two edges that cross.
+     - serious
+     - Free stage delays from a transient with the clock held, probe names from the netlist given; brackets of the
+       predictor's measured error, at least one reading inside every code. The free-delay predictor feeds the
+       model; a mismatch sample built on it was tried and not kept, because the predictor missed inner edges by
+       up to 245 ps under mismatch (design notes).
+     - ``tests/test_vernier_free.py`` for the free delays and the probes resolved from a netlist; the bench's
+       own search keeps every edge bracketed from both sides.
+   * - 25
+     - The CPU split does not fit what the benches must do: 27 Vernier runs and six converter runs on the
+       extraction would take 230 to 260 core-minutes.
+     - serious
+     - KLU in the Vernier bench and no frame above the span in a converter sample. A shorter read and a
+       mismatch sample on the predictor were tried and not kept (design notes). The extraction is not yet in the
+       models configuration, and the whole run stays over 160 core-minutes.
+     - CPU time of every bench at each corner, and CI's CPU time, wall time and ``nproc``, in ``doc/runs.rst``.
+   * - 26
+     - vcm at 0.68·vdd with the ramp starting at vss puts the top plate about 0.1 V below vss for a 1.2 V input at
+       1.62 V.
+     - serious
+     - The ramp resets to a floor of at least 0.16 V and the window shrinks to match. Not built yet.
+     - top_plate_low at every corner (pending at ss_cold).
 
 What the tests show now
 -----------------------
