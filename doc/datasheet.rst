@@ -84,50 +84,47 @@ The production trim runs at each corner, on the same block benches as the sign-o
 Characteristics
 ---------------
 
-Every figure below names its source and its run. ``sim`` is ``signoff sim signoff/alkvern.toml BENCH --corner
-CORNER --samples 0`` on the schematic, and ``CI`` is CI's run of ``signoff run signoff/alkvern.toml`` on a clean
-clone (``doc/runs.rst``). Model figures take their parameters from that corner's block runs on the schematic. The
-corners are tt (1.8 V, 25 C), ss_cold (1.62 V, −40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low
-resistors and capacitors). A figure that misses its limit is marked open and stands in ``signoff/pending``.
+Every figure below names its source and its run. ``CI`` is CI's run of ``signoff run signoff/alkvern.toml`` on a
+clean clone of 5429f83 (``doc/runs.rst``, CI run with the quieter ramp and the converter's defined start), on the
+schematics. Model figures take their parameters from that corner's block runs in the same run. The corners are tt
+(1.8 V, 25 C), ss_cold (1.62 V, −40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and
+capacitors). A figure that misses its limit is marked open and stands in ``signoff/pending``.
 
 =======================  ===============  =============  =============  =============  ==============================
 Row                      Limit            tt             ss_cold        ff_hot         Source and run
 =======================  ===============  =============  =============  =============  ==============================
-vernier_span             4.85 to 5.15 ns  5.045 ns       5.004 ns       5.120 ns       schematic, CI, bench vernier
-vernier_drawn_span       4.85 to 5.15 ns  4.991 ns       4.724 ns       4.994 ns       extraction, CI
+vernier_span             4.85 to 5.15 ns  5.017 ns       5.014 ns       5.134 ns       schematic, CI
+vernier_drawn_span       4.85 to 5.15 ns  4.991 ns       4.724 ns       5.046 ns       extraction, CI
                                                          (open)
-vernier_step_positive    above 0 ps,      47.5 ps least  −35.9 ps       53.9 ps        schematic, CI
-                         8 samples                       (open)
-midscale_typical         2 LSB,           0 LSB in two   \              \              schematic, CI
-                         3 samples        samples, the
-                                          third open
+vernier_step_positive    above 0 ps,      58.6 ps least  0 ps (open)    32.2 ps        schematic, CI; two ss_cold
+                         8 samples                                                     samples stopped (runs)
+midscale_typical         2 LSB,           0 LSB; 0, 1    \              \              schematic, CI
+                         3 samples        and 0 LSB in
+                                          the samples
 midscale                 3 LSB            0 LSB          0 LSB          1 LSB          schematic, CI
-supply_current           0.8 mA           see below      \              \              schematic and OpenSTA
-gain_error               0.3 %FS          0.049 %FS      0.018 %FS      0.006 %FS      model, sim
-dnl                      0.8 LSB          0.500 LSB      0.625 LSB      0.812 LSB      model, sim
-                                                                        (open)
-inl                      1.5 LSB          1.008 LSB      1.128 LSB      1.151 LSB      model, sim
-sndr                     56 dB            56.98 dB       56.84 dB       55.65 dB       model, sim, noise from .noise
-                                                                        (open)
-sndr_stretch             58 dB            56.98 dB       56.84 dB       55.65 dB       stretch, gates nothing
-model_agreement          2 LSB            see below      \              \              model and schematic
-autozero_stability       45 degrees       58.3           50.9           62.5           schematic, sim
-comparator_noise         0.3 mV stretch   0.086 mV       0.073 mV       0.104 mV       schematic, .noise estimate
-bias_settle              2 µs             0.69 µs        0.83 µs        0.56 µs        schematic, sim
-bias_startup             1%               9.2e-5 %       5.3e-5 %       7.3e-5 %       schematic, sim
-logic_bench              0 failures       0              \              \              RTL and netlist, Icarus
-logic_reset              0 unknown        0              \              \              RTL and netlist, Icarus
-flow_setup               0 ns             0.176 ns       \              \              routed, slow corner, sim
-flow_hold                0 ns             0.066 ns       \              \              routed, slow corner, sim
-flow_violations          0                0              \              \              routed, sim
+supply_current           0.8 mA           0.769 mA       \              \              schematic and OpenSTA, CI
+gain_error               0.3 %FS          0.067 %FS      0.024 %FS      0.018 %FS      model, CI
+dnl                      0.8 LSB          0.563 LSB      0.688 LSB      0.750 LSB      model, CI
+inl                      1.5 LSB          0.778 LSB      1.285 LSB      1.390 LSB      model, CI
+sndr                     56 dB            57.43 dB       57.76 dB       56.57 dB       model, CI, noise from .noise
+sndr_stretch             58 dB            57.43 dB       57.76 dB       56.57 dB       stretch, gates nothing
+model_agreement          2 LSB            3 LSB (open)   3 LSB (open)   2 LSB          model and schematic, CI
+autozero_stability       45 degrees       58.3           50.9           62.5           schematic, CI
+comparator_noise         0.3 mV stretch   0.086 mV       0.073 mV       0.104 mV       schematic, .noise estimate, CI
+bias_settle              2 µs             0.69 µs        0.83 µs        0.56 µs        schematic, CI
+bias_startup             1%               9.2e-5 %       7.5e-5 %       0 %            schematic, CI
+logic_bench              0 failures       0              \              \              RTL and netlist, Icarus, CI
+logic_reset              0 unknown        0              \              \              RTL and netlist, Icarus, CI
+flow_setup               0 ns             0.177 ns       \              \              routed, slow corner, CI
+flow_hold                0 ns             0.066 ns       \              \              routed, slow corner, CI
+flow_violations          0                0              \              \              routed, CI
 =======================  ===============  =============  =============  =============  ==============================
 
-The model rows come from ``signoff sim`` at each corner on the commit that gave the model its own noise generator.
 The supply current and the model's agreement with the transistors come from the converter bench, whose figures at
-each corner are in ``doc/runs.rst`` with the run that made them. With the logic current from OpenSTA on the routed
-design, the supply current at tt is 0.752 mA of the 0.8 mA allowed, of which the logic draws 0.594 mA (converter
-bench in CI's run; 0.282 mA on the synthesised netlist for the recorded frame). The flow's slack at the fast corner is 0.738 ns for setup and 0.118 ns
-for hold.
+each corner are in ``doc/runs.rst``. With the logic current from OpenSTA on the routed design, the supply
+current at tt is 0.769 mA of the 0.8 mA allowed, of which the logic draws 0.603 mA. In the three mismatch samples
+at tt the model and the transistors differ by 11, 13 and 24 LSB, because the model takes a sample's inner Vernier
+edges from the free-delay predictor.
 
 Curves
 ------

@@ -189,9 +189,8 @@ No.     Result
 1       Auto-zero residual 0.179 LSB at tt, 0.400 LSB at ss_cold and 0.134 LSB at ff_hot. In the converter the
         10% conversion follows the 95% one and reads its due code within 1 LSB at every corner.
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The model's DNL is
-        0.500 LSB at tt, 0.625 LSB at ss_cold and 0.812 LSB at ff_hot, which stays open there (model bench,
-        ``signoff sim``).
-3       Ramp code 11 at tt, 13 at ss_cold and 9 at ff_hot, each at least 9 codes from an end.
+        0.563 LSB at tt, 0.688 LSB at ss_cold and 0.750 LSB at ff_hot (model bench, CI's run on 5429f83).
+3       Ramp code 12 at tt, 14 at ss_cold and 8 at ff_hot, each at least 8 codes from an end (CI's run on 5429f83).
 4, 18   The stop code moves the step by 14 ps to 27 ps a code and it falls at every code, but by up to 6.2% of
         312.5 ps at tt, 6.8% at ss_cold and 8.8% at ff_hot, which stays open.
 5       The converter's raw codes are not on multiples of 16, and the Vernier bench finds t[17:0] and stop held
@@ -201,17 +200,18 @@ No.     Result
 7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
 8       The logic's current from OpenSTA on the routed design with its SPEF is 0.609 mA on the recorded frame
         at tt, against 0.282 mA on the synthesised netlist, so the supply current at tt is about 0.77 mA.
-9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The ramp noise from .noise is 0.315 mV rms
-        at tt and 0.353 mV at ff_hot, about twice its share, and the model's SNDR is 56.98 dB at tt,
-        56.84 dB at ss_cold and 55.65 dB at ff_hot, which stays open there.
-10      The joint is resolved to 20 ps. Its largest error is 67.1 ps at tt, 234.4 ps at ss_cold and 133.6 ps at
-        ff_hot, which stays open at ss_cold. The model's INL is 1.008 LSB, 1.128 LSB and 1.151 LSB at the three
-        corners.
+9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The ramp noise from .noise is 0.232 mV rms
+        at tt and 0.262 mV at ff_hot, still over its 0.15 mV share, and the model's SNDR is 57.43 dB at tt,
+        57.76 dB at ss_cold and 56.57 dB at ff_hot (CI's run on 5429f83).
+10      The joint is resolved to 20 ps. Its largest error is 80.1 ps at tt, 227.7 ps at ss_cold and 135.7 ps at
+        ff_hot, which stays open at ss_cold. The model's INL is 0.778 LSB, 1.285 LSB and 1.390 LSB at the three
+        corners (CI's run on 5429f83).
 11      The Vernier is drawn, DRC clean and LVS matched, and its configuration of kind analog runs in CI. The models
         configuration still simulates the schematic.
-12, 17  Stop code 6 at tt, 10 at ss_cold and 6 at ff_hot, each at least 5 codes from an end, and every one of CI's
-        24 mismatch samples trims. At ss_cold two samples read a negative least code width, so the branch
-        mismatch stays open.
+12, 17  Stop code 6 at tt, 10 at ss_cold and 6 at ff_hot, each at least 5 codes from an end. In CI's run on
+        5429f83 every mismatch sample that ran trimmed, at codes 4 to 12, and at ss_cold sample 6 read a least code
+        width of 0 ps, so the branch mismatch stays open. Samples 1 and 2 at ss_cold stopped on the shorter read
+        that has since gone; run again by hand they read 0 ps and 31.7 ps.
 13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
         ramp slope, which stays open.
 14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.991 ns) and
@@ -220,7 +220,14 @@ No.     Result
 15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.
-20      A Vernier frame costs 4 s to 5 s of CPU on the schematic, and CI's run took 351 core-minutes, over the
-        160 of a 2-core machine (CPU time in the runs).
+20      A Vernier frame costs 6.5 s to 11 s of CPU on the schematic with eight runs at once, and CI's run on
+        5429f83 took 495 core-minutes, over the 160 of a 2-core machine (CPU time in the runs).
 21      No bench changes the stop code within a transient.
+22, 23  Not built. The least code width under mismatch is still 0 ps in one ss_cold sample, and one code moves
+        the step by 6.2% to 9.1%.
+24      The free-delay predictor feeds the model. Its inner edges lay up to 140 ps from the searched ones at
+        ff_hot and up to 245 ps in ss_cold samples (design notes), so the Vernier bench keeps its full search.
+25      CI's run on 5429f83 took 495 core-minutes on 8 cores, with the Vernier's runs about 295 and the
+        converter's six about 132 (runs).
+26      Not built. top_plate_low stays open at ss_cold.
 ======  =====================================================================================================

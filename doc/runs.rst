@@ -264,7 +264,8 @@ which the routed netlist does not hold (OpenSTA warns of it).
 CPU time
 --------
 
-CPU time of one run, one thread, from CI's run below (8 cores, the machine otherwise idle):
+CPU time of one run, one thread, from CI's run on 7741495 (8 cores, the machine otherwise idle); the latest run's
+figures are under CI run with the quieter ramp and the converter's defined start:
 
 ============================  ===========  ===================================================================
 Bench                         CPU time     What it runs
@@ -322,3 +323,105 @@ operating point.
 Run by hand on the same clone afterwards, ``signoff run signoff/vernier_drawn.toml`` ended SIGNOFF OPEN in 9 min 59 s
 (1,341 s of CPU): DRC, LVS and extraction passed, the span row stays open at ss_cold, and the layout fault was
 caught. pytest gave 289 passed. The whole of ``.ci/run`` has not been run again after the pending change.
+
+CI run with the quieter ramp and the converter's defined start
+--------------------------------------------------------------
+
+``.ci/run`` ran on a clean clone of 5429f83 with an empty HOME, on this machine's 8 cores (``nproc`` 8). From its
+44th minute a check of two Vernier samples ran beside it on up to three cores. It took 85 min 9 s of wall time and
+29,681 s of CPU time (495 core-minutes), again far over the 160 core-minutes that would land on a machine with
+2 cores. It exited 0 with 297 tests passed. ``signoff run
+signoff/alkvern.toml`` ended SIGNOFF OPEN with 35 of 41 spec items passed and every other item in
+``signoff/pending``, and all three planted faults caught. ``signoff run signoff/vernier_drawn.toml`` ended SIGNOFF
+OPEN: DRC, LVS and extraction passed, the layout fault was caught, and the drawn span read 4.991 ns (code 5),
+4.724 ns (code 9, open) and 5.046 ns (code 9) at tt, ss_cold and ff_hot, in 267 s, 566 s and 385 s of CPU.
+
+CPU time of the benches in that run, one thread a run, with eight runs at once:
+
+============================  ===========  ==========================================================
+Bench                         CPU time     Runs
+============================  ===========  ==========================================================
+vernier                       17,713 s     3 nominal (1,011 s to 1,193 s) and 22 samples (452 s to
+                                           986 s); 2 samples stopped, their CPU time not printed
+converter                     7,909 s      3 nominal (1,290 s to 1,612 s, the tt run with the flow)
+                                           and 3 samples (1,193 s to 1,267 s)
+model                         758 s        138 s, 307 s and 313 s
+vernier, drawn span           1,218 s      267 s, 566 s and 385 s on the extraction
+faults                        360 s wall   comparator, logic and model faults
+============================  ===========  ==========================================================
+
+The ramp, ramp_loop, bias, comparator, sampler, logic and flow benches and pytest make up the rest, about
+1,700 s. The Vernier's runs are about 60% of the whole, and the converter's about 27%.
+
+That commit read the Vernier line as early as the settling seen allowed, and ss_cold samples 1 and 2 stopped there
+on a latch still between the rails at the read (design notes, Read time by the settling seen). The bench reads at
+five periods again from bf21e5f. Sample 1 at ss_cold, run again on that commit with ``signoff sim
+signoff/alkvern.toml vernier --corner ss_cold --samples 2``, trimmed at code 11 with a least code width of 0 ps in
+88 frames and 677 s of CPU. The other Vernier figures below come from CI's run, whose nominal runs read at three to
+four periods at tt and ff_hot and at five at ss_cold.
+
+Vernier, schematic:
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+stop code (margin)             6 (6)       10 (5)      6 (6)
+span after trim                5.017 ns    5.014 ns    5.134 ns
+least code width               224.1 ps    180.5 ps    201.6 ps
+edge margin (edges 1 and 16)   72.6 ps     23.3 ps     54.3 ps
+joint error                    80.1 ps     227.7 ps    135.7 ps
+largest change a code          6.2%        6.7%        9.1%
+hold for 30 cycles             1           1           1
+frames                         141         143         160
+CPU time                       1,011 s     1,084 s     1,193 s
+=============================  ==========  ==========  ==========
+
+The least code width under mismatch was 58.6 ps to 154.3 ps in the 8 samples at tt, 0 ps to 155.0 ps in the 6
+samples that ran at ss_cold (sample 6 at 0 ps), and 32.2 ps to 125.3 ps at ff_hot. A sample took 452 s to 708 s of
+CPU at tt, 601 s to 986 s at ss_cold and 462 s to 742 s at ff_hot, 63 to 104 frames, about 6.5 s to 11 s a frame
+with eight runs at once. The Vernier's 25 finished runs took 17,713 s.
+
+Model, parameters from the schematic's block runs:
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+ramp code, stop code           12, 6       14, 10      8, 6
+ramp noise at 600 ns           0.232 mV    0.198 mV    0.262 mV
+sampled noise                  0.155 mV    0.128 mV    0.178 mV
+comparator noise               0.086 mV    0.073 mV    0.104 mV
+gain error                     0.067 %FS   0.024 %FS   0.018 %FS
+DNL                            0.563 LSB   0.688 LSB   0.750 LSB
+INL                            0.778 LSB   1.285 LSB   1.390 LSB
+SNDR                           57.43 dB    57.76 dB    56.57 dB
+CPU time                       138 s       307 s       313 s
+=============================  ==========  ==========  ==========
+
+Each noise figure is an estimate from .noise. With the planted sampling capacitor a decade small, the model's SNDR
+at tt was 55.23 dB (``signoff sim`` on a patched copy before this run).
+
+Converter, schematic:
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+stop code, ramp code            6, 12       10, 14      6, 8
+midscale error                 0 LSB       0 LSB       1 LSB
+error at 10% and 90%           0, 0 LSB    0, 1 LSB    1, 0 LSB
+agreement with the model       3 LSB       3 LSB       2 LSB
+supply current                 0.769 mA    0.405 mA    0.507 mA
+of which the logic             0.603 mA    0.278 mA    0.278 mA
+top plate, least value         0.079 V     −0.049 V    0.200 V
+top plate, below vdd           0.354 V     0.268 V     0.403 V
+comparator to arm              7.56 ns     4.9992 ns   8.93 ns
+vcm at the trip                0.517 mV    0.468 mV    0.556 mV
+input above the span           1023        1023        1023
+CPU time                       1,612 s     1,338 s     1,290 s
+=============================  ==========  ==========  ==========
+
+In the three mismatch samples at tt, which leave out the frame above the span, the midscale error was 0, 1 and
+0 LSB, the model's agreement 11, 13 and 24 LSB, the top plate's least value 0.079 V, 0.077 V and 0.080 V, the arm
+margin 7.91 ns, 7.73 ns and 7.63 ns, and the CPU time 1,193 s, 1,209 s and 1,267 s. Every sample now starts from
+the ramp of its supplies, so none stops on an operating point. The logic current at tt comes from OpenSTA on the
+routed design with its SPEF, and elsewhere from the synthesised netlist, so only the tt figure is the
+supply_current row's. vcm's shift at the trip is 0.468 mV to 0.556 mV, about 0.5 LSB, which is not yet a row.
