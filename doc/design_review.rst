@@ -198,8 +198,8 @@ No.     Result
 6       Largest on-resistance 7.69 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at 0.85 V to 1.0 V is
         not run.
 7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
-8       The logic's current from OpenSTA on the routed design with its SPEF is 0.609 mA on the recorded frame
-        at tt, against 0.282 mA on the synthesised netlist, so the supply current at tt is about 0.77 mA.
+8       The logic's current from OpenSTA on the routed design with its SPEF is 0.603 mA on the recorded frame
+        at tt, and the supply current at tt 0.769 mA (converter bench, CI's run on 5429f83).
 9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The ramp noise from .noise is 0.232 mV rms
         at tt and 0.262 mV at ff_hot, still over its 0.15 mV share, and the model's SNDR is 57.43 dB at tt,
         57.76 dB at ss_cold and 56.57 dB at ff_hot (CI's run on 5429f83).

@@ -350,8 +350,8 @@ vernier, drawn span           1,218 s      267 s, 566 s and 385 s on the extract
 faults                        360 s wall   comparator, logic and model faults
 ============================  ===========  ==========================================================
 
-The ramp, ramp_loop, bias, comparator, sampler, logic and flow benches and pytest make up the rest, about
-1,700 s. The Vernier's runs are about 60% of the whole, and the converter's about 27%.
+The other 2,083 s of the whole went to the two stopped Vernier samples, the faults, the ramp, ramp_loop, bias,
+comparator, sampler, logic and flow benches, the builds and pytest, which this run does not separate. The Vernier's runs are about 60% of the whole, and the converter's about 27%.
 
 That commit read the Vernier line as early as the settling seen allowed, and ss_cold samples 1 and 2 stopped there
 on a latch still between the rails at the read (design notes, Read time by the settling seen). The bench reads at

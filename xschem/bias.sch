@@ -115,7 +115,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=R2 L=41 mult=1 model=re
 C {lab_pin.sym} 2000 570 0 0 {name=p168 lab=na}
 C {lab_pin.sym} 2000 630 0 0 {name=p169 lab=vss}
 C {lab_pin.sym} 1980 600 0 0 {name=p170 lab=vss}
-T {vgs/r, spread follows the mim} 2040 640 0 0 0.2 0.2 {}
+T {vgs/r, spread follows the mim; L=41 for 12.7 uA, three times the first cut for less ramp noise} 2040 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=p171 lab=nb}
 C {lab_pin.sym} 0 930 0 0 {name=p172 lab=vss}

@@ -51,10 +51,10 @@ The project's own rows:
 | vernier_code_step | at most 4% | 6.2% (open) | 6.7% (open) | 9.1% (open) | schematic, bench `vernier`, CI's run |
 | vernier_code_order | 1 | 1 | 1 | 1 | schematic, bench `vernier`, CI's run |
 | vernier_hold | 1 | 1 | 1 | 1 | schematic, bench `vernier`, CI's run |
-| autozero_residual | at most 0.5 LSB | 0.179 | 0.400 | 0.134 | schematic, bench `comparator` |
-| comparator_gain | at least 30 dB | 37.8 | 38.8 | 35.7 (31.8 at 1.62 V, 85 C) | schematic, bench `comparator` |
-| comparator_noise_budget | at most 0.15 mV | 0.086 | 0.073 | 0.104 | schematic, estimate from .noise |
-| sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44, 2.15 | 5.87, 7.69 | 0.97, 1.42 | schematic, bench `sampler` |
+| autozero_residual | at most 0.5 LSB | 0.179 | 0.400 | 0.134 | schematic, bench `comparator`, CI's run |
+| comparator_gain | at least 30 dB | 37.8 | 38.8 | 35.7 (31.8 at 1.62 V, 85 C) | schematic, bench `comparator`, CI's run |
+| comparator_noise_budget | at most 0.15 mV | 0.086 | 0.073 | 0.104 | schematic, estimate from .noise, CI's run |
+| sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44, 2.15 | 5.87, 7.69 | 0.97, 1.42 | schematic, bench `sampler`, CI's run |
 | ramp_code_margin | at least 1 | 12 | 14 | 8 | schematic, bench `ramp`, CI's run |
 | ramp_slope | 1.78 to 1.97 V/µs | 1.887 | 1.866 | 1.857 | schematic, bench `ramp`, CI's run |
 | ramp_rout | at least 50 MΩ | 211.4 | 65.2 | 66.0 | schematic, bench `ramp`, CI's run |
