@@ -381,6 +381,10 @@ samples that ran at ss_cold (sample 6 at 0 ps), and 32.2 ps to 125.3 ps at ff_ho
 CPU at tt, 601 s to 986 s at ss_cold and 462 s to 742 s at ff_hot, 63 to 104 frames, about 6.5 s to 11 s a frame
 with eight runs at once. The Vernier's 25 finished runs took 17,713 s.
 
+CI's run of the project on 4ad0e9b (the read at five periods) found no sample under vernier_step_positive's limit at
+any corner, so the row is met, at its limit: a width of 0 ps means that the code was read at one interval only and
+its width is not resolved above zero. Its per-sample figures were not in the part of that log that was kept.
+
 Model, parameters from the schematic's block runs:
 
 =============================  ==========  ==========  ==========
