@@ -45,6 +45,7 @@ SAMPLE_COARSENESS = 2
 READ_CYCLES = 5
 LOGIC_READ_CYCLES = 4
 READ_AHEAD_NS = 0.3
+CLOCK_MARGIN_NS = 0.5
 KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 DRIVERS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
 LOADS = ("sky130_fd_sc_hd__buf_1",)
@@ -83,8 +84,10 @@ def bench_body():
              "varm_in arm_in 0 pwl(0 0 1 0)", "xarm arm_in vss vss vdd vdd arm sky130_fd_sc_hd__buf_2"]
     for bit in range(4):
         lines += [f"vsc{bit}_in sc{bit}_in 0 pwl(0 0 1 0)", f"xsc{bit} sc{bit}_in vss vss vdd vdd sc{bit} sky130_fd_sc_hd__buf_2"]
-    lines += ["", "* 200 MHz clock through a clock buffer",
-              f"vclk_in clk_in 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+    lines += ["", "* 200 MHz clock through a clock buffer, a pwl that gives each frame the periods that may launch",
+              "* its stop and a hold frame every period; the line sees the clock only through the edge detector,",
+              "* which is idle once the stop has launched, and each clock edge costs some 24 time points",
+              "vclk_in clk_in 0 pwl(0 0 1 0)",
               "xclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4", "",
               "* comparator output stage estimate: an inverter driven by a slow edge",
               "vcmp_in cmp_in 0 pwl(0 {vdd} 1 {vdd})", "xcmp cmp_in vss vss vdd vdd cmp sky130_fd_sc_hd__inv_2", "",
@@ -94,8 +97,9 @@ def bench_body():
         lines.append(f"x{name}_logic {name} vss vss vdd vdd {name}_logic sky130_fd_sc_hd__buf_1")
     # at the default trtol the same frame read up to 25 ps apart from one run to the next,
     # because the step control of the slow starved edges depends on where the breakpoints fall;
-    # KLU reads the same frames to 0.1 ps at about three quarters of the CPU time
-    lines += ["", ".option trtol=1 klu", ".save " + " ".join(f"v({name})" for name in PORTS)]
+    # KLU reads the same frames to 0.1 ps at about three quarters of the CPU time; bypass skips the
+    # devices whose terminals have not moved, a quarter less CPU with the latch outputs within 3 ps
+    lines += ["", ".option trtol=1 klu bypass=1", ".save " + " ".join(f"v({name})" for name in PORTS)]
     return "\n".join(lines)
 
 
@@ -141,7 +145,7 @@ class Schedule:
             step(name, 0.0, level)
         for bit in range(4):
             step(f"sc{bit}", 0.0, (first >> bit) & 1)
-        for start, (lead, code, hold) in zip(starts, self.frames):
+        for index, (start, (lead, code, hold)) in enumerate(zip(starts, self.frames)):
             # the new code is set as the previous frame ends, so it settles before this frame
             for bit in range(4):
                 step(f"sc{bit}", start - CODE_SETTLE_NS + 1.0, (code >> bit) & 1)
@@ -151,14 +155,46 @@ class Schedule:
             step("vrst", start + 2.5, 0)
             step("arm", start + 3.0, 1)
             step("cmp", start + 10.0 - lead, 0)
-            step("cmp", start + FRAME_NS - 3.0 + PERIOD_NS * hold, 1)
+            if index + 1 < len(self.frames):
+                # the start latch is set-only, so cmp falls again only ahead of a further frame
+                step("cmp", start + FRAME_NS - 3.0 + PERIOD_NS * hold, 1)
+        waves["clk"] = clock_wave(starts, self.frames, high)
         for name in waves:
             waves[name] += [(end + 1.0, waves[name][-1][1])]
         return waves, end
 
 
+def clock_wave(starts, frames, vdd):
+    """Pwl of the 200 MHz clock, rising at whole periods, in windows around each frame's launch.
+
+    A frame's clock gives the first rising edge after cmp rises, which launches the stop, the edge before
+    it as well where cmp rises close to it, and the edge after it for a start close to the edge, which
+    may launch a period late; a hold frame keeps it to its
+    end, since its outputs are judged with the clock running. Outside these periods the clock is held
+    low, and the source has no breakpoints there; after the last frame's last rising edge it stays high,
+    since a falling edge there would only cost time points.
+    """
+    wave = [(0.0, 0.0)]
+    for index, (start, (lead, code, extra)) in enumerate(zip(starts, frames)):
+        # the cmp port's edge lies within some 0.1 ns of its source's, so within half a nanosecond of a
+        # period's end both edges around it run
+        rise = start + 10.0 - lead
+        first = math.floor((rise - CLOCK_MARGIN_NS) / PERIOD_NS) + 1
+        late = 1 if lead < LATE_NS else 0
+        if extra > late:
+            last = math.floor((start + FRAME_NS + PERIOD_NS * extra) / PERIOD_NS) - 1
+        else:
+            last = math.floor((rise + CLOCK_MARGIN_NS) / PERIOD_NS) + 1 + late
+        for edge in range(first, last + 1):
+            rise = edge * PERIOD_NS
+            wave += [(rise, 0.0), (rise + EDGE_NS, vdd)]
+            if edge < last or index + 1 < len(frames):
+                wave += [(rise + PERIOD_NS / 2, vdd), (rise + PERIOD_NS / 2 + EDGE_NS, 0.0)]
+    return wave
+
+
 def alter_lines(waves):
-    source = {"vrst": "vvrst_in", "arm": "varm_in", "cmp": "vcmp_in",
+    source = {"vrst": "vvrst_in", "arm": "varm_in", "cmp": "vcmp_in", "clk": "vclk_in",
               "sc0": "vsc0_in", "sc1": "vsc1_in", "sc2": "vsc2_in", "sc3": "vsc3_in"}
     lines = []
     for name, wave in waves.items():
@@ -292,17 +328,15 @@ class Bench:
     def run(self, frames):
         """Readings [(interval ns, G)], the port table and frame starts, for frames [(interval, code, hold cycles)].
 
-        G is F less 16 for each clock period that the stop came late. Each code gets a transient of its
-        own with the code set from the operating point, so no frame sees a settling bias; the table and
-        starts returned are those of the last code.
+        G is F less 16 for each clock period that the stop came late. Each frame gets a transient of its
+        own from the operating point at its code, in reset, so no frame sees a settling bias and none
+        spends time points on resetting the line after the frame before; the table and starts returned
+        are those of the last frame.
         """
-        found = [None] * len(frames)
-        table = starts = None
-        for code in sorted({code for _, code, _ in frames}):
-            indices = [index for index, frame in enumerate(frames) if frame[1] == code]
-            readings, table, starts = self.transient([frames[index] for index in indices])
-            for index, reading in zip(indices, readings):
-                found[index] = reading
+        found, table, starts = [], None, None
+        for frame in frames:
+            readings, table, starts = self.transient([frame])
+            found += readings
         return found, table, starts
 
     def transient(self, frames):

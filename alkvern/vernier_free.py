@@ -435,20 +435,15 @@ class FreeBench(vernier.Bench):
         for name in waves:
             waves[name] += [(end + 1.0, waves[name][-1][1])]
         vdd = self.vdd
-        period = vernier.PERIOD_NS
-        held = f"0 {vdd:g} {edge:g}n {vernier.EDGE_NS:g}n {vernier.EDGE_NS:g}n {2 * end:g}n {4 * end:g}n"
-        running = f"0 {vdd:g} 0 {vernier.EDGE_NS:g}n {vernier.EDGE_NS:g}n {period / 2 - vernier.EDGE_NS:g}n {period:g}n"
+        # the clock held low, then one rising edge at edge, held high to the end
+        waves["clk"] = [(0.0, 0.0), (edge, 0.0), (edge + vernier.EDGE_NS, vdd), (end + 1.0, vdd)]
         names = ["cmp", "clk", "stop", *probe_names(self.probes)]
         path = self.folder / "free.txt"
         if path.exists():
             path.unlink()
         self.free_runs += 1
-        try:
-            self.session.command(*vernier.alter_lines(waves), f"alter @vclk_in[pulse] = [ {held} ]",
-                                 f"tran 100p {end:.4g}n 0 {vernier.TMAX}",
-                                 "wrdata free.txt " + " ".join(f"v({name})" for name in names))
-        finally:
-            self.session.command(f"alter @vclk_in[pulse] = [ {running} ]")
+        self.session.command(*vernier.alter_lines(waves), f"tran 100p {end:.4g}n 0 {vernier.TMAX}",
+                             "wrdata free.txt " + " ".join(f"v({name})" for name in names))
         table = measure.read_table(path, names)
         table["time"] = table["time"] * 1e9
         return stage_delays(table, self.probes, vdd)
@@ -505,7 +500,8 @@ def race_frames(bench, code, delays, history):
     step = free_span(delays) / STEPS
     intervals = [min(guesses[k] + RACE_SHIFT_GUESS_NS - 0.25 * step, vernier.PERIOD_NS - vernier.LATE_NS)
                  for k in RACE_CATCHES]
-    readings, _, starts = bench.run([(interval, code, 0) for interval in intervals])
+    # both frames in one transient, whose table holds the line nodes of both
+    readings, _, starts = bench.transient([(interval, code, 0) for interval in intervals])
     names = ["cmp", "clk", *probe_names(bench.probes)]
     path = bench.folder / "race.txt"
     if path.exists():

@@ -216,6 +216,43 @@ def test_hold_starts_at_the_logic_read():
     assert vernier.hold_check(table_of(time, columns), VDD, 10.0) == 0
 
 
+def rising_edges(wave):
+    return [when for (when, before), (_, level) in zip(wave, wave[1:]) if level > before]
+
+
+def test_clock_runs_only_where_a_stop_may_launch():
+    schedule = vernier.Schedule(VDD)
+    for lead, code in ((2.0, 6), (0.1, 6), (1.0, 6)):
+        schedule.add(lead, code)
+    waves, end = schedule.sources()
+    starts, _ = schedule.starts()
+    rises = rising_edges(waves["clk"])
+    # one launching edge; cmp at 54.9 ns may reach its port after 55 ns, and either launch may come a period late
+    assert starts == [10.0, 45.0, 85.0]
+    assert rises == pytest.approx([20.0, 55.0, 60.0, 65.0, 95.0])
+    # cmp rising close to a period's end gets the edge before as well
+    close = vernier.Schedule(VDD)
+    close.add(0.02, 6)
+    edges = rising_edges(close.sources()[0]["clk"])
+    launch = close.starts()[0][0] + 10.0
+    assert edges[0] == pytest.approx(launch) and len(edges) == 3
+    assert all(rise % vernier.PERIOD_NS == pytest.approx(0.0) for rise in rises)
+    # low before each frame's edges, held high after the last
+    assert waves["clk"][0][1] == 0.0 and waves["clk"][-1][1] == VDD
+    falls = [when for (when, level), (_, before) in zip(waves["clk"][1:], waves["clk"]) if level < before]
+    assert len(falls) == len(rises) - 1
+
+
+def test_hold_frame_keeps_the_clock_running():
+    schedule = vernier.Schedule(VDD)
+    schedule.add(1.0, 6, vernier.HOLD_CYCLES + vernier.LOGIC_READ_CYCLES)
+    waves, end = schedule.sources()
+    rises = rising_edges(waves["clk"])
+    assert len(rises) >= vernier.HOLD_CYCLES + vernier.LOGIC_READ_CYCLES
+    assert all(later - earlier == pytest.approx(vernier.PERIOD_NS) for earlier, later in zip(rises, rises[1:]))
+    assert rises[-1] < end
+
+
 def test_schedule_times_increase():
     schedule = vernier.Schedule(VDD)
     for lead, code in ((0.01, 0), (4.99, 15), (2.5, 7)):
