@@ -34,7 +34,7 @@ LATE_NS = 0.3
 SPAN_TOLERANCE_NS = 0.01
 SEARCH_TOLERANCE_NS = 0.04
 EDGE_TOLERANCE_NS = 0.02
-CODE_STEP_NS = 0.0075
+CODE_STEP_NS = 0.017
 STAGE_EDGES = (2, 4, 7, 10, 13, 15)
 EDGE_BOW_NS = 0.045
 EDGE_ALTERNATION_NS = 0.02
@@ -527,7 +527,7 @@ def span_at(bench, line, code, tolerance=SEARCH_TOLERANCE_NS):
     return span, error * STEPS / (LAST_EDGE - FIRST_EDGE)
 
 
-def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
+def search_stop_code(bench, line=None, target=SPAN_TARGET_NS, first_tolerance=SEARCH_TOLERANCE_NS):
     """Search of sc[3:0] for the span nearest the target; the span falls as the code rises, close to linearly.
 
     The span is measured at the middle code, the code where the line through the spans so far meets
@@ -539,7 +539,7 @@ def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
     line = line if line is not None else Line()
     spans, errors = {}, {}
 
-    def span(code, tolerance=SEARCH_TOLERANCE_NS):
+    def span(code, tolerance=first_tolerance):
         if code not in spans or errors[code] > tolerance * STEPS / (LAST_EDGE - FIRST_EDGE):
             spans[code], errors[code] = span_at(bench, line, code, tolerance)
         return spans[code]
@@ -562,6 +562,9 @@ def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
         if codes:
             nearest = min(codes, key=lambda c: abs(finite[c] - target))
             guess = nearest + (finite[nearest] - target) / -slope
+        elif low >= 0:
+            # edge 15 past one period puts the span some 0.5 ns over the target at least, two codes' worth
+            guess = low + 2
         else:
             guess = (low + high) / 2
         if not low < guess < high:
@@ -580,7 +583,7 @@ def search_stop_code(bench, line=None, target=SPAN_TARGET_NS):
         distances = [abs(spans[code] - target) for code in candidates]
         return abs(distances[0] - distances[1]) > sum(errors[code] for code in candidates)
 
-    tolerance = SEARCH_TOLERANCE_NS
+    tolerance = first_tolerance
     while len(candidates) == 2 and not called() and tolerance > SPAN_TOLERANCE_NS:
         tolerance /= 2
         for code in candidates:
@@ -714,7 +717,7 @@ def edges_at(bench, line, code, steps_ns, coarse=1):
 def measure_trimmed(bench, line, coarse=1):
     """Stop-code search, then every edge at the chosen code: what a mismatch sample is judged on."""
     figures = {}
-    code, _, spans = search_stop_code(bench, line)
+    code, _, spans = search_stop_code(bench, line, first_tolerance=coarse * SEARCH_TOLERANCE_NS)
     figures["stop_code"] = code
     figures["code_margin"] = min(code, CODES - 1 - code)
     middle = (CODES - 1) // 2

@@ -326,6 +326,24 @@ Mismatch samples from the calibrated prediction
    run by hand on the signoff headers of those samples). The bench keeps its search. The fully searched edges at
    ff_hot code 6 give code widths that truly alternate, between about 0.21 ns and 0.45 ns.
 
+Time points of a Vernier frame
+   A frame cost some 6.6 s of CPU on the schematic at tt with the machine otherwise idle, and 635 time points, of
+   which the line's own edges took fewer than a third. Each clock edge cost some 24 points of the whole deck, 14
+   of them a 35 ns frame, and each frame after the first of a transient spent some 150 points resetting the line
+   that the frame before had left. Every frame now gets a transient of its own from the operating point at its
+   code, in reset. The clock is a pwl that gives only the periods that may launch the stop, low before them and
+   high after the last, and a hold frame keeps it running. Device bypass cuts a further quarter, with the latch
+   outputs within 3 ps. A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
+   moved within the scatter of the search (span 5.001 ns against 5.017 ns at tt, least code width 232.7 ps against
+   224.1 ps), and frames 1 µs apart in the converter, not 35 ns, are what a fresh operating point stands for.
+
+Stop-code search past the period
+   At ss_cold the middle code's edge 15 lies past one period, so its span is unknown, and the search halved the
+   codes left to code 12 before it came back to 10 and 11, 34 frames in all. It now steps two codes on from a span
+   past the period, and the step change a code it assumes is the 17 ps the nominal runs show rather than 7.5 ps.
+   A mismatch sample begins its search at twice the span tolerance, and narrows it only where two codes are too
+   close to call.
+
 Logic flow
 ----------
 

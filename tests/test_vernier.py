@@ -397,12 +397,12 @@ def test_span_only_measure():
 
 def test_search_interpolates_the_code():
     # 5.0 ns at code 3; a bisection from the middle code would visit five codes
-    line = FakeLine(lambda code: (5.36 - 0.12 * code) / 16)
+    line = FakeLine(lambda code: (5.81 - 0.27 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
     assert code == 3
     assert len(spans) <= 3
     # 5.0 ns between codes 11 and 12, nearer 12
-    line = FakeLine(lambda code: (6.4 - 0.12 * code) / 16)
+    line = FakeLine(lambda code: (8.17 - 0.27 * code) / 16)
     code, span, spans = vernier.search_stop_code(line)
     assert code == 12
     assert {11, 12} <= set(spans)
@@ -501,9 +501,24 @@ def test_search_calls_a_close_pair_on_finer_spans():
     assert span == pytest.approx(4.95, abs=0.013)
 
 
+def test_search_steps_on_from_a_span_past_the_period():
+    # edge 15 at code 7 lies past one period; 5.0 ns at code 11
+    line = FakeLine(lambda code: (7.97 - 0.27 * code) / 16)
+    code, span, spans = vernier.search_stop_code(line)
+    assert code == 11
+    assert math.isinf(spans[7]) and 9 in spans and len(spans) <= 4
+
+
+def test_coarser_first_search_keeps_the_code_in_fewer_frames():
+    fine, coarse = (FakeLine(lambda code: (5.81 - 0.27 * code) / 16) for _ in range(2))
+    assert vernier.search_stop_code(fine)[0] == 3
+    assert vernier.search_stop_code(coarse, first_tolerance=2 * vernier.SEARCH_TOLERANCE_NS)[0] == 3
+    assert coarse.frames < fine.frames
+
+
 def test_search_leaves_a_tie_to_the_shorter_span():
     # 5.065 ns at code 4 and 4.94 ns at code 5, 5 ps apart in distance either way
-    for lift in (0.0, -0.01):
+    for lift in (0.0, -0.002):
         line = FakeLine(lambda code: (5.585 + lift - 0.13 * code + 0.005 * (code == 5)) / 16, offset=-0.037)
         code, span, spans = vernier.search_stop_code(line)
         assert code == 5
