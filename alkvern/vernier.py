@@ -46,6 +46,7 @@ READ_CYCLES = 5
 LOGIC_READ_CYCLES = 4
 READ_AHEAD_NS = 0.3
 CLOCK_MARGIN_NS = 0.5
+REFINE_BELOW_NS = 0.15
 KIT_CELLS = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 DRIVERS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
 LOADS = ("sky130_fd_sc_hd__buf_1",)
@@ -714,8 +715,33 @@ def edges_at(bench, line, code, steps_ns, coarse=1):
     return bounds
 
 
+def refine_least(bench, line, code, bounds, tolerance, below=REFINE_BELOW_NS, rounds=STEPS):
+    """Bounds with the edges of the narrowest code narrowed to the tolerance, over and over until the code
+    whose width has the least lower bound has both its edges within it, or that bound is below no longer.
+
+    least_step of the result is then the least code width to the tolerance where it lies under below,
+    and otherwise a lower bound on it from the coarser brackets."""
+    for _ in range(rounds):
+        widths = {k: min(bounds[k + 1]) - max(bounds[k]) for k in range(1, STEPS)
+                  if all(math.isfinite(value) for value in bounds[k] + bounds[k + 1])}
+        if not widths:
+            raise MeasureError("no code has both its edges inside the clock period")
+        narrowest = min(widths, key=widths.get)
+        wide = [k for k in (narrowest, narrowest + 1) if bounds[k][1] - bounds[k][0] > tolerance]
+        if not wide or widths[narrowest] >= below:
+            return bounds
+        wanted = [(code, k, sum(bounds[k]) / 2, EDGE_WIDTH_NS, tolerance) for k in wide]
+        located = locate(bench, wanted, tolerance, beyond=True, bounds=True, history=line.readings, fan=1)
+        bounds.update({k: located[(code, k)] for k in wide})
+    raise MeasureError(f"the narrowest code at code {code} was not resolved within {rounds} rounds")
+
+
 def measure_trimmed(bench, line, coarse=1):
-    """Stop-code search, then every edge at the chosen code: what a mismatch sample is judged on."""
+    """Stop-code search, then every edge at the chosen code: what a mismatch sample is judged on.
+
+    A sample (coarse over 1) brackets every edge to twice its tolerance first, and then only the edges
+    of the narrowest code to it, while that code's width may lie under REFINE_BELOW_NS.
+    """
     figures = {}
     code, _, spans = search_stop_code(bench, line, first_tolerance=coarse * SEARCH_TOLERANCE_NS)
     figures["stop_code"] = code
@@ -723,7 +749,11 @@ def measure_trimmed(bench, line, coarse=1):
     middle = (CODES - 1) // 2
     if middle in spans and math.isfinite(spans[middle]):
         figures["mid_step_ps"] = 1e3 * spans[middle] / STEPS
-    bounds = edges_at(bench, line, code, spans[code] / STEPS, coarse)
+    if coarse > 1:
+        bounds = edges_at(bench, line, code, spans[code] / STEPS, 2 * coarse)
+        bounds = refine_least(bench, line, code, bounds, coarse * EDGE_TOLERANCE_NS)
+    else:
+        bounds = edges_at(bench, line, code, spans[code] / STEPS, coarse)
     edges = {k: sum(value) / 2 for k, value in bounds.items()}
     figures["span_ns"] = span_from_edges(edges)
     figures["min_step_ps"] = 1e3 * least_step(bounds)

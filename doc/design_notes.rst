@@ -342,7 +342,10 @@ Stop-code search past the period
    codes left to code 12 before it came back to 10 and 11, 34 frames in all. It now steps two codes on from a span
    past the period, and the step change a code it assumes is the 17 ps the nominal runs show rather than 7.5 ps.
    A mismatch sample begins its search at twice the span tolerance, and narrows it only where two codes are too
-   close to call.
+   close to call. Its edges are then bracketed to 80 ps, and only the narrowest code's two edges are narrowed to
+   40 ps, again while the narrowest may lie under 150 ps. Sample 10001 at ss_cold took 75 frames against 92
+   (Vernier bench by hand on signoff's header of that sample), with the same stop code and a code read at one
+   interval only, so a least width of 0 ps either way.
 
 Logic flow
 ----------

@@ -516,6 +516,41 @@ def test_coarser_first_search_keeps_the_code_in_fewer_frames():
     assert coarse.frames < fine.frames
 
 
+class NarrowLine(FakeLine):
+    """Edge 9 late by 250 ps, so code 9 is some 60 ps wide and code 8 some 560 ps."""
+
+    def edge(self, code, k):
+        return super().edge(code, k) + (0.25 if k == 9 else 0.0)
+
+
+def test_sample_resolves_the_narrowest_code_alone():
+    step = lambda code: (5.81 - 0.27 * code) / 16
+    true_width = step(3) - 0.25
+    full = NarrowLine(step)
+    figures, *_ = vernier.measure_trimmed(full, vernier.Line(), coarse=1)
+    sample = NarrowLine(step)
+    sampled, *_ = vernier.measure_trimmed(sample, vernier.Line(), coarse=vernier.SAMPLE_COARSENESS)
+    tolerance = vernier.SAMPLE_COARSENESS * vernier.EDGE_TOLERANCE_NS
+    assert sampled["stop_code"] == figures["stop_code"] == 3
+    assert true_width - 2 * tolerance <= sampled["min_step_ps"] / 1e3 <= true_width
+    assert sample.frames < full.frames
+
+
+def test_sample_leaves_wide_codes_on_their_coarse_brackets():
+    step = lambda code: (5.81 - 0.27 * code) / 16
+    line = FakeLine(step)
+    sampled, *_ = vernier.measure_trimmed(line, vernier.Line(), coarse=vernier.SAMPLE_COARSENESS)
+    coarse = 2 * vernier.SAMPLE_COARSENESS * vernier.EDGE_TOLERANCE_NS
+    assert step(3) - 2 * coarse <= sampled["min_step_ps"] / 1e3 <= step(3)
+    assert sampled["min_step_ps"] / 1e3 >= vernier.REFINE_BELOW_NS
+
+
+def test_refinement_needs_a_code_inside_the_period():
+    bounds = {k: (math.inf, math.inf) for k in range(1, vernier.STEPS + 1)}
+    with pytest.raises(MeasureError):
+        vernier.refine_least(FakeLine(lambda code: 0.3), vernier.Line(), 3, bounds, 0.04)
+
+
 def test_search_leaves_a_tie_to_the_shorter_span():
     # 5.065 ns at code 4 and 4.94 ns at code 5, 5 ps apart in distance either way
     for lift in (0.0, -0.002):
