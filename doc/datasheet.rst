@@ -54,7 +54,7 @@ Cycle                     Event
 30                        az falls, the top plate holds the comparator offset
 32                        trk falls, the input is held on the bottom plate
 34                        conv rises, the bottom plate follows the ramp
-37                        vrst falls and arm rises
+36                        vrst falls and arm rises
 38                        ramp_rst falls, the ramp starts and the counter counts
 stop + 4                  t[17:0] is read
 stop + 5                  az rises and arm falls (cycle 180 without a stop)

@@ -27,7 +27,7 @@ module alkvern_ctrl (
     localparam logic [7:0] AZ_END        = 8'd30;
     localparam logic [7:0] TRACK_END     = 8'd32;
     localparam logic [7:0] CONV_START    = 8'd34;
-    localparam logic [7:0] ARM_START     = 8'd37;
+    localparam logic [7:0] ARM_START     = 8'd36;
     localparam logic [7:0] RAMP_START    = 8'd38;
     localparam logic [7:0] RETURN_START  = 8'd145;
     localparam logic [7:0] WINDOW_END    = 8'd178;
@@ -123,7 +123,7 @@ module alkvern_ctrl (
                 settle <= settle + 2'd1;
         end
 
-    // stop window, cycles 37 to 178
+    // stop window, cycles 36 to 178
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             watching <= 1'b0;

@@ -41,8 +41,8 @@ module tb_convert;
             if (az_q && !az) expect_at("az fall", 30);
             if (trk_q && !trk) expect_at("trk fall", 32);
             if (conv && !conv_q) expect_at("conv rise", 34);
-            if (arm && !arm_q) expect_at("arm rise", 37);
-            if (vrst_q && !vrst) expect_at("vrst fall", 37);
+            if (arm && !arm_q) expect_at("arm rise", 36);
+            if (vrst_q && !vrst) expect_at("vrst fall", 36);
             if (ramp_rst_q && !ramp_rst) expect_at("ramp_rst fall", 38);
             // a stop after cycle 178 is ignored
             if (stop && !stop_q && frame_cycle <= 178) stop_cycle = frame_cycle;
