@@ -33,6 +33,8 @@ SAVED = ["i(vdd)", "v(xcore.top)", "v(xcore.vcm)", "v(xcore.cmp)", "v(arm)", "v(
 SOLVER = "klu xtrtol=7 method=gear"
 STEP_NS = 0.5
 REPORT = re.compile(r"^conversion raw=(\d+) data=(\d+) at=([0-9.]+)\s*$")
+USAGE = {"Accepted timepoints": "points", "Rejected timepoints": "rejected", "Transient iterations": "iterations",
+         "Transient analysis time": "transient_s", "Transient load time": "load_s"}
 ADDRESS = {"ramp": 0, "stop": 1, "offset": 2, "gain": 3}
 
 
@@ -191,6 +193,7 @@ def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, op
         # uic skips the operating point, which can fail on the latches and would leave them metastable.
         # The bias then starts up during the logic's bias wait, and vrst holds the latches reset through it.
         session.command(f"tran {step_ns}n {stop_ns:.1f}n 0 {step_ns}n uic")
+        effort = usage(session.command("rusage all"))
         session.command("wrdata waves.txt " + " ".join(SAVED))
         try:
             conversions = reports((folder / "conversions.txt").read_text())
@@ -204,11 +207,47 @@ def run(volts, stop_code, ramp_code, folder, extra_ns=150.0, step_ns=STEP_NS, op
         found = session.measure(f"meas tran supply avg i(vdd) from={start:.3f}n to={stop:.3f}n")
     if "supply" not in found:
         raise ConverterError("the supply current was not measured")
-    logic = logic_power.logic_current_ma(folder / "logic_inputs.txt", folder / "logic_power", start, stop,
-                                         routed_logic(folder))
+    before = cpu_seconds()
+    netlist = routed_logic(folder)
+    effort["logic_flow_s"] = cpu_seconds() - before
+    logic = logic_power.logic_current_ma(folder / "logic_inputs.txt", folder / "logic_power", start, stop, netlist)
     table = measure.read_table(folder / "waves.txt", SAVED)
     vdd = float(ngspice.corner()["vdd"])
-    return conversions, -found["supply"] * 1e3, logic, wave_figures(table, conversions, vdd, outside)
+    effort.update(point_rates(table["time"], conversions))
+    return conversions, -found["supply"] * 1e3, logic, wave_figures(table, conversions, vdd, outside), effort
+
+
+def cpu_seconds():
+    """CPU time of this process and of its waited-for children."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def usage(text):
+    """Time points, iterations and CPU seconds of the last transient, from ngspice's rusage all."""
+    found = {}
+    for line in text.split("\n"):
+        name, _, value = line.partition("=")
+        if name.strip() in USAGE:
+            try:
+                found[USAGE[name.strip()]] = float(value)
+            except ValueError:
+                raise ConverterError(f"unreadable rusage line: {line!r}") from None
+    missing = [key for key in USAGE.values() if key not in found]
+    if missing:
+        raise ConverterError(f"rusage gave no {', '.join(missing)}")
+    return found
+
+
+def point_rates(time, conversions):
+    """Accepted time points per us in the bias wait and over the converted frames."""
+    time = np.asarray(time, float) * 1e9
+    start, stop = frame_start_ns(), conversions[-1][2] if conversions else 0.0
+    if len(time) < 2 or not stop > start or time[-1] < stop:
+        raise ConverterError("the waves do not cover the bias wait and the frames")
+    wait = np.count_nonzero(time < start)
+    frames = np.count_nonzero((time >= start) & (time < stop))
+    return {"wait_points_per_us": wait / start * 1e3, "frame_points_per_us": frames / (stop - start) * 1e3}
 
 
 def routed_logic(folder):
@@ -372,11 +411,13 @@ def convert(volts, folder, codes=None, agreement=(), **settings):
 
     for name in ("model", "transient"):
         (folder / name).mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
     found = trims(folder, codes)
+    trims_s = cpu_seconds() - before
     stop_code, ramp_code = found["stop_code"], found["ramp_code"]
     (code_low, volts_low), (code_high, volts_high) = trim.trim_points()
-    conversions, analog_ma, logic_ma, waves = run([volts_low, volts_high, *volts], stop_code, ramp_code,
-                                                  folder / "transient", **settings)
+    conversions, analog_ma, logic_ma, waves, effort = run([volts_low, volts_high, *volts], stop_code, ramp_code,
+                                                          folder / "transient", **settings)
     raws = [raw for raw, _, _ in conversions]
     offset, gain = trim.words_from(raws[0], raws[1])
     data = trim.corrected(raws, offset, gain, folder / "transient")
@@ -385,6 +426,7 @@ def convert(volts, folder, codes=None, agreement=(), **settings):
         "stop_code": stop_code, "span_ns": found["span_ns"], "ramp_code": ramp_code,
         "slope_v_per_us": found["slope_v_per_us"], "offset": offset, "gain": gain, "raws": raws, "data": data,
         "analog_ma": analog_ma, "logic_ma": logic_ma, "waves": waves, "model_data": modelled,
+        "effort": dict(effort, trims_s=trims_s),
     }
 
 
@@ -454,6 +496,8 @@ def bench(trim_codes=None, **settings):
     waves = result["waves"]
     for name in ("top_min_v", "top_max_v", "top_headroom_v", "arm_margin_ns", "vcm_shift_mv"):
         figures[name] = waves[name]
+    for name, value in result["effort"].items():
+        figures[f"cpu_{name}" if name.endswith("_s") else name] = value
     for name, raw, data in zip(frames.names, result["raws"], result["data"], strict=True):
         figures[f"raw_{name}"] = raw
         figures[f"data_{name}"] = data
@@ -487,7 +531,7 @@ def drift(folder, trim_codes=None, **settings):
         try:
             part = folder / name.replace(" ", "").replace("-", "m")
             part.mkdir(parents=True, exist_ok=True)
-            conversions, _, _, _ = run(volts, base["stop_code"], base["ramp_code"], part, **settings)
+            conversions, _, _, _, _ = run(volts, base["stop_code"], base["ramp_code"], part, **settings)
             raws = [raw for raw, _, _ in conversions]
             rows.append((name, trim.corrected(raws, base["offset"], base["gain"], part)))
         except (SpiceError, ConverterError, trim.TrimError, measure.MeasureError) as error:
@@ -538,8 +582,7 @@ def main(argv=None):
         if value != value:
             continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
     return 0
 
 

@@ -165,7 +165,7 @@ def test_drift_keeps_the_tt_words_and_restores_the_corner(tmp_path, monkeypatch)
         seen.append((os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_TEMP"), stop_code, ramp_code))
         if os.environ.get("SIGNOFF_TEMP") == "85":
             raise ConverterError("no conversions")
-        return [(100, 0, 0.0), (500, 0, 0.0), (900, 0, 0.0)], 0.1, 0.3, {}
+        return [(100, 0, 0.0), (500, 0, 0.0), (900, 0, 0.0)], 0.1, 0.3, {}, {}
 
     monkeypatch.setattr(converter, "convert", fake_convert)
     monkeypatch.setattr(converter, "run", fake_run)
@@ -234,3 +234,42 @@ def test_supplies_start_from_zero(tmp_path):
         line = next(line for line in text.split("\n") if line.startswith(f"{name} "))
         assert line == f"{name} {name} 0 pwl(0 0 {converter.SUPPLY_RAMP_NS}n {{vdd}})"
     assert converter.SUPPLY_RAMP_NS < 10.0
+
+
+RUSAGE = """Total iterations = 912345
+Transient iterations = 812345
+Accepted timepoints = 301234
+Rejected timepoints = 1201
+Total analysis time (seconds) = 905.5
+Transient analysis time = 880.25
+Transient load time = 610.5
+Transient iterations for the last time point = 3"""
+
+
+def test_usage_reads_the_transient_lines_only():
+    found = converter.usage(RUSAGE)
+    assert found == {"points": 301234, "rejected": 1201, "iterations": 812345, "transient_s": 880.25, "load_s": 610.5}
+
+
+def test_usage_refuses_missing_and_garbled_lines():
+    with pytest.raises(ConverterError):
+        converter.usage(RUSAGE.replace("Accepted timepoints = 301234", ""))
+    with pytest.raises(ConverterError):
+        converter.usage(RUSAGE.replace("610.5", "n/a"))
+    with pytest.raises(ConverterError):
+        converter.usage("")
+
+
+def test_point_rates_split_the_wait_from_the_frames():
+    start = converter.frame_start_ns()
+    wait = np.linspace(0, start, 3000, endpoint=False)
+    frames = np.linspace(start, start + 2000, 8000, endpoint=False)
+    time = np.concatenate([wait, frames, [start + 2000, start + 2100]]) * NS
+    conversions = [(0, 0, start + 1000), (0, 0, start + 2000)]
+    rates = converter.point_rates(time, conversions)
+    assert rates["wait_points_per_us"] == pytest.approx(3000 / start * 1e3)
+    assert rates["frame_points_per_us"] == pytest.approx(4000)
+    with pytest.raises(ConverterError):
+        converter.point_rates(time[:3000], conversions)
+    with pytest.raises(ConverterError):
+        converter.point_rates(time, [])
