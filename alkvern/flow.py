@@ -1,6 +1,9 @@
 """Flow bench of alkvern_ctrl: the stock OpenROAD flow on sky130_fd_sc_hd, then
 OpenSTA on the routed design at the slow and fast corners, one a session."""
 
+import fcntl
+import hashlib
+import os
 import re
 import resource
 import subprocess
@@ -127,15 +130,44 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_flow(folder):
-    work = folder / "orfs"
-    try:
-        done = subprocess.run(["bash", str(SCRIPT), str(work)], capture_output=True, text=True,
-                              timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"the flow ran past {TIME_LIMIT} s") from None
-    if done.returncode != 0:
-        raise FlowError(f"the flow script exited with {done.returncode}:\n{(done.stdout + done.stderr)[-3000:]}")
+def flow_key(root=ROOT):
+    """Hash of what the flow reads from the project, the RTL and the flow's own files, and of the kit and
+    flow it runs on."""
+    digest = hashlib.sha256()
+    sources = sorted((root / "rtl").glob("*.sv")) + sorted(path for path in (root / "flow").iterdir() if path.is_file())
+    if not sources:
+        raise FlowError(f"no RTL or flow files under {root}")
+    for path in sources:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        digest.update(f"{name}={os.environ.get(name, '')}".encode() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def run_flow(folder, cache=ROOT / "build" / "flow"):
+    """ORFS work folder of the routed design.
+
+    The flow bench and the converter's tt run both need the routed design, and signoff may start them
+    together, so the flow runs once for each set of sources, in a folder named by their hash, and a caller
+    that finds another running waits on its lock. folder is kept for a run log of the caller's own.
+    """
+    key = flow_key()
+    cache.mkdir(parents=True, exist_ok=True)
+    work = cache / key
+    done_mark = cache / f"{key}.done"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done_mark.exists():
+            (Path(folder) / "flow_reused.txt").write_text(f"{work}\n")
+            return work
+        try:
+            done = subprocess.run(["bash", str(SCRIPT), str(work)], capture_output=True, text=True,
+                                  timeout=TIME_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"the flow ran past {TIME_LIMIT} s") from None
+        if done.returncode != 0:
+            raise FlowError(f"the flow script exited with {done.returncode}:\n{(done.stdout + done.stderr)[-3000:]}")
+        done_mark.write_text(f"{work}\n")
     return work
 
 

@@ -151,3 +151,51 @@ def test_script_failure_is_reported(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert flow.main([]) == 1
     assert "exited with 3" in capsys.readouterr().err
+
+
+def flow_sources(root, rtl="module alkvern_ctrl; endmodule\n"):
+    (root / "rtl").mkdir(parents=True, exist_ok=True)
+    (root / "flow").mkdir(parents=True, exist_ok=True)
+    (root / "rtl" / "alkvern_ctrl.sv").write_text(rtl)
+    (root / "flow" / "config.mk").write_text("export NUM_CORES = 1\n")
+
+
+def test_flow_key_follows_the_sources(tmp_path):
+    flow_sources(tmp_path)
+    first = flow.flow_key(tmp_path)
+    assert flow.flow_key(tmp_path) == first
+    flow_sources(tmp_path, rtl="module alkvern_ctrl; wire a; endmodule\n")
+    assert flow.flow_key(tmp_path) != first
+
+
+def test_flow_key_needs_sources(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "flow").mkdir()
+    with pytest.raises(FlowError):
+        flow.flow_key(tmp_path)
+
+
+class Result:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "", "flow failed"
+
+
+def test_flow_runs_once_for_two_callers(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(flow, "flow_key", lambda: "abc")
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: calls.append(args) or Result(0))
+    first = flow.run_flow(tmp_path, cache=tmp_path / "cache")
+    second = flow.run_flow(tmp_path, cache=tmp_path / "cache")
+    assert first == second == tmp_path / "cache" / "abc"
+    assert len(calls) == 1
+    assert (tmp_path / "flow_reused.txt").read_text().strip() == str(first)
+
+
+def test_failed_flow_is_not_reused(tmp_path, monkeypatch):
+    results = [Result(1), Result(0)]
+    monkeypatch.setattr(flow, "flow_key", lambda: "abc")
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: results.pop(0))
+    with pytest.raises(FlowError):
+        flow.run_flow(tmp_path, cache=tmp_path / "cache")
+    assert flow.run_flow(tmp_path, cache=tmp_path / "cache") == tmp_path / "cache" / "abc"
+    assert not results
