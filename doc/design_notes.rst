@@ -347,6 +347,13 @@ Stop-code search past the period
    (Vernier bench by hand on signoff's header of that sample), with the same stop code and a code read at one
    interval only, so a least width of 0 ps either way.
 
+Arm a period later
+   CI's run on 5429f83 left 4.9992 ns at ss_cold from the comparator's last pulse, after the bottom plate's switch
+   in the frame that follows an input above the span, to arm at cycle 36, against the row's 5 ns. Arm and the
+   Vernier's reset were moved to cycle 37, which the logic bench and the reset test passed, but the flow then
+   missed setup by 0.256 ns at the slow corner on the correction's carry path (partial_carry to partial_sum),
+   whose slack had been 0.176 ns with the same constraints. Arm is back at cycle 36 until that path has room.
+
 Logic flow
 ----------
 
