@@ -443,10 +443,10 @@ class Plan(NamedTuple):
     outside: tuple
 
     def coded(self, data):
-        """Output codes of the 10%, 50% and 90% frames."""
+        """Output codes of the bench frames (10%, 50% and 90%, or 50% alone in a sample), in that order."""
         if len(data) != len(self.names):
             raise ConverterError(f"{len(data)} codes for the {len(self.names)} frames {', '.join(self.names)}")
-        return [data[self.names.index(name)] for name in ("10", "50", "90")]
+        return [data[self.names.index(name)] for name in ("10", "50", "90") if name in self.names]
 
 
 def mismatch_sample():
@@ -455,11 +455,15 @@ def mismatch_sample():
 
 
 def plan(vdd, sample):
-    """Frames of the bench, named from the trim points on, with the indices that each figure reads."""
+    """Frames of the bench, named from the trim points on, with the indices that each figure reads.
+
+    A mismatch sample is judged on midscale_typical alone, so it converts the midscale input after the trim
+    points and nothing else; its supply current is read over the 95% frame and judged nowhere.
+    """
     codes = [measure.code_centre(fraction) for fraction in BENCH_FRACTIONS]
     volts = [value for _, value in codes]
     if sample:
-        return Plan(("5", "95", "10", "50", "90"), volts, codes, (0, 1, 2), 3, ())
+        return Plan(("5", "95", "50"), [volts[1]], [codes[1]], (), 1, ())
     volts.insert(2, vdd - OVERRANGE_BELOW_VDD)
     return Plan(("5", "95", "10", "50", "above", "90"), volts, codes, (0, 1, 3), 3, (4,))
 
@@ -469,20 +473,22 @@ def bench(trim_codes=None, **settings):
 
     An input 0.1 V below vdd is converted between the 50% and 90% points, so the
     90% frame also shows the recovery from an input above the span. A mismatch
-    sample is judged on midscale_typical alone and leaves that frame out, with
-    raw_above and data_above. The supply current is taken over the 50% frame.
+    sample is judged on midscale_typical alone and converts the 50% input alone after
+    the trim points, so it prints no agreement and no error at 10% and 90%. The
+    supply current is taken over the 50% frame.
     """
     folder = ngspice.run_folder("converter")
     frames = plan(float(ngspice.corner()["vdd"]), mismatch_sample())
     result = convert(frames.volts, folder, trim_codes, agreement=frames.agreement, power_frame=frames.power_frame,
                      outside=frames.outside, **settings)
     coded = frames.coded(result["data"])
-    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, frames.codes)]
-    figures = {
-        "midscale_error_lsb": errors[1],
-        "agreement_lsb": agreement_lsb(result["model_data"], coded),
-        "error_10_lsb": errors[0],
-        "error_90_lsb": errors[2],
+    errors = [measure.code_error(data, code) for data, (code, _) in zip(coded, frames.codes, strict=True)]
+    figures = {"midscale_error_lsb": errors[len(errors) // 2]}
+    if frames.agreement:
+        figures["agreement_lsb"] = agreement_lsb(result["model_data"], coded)
+    if len(errors) == 3:
+        figures["error_10_lsb"], figures["error_90_lsb"] = errors[0], errors[2]
+    figures.update({
         "supply_current_ma": result["analog_ma"] + result["logic_ma"],
         "analog_current_ma": result["analog_ma"],
         "logic_current_ma": result["logic_ma"],
@@ -492,7 +498,7 @@ def bench(trim_codes=None, **settings):
         "slope_v_per_us": result["slope_v_per_us"],
         "offset_word": result["offset"],
         "gain_word": result["gain"],
-    }
+    })
     waves = result["waves"]
     for name in ("top_min_v", "top_max_v", "top_headroom_v", "arm_margin_ns", "vcm_shift_mv"):
         figures[name] = waves[name]

@@ -168,6 +168,22 @@ Converter transient cost
    as they were, and a 1 ns step was slower and moved the midscale raw code by 3, so the options stay as they
    were.
 
+Device bypass in the converter
+   Bypass, which cuts a quarter of a Vernier frame's CPU time with the latch outputs within 3 ps, cut the converter's
+   transient by 39% but grew its raw span by 1.5%: the midscale error went from 0 to 1 LSB and the model agreement
+   from 3 to 20 LSB at tt. A device whose terminals move less than the tolerance a step is not evaluated again,
+   and the ramp moves by about 1 mV a 0.5 ns step. The converter keeps every device evaluated.
+
+Converter clock without breakpoints
+   A sine clock squared by a kit buffer sets no breakpoints, so ngspice stepped over its edges, and the bridge into
+   the logic saw periods from 4.74 ns to 5.28 ns. A pulse source of zero pulse width, meant to mark the edges, set
+   no breakpoints either. A triangle marker with a corner 25 ps ahead of each edge held the period to 3.8 ps rms,
+   but took 8% more iterations. The clock stays a pulse source.
+
+Upper-case run folders
+   ngspice lowers the case of a d_cosim model's sim_args, so a converter run in a folder named with capitals could
+   not open its compiled logic. Run folders are named in lower case.
+
 Trapezoidal ringing
    Trapezoidal integration rang at alternate time steps after every clock edge. Gear removes the ringing at the same
    CPU time and keeps the trip within 45 ps when the step is halved, so the converter runs gear at 0.5 ns.
@@ -333,7 +349,10 @@ Time points of a Vernier frame
    that the frame before had left. Every frame now gets a transient of its own from the operating point at its
    code, in reset. The clock is a pwl that gives only the periods that may launch the stop, low before them and
    high after the last, and a hold frame keeps it running. Device bypass cuts a further quarter, with the latch
-   outputs within 3 ps. A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
+   outputs within 3 ps. The whole tt run with and without bypass, side by side, read a span of 5.003 ns and
+   5.006 ns, a least code width of 238.8 ps and 244.5 ps, the step at every code within 3 ps, which is the search
+   tolerance of those codes, and a joint error of 77.1 ps and 70.0 ps, in 332 s and 449 s of CPU. In the converter
+   bypass moves the codes (Device bypass in the converter, under Converter). A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
    moved within the scatter of the search (span 5.001 ns against 5.017 ns at tt, least code width 232.7 ps against
    224.1 ps), and frames 1 µs apart in the converter, not 35 ns, are what a fresh operating point stands for.
 

@@ -214,16 +214,16 @@ def test_plan_keeps_the_input_above_the_span_out_of_the_figures():
     assert frames.coded([51, 973, 101, 512, 1023, 921]) == [101, 512, 921]
 
 
-def test_plan_of_a_sample_drops_the_input_above_the_span():
+def test_plan_of_a_sample_converts_midscale_alone():
     frames = converter.plan(VDD, True)
-    assert "above" not in frames.names and len(frames.volts) == 3
-    assert len(frames.names) == len(frames.volts) + 2
-    assert [frames.volts[index] for index in frames.agreement] == [value for _, value in frames.codes]
-    assert frames.outside == () and frames.names[frames.power_frame] == "50"
-    assert frames.coded([51, 973, 101, 514, 920]) == [101, 514, 920]
-    assert frames.coded([51, 973, 920, 514, 101]) == [920, 514, 101]
+    assert frames.names == ("5", "95", "50") and len(frames.volts) == 1
+    assert [code for code, _ in frames.codes] == [512]
+    assert frames.agreement == () and frames.outside == ()
+    assert frames.names[frames.power_frame] == "95"
+    assert frames.coded([51, 973, 514]) == [514]
+    assert frames.coded([973, 51, 498]) == [498]
     with pytest.raises(ConverterError):
-        frames.coded([51, 973, 101, 514])
+        frames.coded([51, 973])
     with pytest.raises(ConverterError):
         converter.plan(VDD, False).coded([51, 973, 101, 514, 920])
 
