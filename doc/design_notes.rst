@@ -168,6 +168,15 @@ Converter transient cost
    as they were, and a 1 ns step was slower and moved the midscale raw code by 3, so the options stay as they
    were.
 
+vcm's shift at the trip
+   vcm moved by 0.517 mV, 0.468 mV and 0.556 mV between the end of auto-zero and the trip at tt, ss_cold and
+   ff_hot (CI's run on 5429f83), over the 0.488 mV of half an LSB. At ff_hot, halving the divider's resistors
+   brought it to 0.390 mV at 6 µA more supply current, and doubling the decoupling capacitor to 4 pF brought it to
+   0.322 mV with every other converter figure as it was (converter bench by hand at ff_hot, schematic), so the
+   kick is not a steady current into the divider alone. The capacitor is doubled. vcm then settles within 1% in
+   1.36 µs, 1.64 µs and 1.10 µs from start-up (bias bench), the slowest of the bias outputs but inside the 2 µs
+   row and the logic's 3 µs wait.
+
 Device bypass in the converter
    Bypass, which cuts a quarter of a Vernier frame's CPU time with the latch outputs within 3 ps, cut the converter's
    transient by 39% but grew its raw span by 1.5%: the midscale error went from 0 to 1 LSB and the model agreement
@@ -352,7 +361,9 @@ Time points of a Vernier frame
    outputs within 3 ps. The whole tt run with and without bypass, side by side, read a span of 5.003 ns and
    5.006 ns, a least code width of 238.8 ps and 244.5 ps, the step at every code within 3 ps, which is the search
    tolerance of those codes, and a joint error of 77.1 ps and 70.0 ps, in 332 s and 449 s of CPU. In the converter
-   bypass moves the codes (Device bypass in the converter, under Converter). A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
+   bypass moves the codes (Device bypass in the converter, under Converter). A truncation tolerance of 3 in place
+   of 1 read the joint error as 196.4 ps against 77.1 ps and moved steps by up to 8 ps, in 142 frames against 121
+   at the same CPU time, so the bench keeps 1. A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
    moved within the scatter of the search (span 5.001 ns against 5.017 ns at tt, least code width 232.7 ps against
    224.1 ps), and frames 1 µs apart in the converter, not 35 ns, are what a fresh operating point stands for.
 

@@ -142,10 +142,10 @@ C {lab_pin.sym} 1600 870 0 0 {name=p184 lab=vcm}
 C {lab_pin.sym} 1600 930 0 0 {name=p185 lab=vss}
 C {lab_pin.sym} 1580 900 0 0 {name=p186 lab=vss}
 T {17 of 25 units} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=C2 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=C2 W=44.7 L=44.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=p187 lab=vcm}
 C {lab_pin.sym} 2000 930 0 0 {name=p188 lab=vss}
-T {2 pF, tau 130 ns} 2040 940 0 0 0.2 0.2 {}
+T {4 pF, tau 260 ns: holds the preamp kick at the trip to a third of an LSB} 2040 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2300 200 0 0 {name=Cw1 value=20f}
 C {lab_pin.sym} 2300 170 0 0 {name=p300 lab=icmp}
 C {lab_pin.sym} 2300 230 0 0 {name=p301 lab=vss}
