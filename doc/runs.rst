@@ -324,6 +324,53 @@ Run by hand on the same clone afterwards, ``signoff run signoff/vernier_drawn.to
 (1,341 s of CPU): DRC, LVS and extraction passed, the span row stays open at ss_cold, and the layout fault was
 caught. pytest gave 289 passed. The whole of ``.ci/run`` has not been run again after the pending change.
 
+Vernier frames of their own
+---------------------------
+
+Each Vernier frame now runs in a transient of its own from the operating point at its code, with the clock only
+around the launch and device bypass (design notes, Time points of a Vernier frame). The runs below are
+``signoff sim signoff/alkvern.toml vernier`` on the schematic, with two or three runs and a helper's converter runs
+beside them on this machine's 8 cores, one thread a run.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+stop code (margin)             6 (6)       10 (5)      6 (6)
+span after trim                5.001 ns    5.022 ns    5.105 ns
+least code width               232.7 ps    181.9 ps    181.2 ps
+edge margin (edges 1 and 16)   67.6 ps     27.8 ps     52.7 ps
+joint error                    68.8 ps     219.0 ps    145.5 ps
+largest change a code          5.9%        6.4%        9.0%
+frames                         130         132         147
+CPU time                       231 s       232 s       300 s
+=============================  ==========  ==========  ==========
+
+Against CI's run on 5429f83 (1,011 s, 1,084 s and 1,193 s) a nominal run takes a quarter of the CPU time. Two
+ss_cold samples (``--samples 2 --seed 1``, samples 10001 and 10002) took 92 and 101 frames and 148 s and 175 s,
+both with a least code width of 0 ps. After the changes to the stop-code search and the samples' brackets (design
+notes, Stop-code search past the period), the tt run took 121 frames and two tt samples 77 and 70 frames, with least
+code widths of 106.3 ps and 63.3 ps, at 2.6 s to 2.9 s a frame with three runs and a converter run beside them, and
+sample 10001 at ss_cold took 75 frames and 168 s. The model bench, whose Vernier runs share the frame, took 66 s at
+tt against 138 s, with the same figures to 0.02 LSB and 0.02 dB.
+
+The drawn span bench on the extraction (``signoff sim signoff/vernier_drawn.toml vernier --corner tt``) took 30
+frames and 174 s, 5.8 s a frame, about 2.3 times a schematic frame beside the same load. It read 4.955 ns at code 5.
+
+The tt run with and without device bypass, side by side: span 5.003 ns and 5.006 ns, least code width 238.8 ps and
+244.5 ps, joint error 77.1 ps and 70.0 ps, largest change a code 5.5% and 6.0%, 121 and 127 frames, 332 s and 449 s.
+A truncation tolerance of 3 instead of 1 read a joint error of 196.4 ps in 142 frames and 231 s, and was not kept.
+
+Converter, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 2 --seed 1 -j 3``, schematic, with a
+mismatch sample converting the trim points and the midscale input alone: samples 10001 and 10002 read 0 LSB at
+midscale in 918 s and 896 s of CPU (transient 784 s and 805 s, trims 129 s and 85 s), against about 1,330 s for a
+sample of five frames before. A nominal run measured before this change split into 128 s of trims, 783 s of
+transient (9.17 µs, about 8,600 time points a µs in the bias wait and in the frames alike) and 357 s for the logic
+flow, which the flow bench and the converter's tt run now share (design notes, Converter transient cost).
+
+At ff_hot (converter bench by hand, schematic), vcm moved 0.556 mV to the trip with the 2 pF decoupling, 0.390 mV with
+the divider's resistors halved and 0.322 mV with the capacitor doubled, which was kept. The bias bench then settles
+every output within 1% in 1.362 µs, 1.636 µs and 1.098 µs at tt, ss_cold and ff_hot, vcm being the slowest.
+
 CI run with the quieter ramp and the converter's defined start
 --------------------------------------------------------------
 
