@@ -166,7 +166,9 @@ Converter transient cost
    as much a microsecond as the frames. Matrix load takes about four fifths of the CPU time, at about four Newton
    iterations a point over 4,103 equations. reltol of 2e-3 and xtrtol of 14 left the point count and the CPU time
    as they were, and a 1 ns step was slower and moved the midscale raw code by 3, so the options stay as they
-   were.
+   were. The cuts are elsewhere: a mismatch sample converts the trim points and the midscale input alone, and
+   the logic flow that the tt run needs for its routed netlist runs once for the flow bench and the converter,
+   keyed by a hash of the RTL and the flow's files.
 
 vcm's shift at the trip
    vcm moved by 0.517 mV, 0.468 mV and 0.556 mV between the end of auto-zero and the trip at tt, ss_cold and
