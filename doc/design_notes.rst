@@ -369,6 +369,15 @@ Time points of a Vernier frame
    moved within the scatter of the search (span 5.001 ns against 5.017 ns at tt, least code width 232.7 ps against
    224.1 ps), and frames 1 µs apart in the converter, not 35 ns, are what a fresh operating point stands for.
 
+Samples whose codes cross
+   With each frame from its own operating point, ss_cold samples 1 and 6 read least code widths of -20.0 ps and
+   -36.1 ps (signoff sim with 8 samples a corner), where the bench with frames back to back had read 0 ps and, on
+   an earlier cut, -28.1 ps and -35.9 ps. A negative width means that readings cross: a longer interval read a
+   lower count than a shorter one at a code narrower than the 40 ps bracket. A frame that follows another by 35 ns
+   meets bias nodes still moving from the frame before, which no conversion 1 µs apart does, so the fresh frame
+   is the faithful one. The cause stays the starve devices' mismatch near weak inversion, and vernier_step_positive
+   is open again.
+
 Stop-code search past the period
    At ss_cold the middle code's edge 15 lies past one period, so its span is unknown, and the search halved the
    codes left to code 12 before it came back to 10 and 11, 34 frames in all. It now steps two codes on from a span

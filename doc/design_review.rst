@@ -166,9 +166,13 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - The CPU split does not fit what the benches must do: 27 Vernier runs and six converter runs on the
        extraction would take 230 to 260 core-minutes.
      - serious
-     - KLU in the Vernier bench and no frame above the span in a converter sample. A shorter read and a
-       mismatch sample on the predictor were tried and not kept (design notes). The extraction is not yet in the
-       models configuration, and the whole run stays over 160 core-minutes.
+     - A Vernier frame in a transient of its own from the operating point, with the clock only around the launch,
+       KLU and device bypass, a stop-code search that steps on from a span past the period, and mismatch samples
+       that bracket every edge to 80 ps and only the narrowest code to 40 ps. A converter sample converts the
+       trim points and the midscale input alone, and the logic flow runs once for the flow bench and the
+       converter. A shorter read, a mismatch sample on the predictor, bypass in the converter and a looser
+       truncation tolerance were tried and not kept (design notes). The extraction is not yet in the models
+       configuration.
      - CPU time of every bench at each corner, and CI's CPU time, wall time and ``nproc``, in ``doc/runs.rst``.
    * - 26
      - vcm at 0.68·vdd with the ramp starting at vss puts the top plate about 0.1 V below vss for a 1.2 V input at
