@@ -97,7 +97,7 @@ vernier_span             4.85 to 5.15 ns  5.017 ns       5.014 ns       5.134 ns
 vernier_drawn_span       4.85 to 5.15 ns  4.991 ns       4.724 ns       5.046 ns       extraction, CI
                                                          (open)
 vernier_step_positive    above 0 ps,      0 ps least     −36.1 ps       29.8 ps        schematic, signoff sim
-                         8 samples                       (open)                        on 1de5164 (runs)
+                         8 samples                       (open)                        on 805e045 (runs)
 midscale_typical         2 LSB,           0 LSB; 0, 1    \              \              schematic, CI
                          3 samples        and 0 LSB in
                                           the samples

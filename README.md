@@ -25,7 +25,7 @@ The datasheet (`doc/datasheet.rst`) gives the same figures, and the runs are lis
 |---|---|---|---|---|---|
 | vernier_span | 4.85 ns to 5.15 ns | 5.017 (code 6) | 5.014 (code 10) | 5.134 (code 6) | schematic, bench `vernier`, CI's run |
 | vernier_drawn_span | 4.85 ns to 5.15 ns | 4.991 (code 5) | 4.724 (code 9, open) | 5.046 (code 9) | extraction, bench `vernier --span`, CI's run |
-| vernier_step_positive | above 0 ps, 8 samples | 0 to 159.4 ps, all 8 trim | 36.8 to 158.1 ps in 6 samples, samples 1 and 6 at −20.0 and −36.1 ps (open) | 29.8 to 125.0 ps, all 8 trim | schematic, signoff sim with 8 samples a corner on 1de5164 |
+| vernier_step_positive | above 0 ps, 8 samples | 0 to 159.4 ps, all 8 trim | 36.8 to 158.1 ps in 6 samples, samples 1 and 6 at −20.0 and −36.1 ps (open) | 29.8 to 125.0 ps, all 8 trim | schematic, signoff sim with 8 samples a corner on 805e045 |
 | midscale_typical | 2 LSB, 3 samples | 0 LSB; 0, 1 and 0 LSB in samples 1 to 3 | | | schematic, bench `converter`, CI's run |
 | midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter`, CI's run |
 | supply_current | 0.8 mA | 0.769 mA (logic 0.603) | | | schematic, and OpenSTA on the routed logic with its SPEF, CI's run |
