@@ -360,6 +360,23 @@ The tt run with and without device bypass, side by side: span 5.003 ns and 5.006
 244.5 ps, joint error 77.1 ps and 70.0 ps, largest change a code 5.5% and 6.0%, 121 and 127 frames, 332 s and 449 s.
 A truncation tolerance of 3 instead of 1 read a joint error of 196.4 ps in 142 frames and 231 s, and was not kept.
 
+The whole Vernier bench at each corner with its 8 samples (``signoff sim signoff/alkvern.toml vernier --corner
+CORNER --samples 8 -j 2`` on 805e045, the three corners at once with converter runs beside them):
+
+=============================  ==============  ==============  ==============
+Figure                         tt              ss_cold         ff_hot
+=============================  ==============  ==============  ==============
+nominal run, frames and CPU    121, 240 s      131, 260 s      136, 291 s
+a sample, frames               50 to 77        66 to 91        55 to 74
+a sample, CPU                  86 s to 151 s   125 s to 163 s  110 s to 154 s
+least code width, samples      0 to 159.4 ps   −36.1 to        29.8 to
+                                               158.1 ps        125.0 ps
+all nine runs, CPU             1,214 s         1,419 s         1,340 s
+=============================  ==============  ==============  ==============
+
+The 27 runs took 3,973 s of CPU and 2,011 frames, against 17,713 s in CI's run on 5429f83. At ss_cold samples 1 and 6
+read −20.0 ps and −36.1 ps (design notes, Samples whose codes cross), and the other six 36.8 ps to 158.1 ps.
+
 Converter, ``signoff sim signoff/alkvern.toml converter --corner tt --samples 2 --seed 1 -j 3``, schematic, with a
 mismatch sample converting the trim points and the midscale input alone: samples 10001 and 10002 read 0 LSB at
 midscale in 918 s and 896 s of CPU (transient 784 s and 805 s, trims 129 s and 85 s), against about 1,330 s for a
