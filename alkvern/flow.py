@@ -13,6 +13,7 @@ from pathlib import Path
 from alkvern.ngspice import ROOT, run_folder
 
 SCRIPT = ROOT / "flow" / "run.sh"
+CACHE = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
 DESIGN = Path("results/sky130hd/alkvern_ctrl/base")
 REPORTS = Path("reports/sky130hd/alkvern_ctrl/base")
@@ -137,14 +138,14 @@ def flow_key(root=ROOT):
     sources = sorted((root / "rtl").glob("*.sv")) + sorted(path for path in (root / "flow").iterdir() if path.is_file())
     if not sources:
         raise FlowError(f"no RTL or flow files under {root}")
-    for path in sources:
+    for path in [*sources, Path(SCRIPT)]:
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     for name in ("FLOW_HOME", "PDK_ROOT"):
         digest.update(f"{name}={os.environ.get(name, '')}".encode() + b"\0")
     return digest.hexdigest()[:16]
 
 
-def run_flow(folder, cache=ROOT / "build" / "flow"):
+def run_flow(folder, cache=None):
     """ORFS work folder of the routed design.
 
     The flow bench and the converter's tt run both need the routed design, and signoff may start them
@@ -152,6 +153,7 @@ def run_flow(folder, cache=ROOT / "build" / "flow"):
     that finds another running waits on its lock. folder is kept for a run log of the caller's own.
     """
     key = flow_key()
+    cache = Path(cache or CACHE)
     cache.mkdir(parents=True, exist_ok=True)
     work = cache / key
     done_mark = cache / f"{key}.done"

@@ -147,6 +147,7 @@ def test_bench_fails_on_a_missing_report(tmp_path, monkeypatch, capsys, missing)
 
 def test_script_failure_is_reported(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "SCRIPT", tmp_path / "run.sh")
+    monkeypatch.setattr(flow, "CACHE", tmp_path / "cache")
     (tmp_path / "run.sh").write_text("echo 'the flow failed' >&2\nexit 3\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert flow.main([]) == 1
@@ -160,12 +161,17 @@ def flow_sources(root, rtl="module alkvern_ctrl; endmodule\n"):
     (root / "flow" / "config.mk").write_text("export NUM_CORES = 1\n")
 
 
-def test_flow_key_follows_the_sources(tmp_path):
+def test_flow_key_follows_the_sources(tmp_path, monkeypatch):
     flow_sources(tmp_path)
     first = flow.flow_key(tmp_path)
     assert flow.flow_key(tmp_path) == first
     flow_sources(tmp_path, rtl="module alkvern_ctrl; wire a; endmodule\n")
     assert flow.flow_key(tmp_path) != first
+    second = flow.flow_key(tmp_path)
+    script = tmp_path / "run.sh"
+    script.write_text("exit 0\n")
+    monkeypatch.setattr(flow, "SCRIPT", script)
+    assert flow.flow_key(tmp_path) != second
 
 
 def test_flow_key_needs_sources(tmp_path):
