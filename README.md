@@ -64,7 +64,8 @@ The project's own rows:
 | ramp_settle | at most 3 µs | 0.757 | 0.851 | 0.638 | schematic, bench `bias`, CI's run |
 | top_plate_low | at least 0 V | 0.079 V | −0.049 V (open) | 0.200 V | schematic, bench `converter`, CI's run |
 | top_plate_high | at least 0 V below vdd | 0.354 V | 0.268 V | 0.403 V | schematic, bench `converter`, CI's run |
-| comparator_arm_margin | at least 5 ns | 7.56 | 4.9992 (open) | 8.93 | schematic, bench `converter`, CI's run |
+| comparator_arm_margin | at least 5 ns | 7.56 | 5.0026, 2.6 ps to spare | 8.92 | schematic, bench `converter` by hand on 12ffe69 |
+| vcm_shift | at most 0.488 mV | 0.271 | 0.238 | 0.322 | schematic, bench `converter` by hand on 12ffe69 |
 | above_span | 1023 | 1023 | 1023 | 1023 | schematic, bench `converter`, CI's run |
 
 Rows not met and parts not built are listed in `signoff/pending`. Trim codes, the step at every code, the crossings,
