@@ -190,48 +190,47 @@ configuration on the extraction, and the logic tests in Icarus (``doc/runs.rst``
 ======  =====================================================================================================
 No.     Result
 ======  =====================================================================================================
-1       Auto-zero residual 0.179 LSB at tt, 0.400 LSB at ss_cold and 0.134 LSB at ff_hot. In the converter the
+1       Auto-zero residual 0.067 LSB at tt, 0.248 LSB at ss_cold and 0.058 LSB at ff_hot. In the converter the
         10% conversion follows the 95% one and reads its due code within 1 LSB at every corner.
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The model's DNL is
-        0.563 LSB at tt, 0.688 LSB at ss_cold and 0.750 LSB at ff_hot (model bench, CI's run on 5429f83).
-3       Ramp code 12 at tt, 14 at ss_cold and 8 at ff_hot, each at least 8 codes from an end (CI's run on 5429f83).
-4, 18   The stop code moves the step by 14 ps to 27 ps a code and it falls at every code, but by up to 6.2% of
-        312.5 ps at tt, 6.8% at ss_cold and 8.8% at ff_hot, which stays open.
+        0.563 LSB at tt, 0.625 LSB at ss_cold and 0.687 LSB at ff_hot (model bench, CI's run on 430fed9).
+3       Ramp code 12 at tt, 14 at ss_cold and 8 at ff_hot, each at least 8 codes from an end (CI's run on 430fed9).
+4, 18   The stop code moves the step by 14 ps to 27 ps a code and it falls at every code, but by up to 5.5% of
+        312.5 ps at tt, 6.3% at ss_cold and 8.5% at ff_hot (CI's run on 430fed9), which stays open.
 5       The converter's raw codes are not on multiples of 16, and the Vernier bench finds t[17:0] and stop held
         for 30 cycles at all three corners.
 6       Largest on-resistance 7.69 kΩ at ss_cold, under 10 kΩ. The ss_cold converter run at 0.85 V to 1.0 V is
         not run.
 7       No valid within 600 cycles of en in the logic test. The converter converts after the wait.
-8       The logic's current from OpenSTA on the routed design with its SPEF is 0.603 mA on the recorded frame
-        at tt, and the supply current at tt 0.769 mA (converter bench, CI's run on 5429f83).
-9       Comparator noise 0.086 mV rms at tt, estimate from .noise. The ramp noise from .noise is 0.232 mV rms
-        at tt and 0.262 mV at ff_hot, still over its 0.15 mV share, and the model's SNDR is 57.43 dB at tt,
-        57.76 dB at ss_cold and 56.57 dB at ff_hot (CI's run on 5429f83).
-10      The joint is resolved to 20 ps. Its largest error is 80.1 ps at tt, 227.7 ps at ss_cold and 135.7 ps at
-        ff_hot, which stays open at ss_cold. The model's INL is 0.778 LSB, 1.285 LSB and 1.390 LSB at the three
-        corners (CI's run on 5429f83).
+8       The logic's current from OpenSTA on the routed design with its SPEF is 0.596 mA on the recorded frame
+        at tt, and the supply current at tt 0.762 mA (converter bench, CI's run on 430fed9).
+9       Comparator noise 0.082 mV rms at tt, estimate from .noise. The ramp noise from .noise is 0.232 mV rms
+        at tt and 0.262 mV at ff_hot, still over its 0.15 mV share, and the model's SNDR is 57.47 dB at tt,
+        57.74 dB at ss_cold and 56.79 dB at ff_hot (CI's run on 430fed9).
+10      The joint is resolved to 20 ps. Its largest error is 77.1 ps at tt, 220.9 ps at ss_cold and 137.7 ps at
+        ff_hot, which stays open at ss_cold. The model's INL is 0.737 LSB, 1.305 LSB and 1.328 LSB at the three
+        corners (CI's run on 430fed9).
 11      The Vernier is drawn, DRC clean and LVS matched, and its configuration of kind analog runs in CI. The models
         configuration still simulates the schematic.
 12, 17  Stop code 6 at tt, 10 at ss_cold and 6 at ff_hot, each at least 5 codes from an end. In CI's run on
-        5429f83 every mismatch sample that ran trimmed, at codes 4 to 12, and at ss_cold sample 6 read a least code
-        width of 0 ps, so the branch mismatch stays open. Samples 1 and 2 at ss_cold stopped on the shorter read
-        that has since gone; run again by hand they read 0 ps and 31.7 ps.
+        430fed9 every mismatch sample trimmed, and at ss_cold samples 1 and 6 read least code widths of −20.0 ps
+        and −36.1 ps, so the branch mismatch stays open.
 13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
         ramp slope, which stays open.
-14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.991 ns) and
-        ff_hot (code 9, 4.994 ns), where its step lies 5.5% and 19% from the schematic's at the same code. At
-        ss_cold its counts skip and fall back and the span is 4.724 ns, which stays open.
+14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.955 ns) and
+        ff_hot (code 8, 5.064 ns) in CI's run on 430fed9. At ss_cold its counts skip and fall back and the span is
+        4.706 ns, which stays open.
 15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.
-20      A Vernier frame costs 6.5 s to 11 s of CPU on the schematic with eight runs at once, and CI's run on
-        5429f83 took 495 core-minutes, over the 160 of a 2-core machine (CPU time in the runs).
+20      A Vernier frame now costs about 1.7 s of CPU on the schematic with eight runs at once, against 6.5 s to
+        11 s, and CI's run on 430fed9 took 180 core-minutes, still over the 160 of a 2-core machine (runs).
 21      No bench changes the stop code within a transient.
-22, 23  Not built. The least code width under mismatch is still 0 ps in one ss_cold sample, and one code moves
-        the step by 6.2% to 9.1%.
+22, 23  Not built. The least code width under mismatch reads −36.1 ps in one ss_cold sample, and one code moves
+        the step by 5.5% to 8.5%.
 24      The free-delay predictor feeds the model. Its inner edges lay up to 140 ps from the searched ones at
         ff_hot and up to 245 ps in ss_cold samples (design notes), so the Vernier bench keeps its full search.
-25      CI's run on 5429f83 took 495 core-minutes on 8 cores, with the Vernier's runs about 295 and the
-        converter's six about 132 (runs).
+25      CI's run on 430fed9 took 180 core-minutes on 8 cores in 33 min 7 s, with the Vernier's 27 runs 64 and the
+        converter's six 85 (runs), against 495, 295 and 132 on 5429f83.
 26      Not built. top_plate_low stays open at ss_cold.
 ======  =====================================================================================================

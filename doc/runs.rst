@@ -324,6 +324,36 @@ Run by hand on the same clone afterwards, ``signoff run signoff/vernier_drawn.to
 (1,341 s of CPU): DRC, LVS and extraction passed, the span row stays open at ss_cold, and the layout fault was
 caught. pytest gave 289 passed. The whole of ``.ci/run`` has not been run again after the pending change.
 
+CI run with frames of their own
+------------------------------
+
+``.ci/run`` ran on a clean clone of 430fed9 with an empty HOME, on this machine's 8 cores (``nproc`` 8) with
+nothing else running. It took 33 min 7 s of wall time and 10,814 s of CPU time (180 core-minutes), against 495 in
+the run on 5429f83, still 20 over the 160 core-minutes that would land on a machine with 2 cores. It exited 0
+with 307 tests passed. ``signoff run signoff/alkvern.toml`` ended SIGNOFF OPEN with 37 of 42 spec items passed and
+every other item in ``signoff/pending``, and all three planted faults caught. ``signoff run
+signoff/vernier_drawn.toml`` ended SIGNOFF OPEN: DRC, LVS and extraction passed, the layout fault was caught, and
+the drawn span read 4.955 ns, 4.706 ns (open) and 5.064 ns at tt, ss_cold and ff_hot.
+
+CPU time of the benches in that run, one thread a run, with eight runs at once:
+
+============================  ===========  ==========================================================
+Bench                         CPU time     Runs
+============================  ===========  ==========================================================
+vernier                       3,857 s      3 nominal (222 s, 238 s and 278 s) and 24 samples (828 s,
+                                           1,182 s and 1,109 s a corner, 86 s to 163 s each)
+converter                     5,099 s      3 nominal (947 s, 1,061 s and 1,012 s) and 3 samples
+                                           (686 s, 698 s and 695 s); transients 4,518 s, trims 529 s
+model                         326 s        76 s, 112 s and 138 s
+flow                          391 s        the routed logic, which the converter's tt run reused
+vernier, drawn span           373 s        123 s, 129 s and 122 s on the extraction
+============================  ===========  ==========================================================
+
+The other 768 s went to the ramp, ramp_loop, bias, comparator, sampler and logic benches, the faults (224 s of wall
+time), the drawn cell's checks, the builds and pytest, which this run does not separate. The converter's
+transients are now the largest part, and about a third of each is the logic's 3 µs bias wait, whose clock edges
+cost as much as a frame's.
+
 Vernier frames of their own
 ---------------------------
 

@@ -16,28 +16,28 @@ next clock edge in steps of 312.5 ps. The span is 0.2 V to 1.2 V from a 1.62 V t
 
 ## Results
 
-Figures on the schematics from `signoff sim signoff/alkvern.toml BENCH --corner CORNER --samples 0`, unless stated.
+Figures from CI's run of `.ci/run` on 430fed9 (`doc/runs.rst`), on the schematics unless stated.
 The drawn Vernier's span comes from its extraction, through `signoff sim signoff/vernier_drawn.toml vernier`. The
 model rows come from the real-number model, whose parameters come from the schematic's block runs at that corner.
 The datasheet (`doc/datasheet.rst`) gives the same figures, and the runs are listed in `doc/runs.rst`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| vernier_span | 4.85 ns to 5.15 ns | 5.017 (code 6) | 5.014 (code 10) | 5.134 (code 6) | schematic, bench `vernier`, CI's run |
-| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.991 (code 5) | 4.724 (code 9, open) | 5.046 (code 9) | extraction, bench `vernier --span`, CI's run |
-| vernier_step_positive | above 0 ps, 8 samples | 0 to 159.4 ps, all 8 trim | 36.8 to 158.1 ps in 6 samples, samples 1 and 6 at −20.0 and −36.1 ps (open) | 29.8 to 125.0 ps, all 8 trim | schematic, signoff sim with 8 samples a corner on 805e045 |
-| midscale_typical | 2 LSB, 3 samples | 0 LSB; 0, 1 and 0 LSB in samples 1 to 3 | | | schematic, bench `converter`, CI's run |
-| midscale | 3 LSB | 0 LSB | 0 LSB | 1 LSB | schematic, bench `converter`, CI's run |
-| supply_current | 0.8 mA | 0.769 mA (logic 0.603) | | | schematic, and OpenSTA on the routed logic with its SPEF, CI's run |
-| autozero_stability | 45 degrees | 58.3 | 50.9 | 62.5 | schematic, bench `comparator`, CI's run |
-| comparator_noise (stretch) | 0.3 mV | 0.086 mV | 0.073 mV | 0.104 mV | schematic, estimate from .noise, CI's run |
-| bias_settle | 2 µs | 0.69 µs | 0.83 µs | 0.56 µs | schematic, bench `bias`, CI's run |
+| vernier_span | 4.85 ns to 5.15 ns | 5.003 (code 6) | 5.025 (code 10) | 5.086 (code 6) | schematic, bench `vernier`, CI's run |
+| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.955 (code 5) | 4.706 (code 9, open) | 5.064 (code 8) | extraction, bench `vernier --span`, CI's run |
+| vernier_step_positive | above 0 ps, 8 samples | 0 to 159.4 ps, all 8 trim | 36.8 to 158.1 ps in 6 samples, samples 1 and 6 at −20.0 and −36.1 ps (open) | 29.8 to 125.0 ps, all 8 trim | schematic, CI's run |
+| midscale_typical | 2 LSB, 3 samples | 1 LSB; 1, 0 and 0 LSB in samples 1 to 3 | | | schematic, bench `converter`, CI's run |
+| midscale | 3 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, bench `converter`, CI's run |
+| supply_current | 0.8 mA | 0.762 mA (logic 0.596) | | | schematic, and OpenSTA on the routed logic with its SPEF, CI's run |
+| autozero_stability | 45 degrees | 58.1 | 50.8 | 62.4 | schematic, bench `comparator`, CI's run |
+| comparator_noise (stretch) | 0.3 mV | 0.082 mV | 0.070 mV | 0.099 mV | schematic, estimate from .noise, CI's run |
+| bias_settle | 2 µs | 1.36 µs | 1.64 µs | 1.10 µs | schematic, bench `bias`, CI's run |
 | bias_startup | 1% | 9.2e-5 % | 7.5e-5 % | 0 % | schematic, bench `bias`, CI's run |
-| gain_error | 0.3 %FS | 0.067 | 0.024 | 0.018 | model, bench `model`, CI's run |
-| dnl | 0.8 LSB | 0.563 | 0.688 | 0.750 | model, bench `model`, CI's run |
-| inl | 1.5 LSB | 0.778 | 1.285 | 1.390 | model, bench `model`, CI's run |
-| sndr (58 dB stretch) | 56 dB | 57.43 | 57.76 | 56.57 | model, CI's run, noise estimates from .noise |
-| model_agreement | 2 LSB | 3 LSB (open); 11, 13 and 24 LSB in samples 1 to 3 | 3 LSB (open) | 2 LSB | model against schematic, bench `converter`, CI's run |
+| gain_error | 0.3 %FS | 0.067 | 0.024 | 0.024 | model, bench `model`, CI's run |
+| dnl | 0.8 LSB | 0.563 | 0.625 | 0.687 | model, bench `model`, CI's run |
+| inl | 1.5 LSB | 0.737 | 1.305 | 1.328 | model, bench `model`, CI's run |
+| sndr (58 dB stretch) | 56 dB | 57.47 | 57.74 | 56.79 | model, CI's run, noise estimates from .noise |
+| model_agreement | 2 LSB | 4 LSB (open) | 2 LSB | 2 LSB | model against schematic, bench `converter`, CI's run |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL and netlist in Icarus, bench `logic`, CI's run |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.177 ns, 0.066 ns, 0 | | | routed layout at the flow's slow and fast corners, bench `flow`, CI's run |
 
@@ -46,26 +46,26 @@ The project's own rows:
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | vernier_stop_code_margin | at least 1 | 6 | 5 | 6 | schematic, bench `vernier`, CI's run |
-| vernier_joint_error | at most 156 ps | 80.1 ps | 227.7 ps (open) | 135.7 ps | schematic, bench `vernier`, CI's run |
-| vernier_edge_margin | at least 0 ps | 72.6 ps | 23.3 ps | 54.3 ps | schematic, bench `vernier`, CI's run |
-| vernier_code_step | at most 4% | 6.2% (open) | 6.7% (open) | 9.1% (open) | schematic, bench `vernier`, CI's run |
+| vernier_joint_error | at most 156 ps | 77.1 ps | 220.9 ps (open) | 137.7 ps | schematic, bench `vernier`, CI's run |
+| vernier_edge_margin | at least 0 ps | 73.8 ps | 32.1 ps | 52.7 ps | schematic, bench `vernier`, CI's run |
+| vernier_code_step | at most 4% | 5.5% (open) | 6.3% (open) | 8.5% (open) | schematic, bench `vernier`, CI's run |
 | vernier_code_order | 1 | 1 | 1 | 1 | schematic, bench `vernier`, CI's run |
 | vernier_hold | 1 | 1 | 1 | 1 | schematic, bench `vernier`, CI's run |
-| autozero_residual | at most 0.5 LSB | 0.179 | 0.400 | 0.134 | schematic, bench `comparator`, CI's run |
+| autozero_residual | at most 0.5 LSB | 0.067 | 0.248 | 0.058 | schematic, bench `comparator`, CI's run |
 | comparator_gain | at least 30 dB | 37.8 | 38.8 | 35.7 (31.8 at 1.62 V, 85 C) | schematic, bench `comparator`, CI's run |
-| comparator_noise_budget | at most 0.15 mV | 0.086 | 0.073 | 0.104 | schematic, estimate from .noise, CI's run |
+| comparator_noise_budget | at most 0.15 mV | 0.082 | 0.070 | 0.099 | schematic, estimate from .noise, CI's run |
 | sampler_ron_trk, sampler_ron_conv | at most 10 kΩ | 1.44, 2.15 | 5.87, 7.69 | 0.97, 1.42 | schematic, bench `sampler`, CI's run |
 | ramp_code_margin | at least 1 | 12 | 14 | 8 | schematic, bench `ramp`, CI's run |
 | ramp_slope | 1.78 to 1.97 V/µs | 1.887 | 1.866 | 1.857 | schematic, bench `ramp`, CI's run |
 | ramp_rout | at least 50 MΩ | 211.4 | 65.2 | 66.0 | schematic, bench `ramp`, CI's run |
 | ramp_step | at most 5% | 4.53 | 4.53 | 4.51 | schematic, bench `ramp`, CI's run |
-| ramp_bow | −0.2 to 0.2 LSB | +0.185 | +0.160 | +0.188 | schematic, bench `ramp`, CI's run |
+| ramp_bow | −0.2 to 0.2 LSB | +0.184 | +0.159 | +0.188 | schematic, bench `ramp`, CI's run |
 | ramp_loop_stability | at least 45 degrees | 67.3 | 69.0 | 69.6 | schematic, bench `ramp_loop`, CI's run |
 | ramp_settle | at most 3 µs | 0.757 | 0.851 | 0.638 | schematic, bench `bias`, CI's run |
 | top_plate_low | at least 0 V | 0.079 V | −0.049 V (open) | 0.200 V | schematic, bench `converter`, CI's run |
 | top_plate_high | at least 0 V below vdd | 0.354 V | 0.268 V | 0.403 V | schematic, bench `converter`, CI's run |
-| comparator_arm_margin | at least 5 ns | 7.56 | 5.0026, 2.6 ps to spare | 8.92 | schematic, bench `converter` by hand on 12ffe69 |
-| vcm_shift | at most 0.488 mV | 0.271 | 0.238 | 0.322 | schematic, bench `converter` by hand on 12ffe69 |
+| comparator_arm_margin | at least 5 ns | 7.56 | 5.0026, 2.6 ps to spare | 8.92 | schematic, bench `converter`, CI's run |
+| vcm_shift | at most 0.488 mV | 0.271 | 0.238 | 0.322 | schematic, bench `converter`, CI's run |
 | above_span | 1023 | 1023 | 1023 | 1023 | schematic, bench `converter`, CI's run |
 
 Rows not met and parts not built are listed in `signoff/pending`. Trim codes, the step at every code, the crossings,
