@@ -195,6 +195,13 @@ Upper-case run folders
    ngspice lowers the case of a d_cosim model's sim_args, so a converter run in a folder named with capitals could
    not open its compiled logic. Run folders are named in lower case.
 
+Arm a period later
+   CI's run on 5429f83 left 4.9992 ns at ss_cold from the comparator's last pulse, after the bottom plate's switch
+   in the frame that follows an input above the span, to arm at cycle 36, against the row's 5 ns. Arm and the
+   Vernier's reset were moved to cycle 37, which the logic bench and the reset test passed, but the flow then
+   missed setup by 0.256 ns at the slow corner on the correction's carry path (partial_carry to partial_sum),
+   whose slack had been 0.176 ns with the same constraints. Arm is back at cycle 36 until that path has room.
+
 Trapezoidal ringing
    Trapezoidal integration rang at alternate time steps after every clock edge. Gear removes the ringing at the same
    CPU time and keeps the trip within 45 ps when the step is halved, so the converter runs gear at 0.5 ns.
@@ -387,13 +394,6 @@ Stop-code search past the period
    40 ps, again while the narrowest may lie under 150 ps. Sample 10001 at ss_cold took 75 frames against 92
    (Vernier bench by hand on signoff's header of that sample), with the same stop code and a code read at one
    interval only, so a least width of 0 ps either way.
-
-Arm a period later
-   CI's run on 5429f83 left 4.9992 ns at ss_cold from the comparator's last pulse, after the bottom plate's switch
-   in the frame that follows an input above the span, to arm at cycle 36, against the row's 5 ns. Arm and the
-   Vernier's reset were moved to cycle 37, which the logic bench and the reset test passed, but the flow then
-   missed setup by 0.256 ns at the slow corner on the correction's carry path (partial_carry to partial_sum),
-   whose slack had been 0.176 ns with the same constraints. Arm is back at cycle 36 until that path has room.
 
 Logic flow
 ----------

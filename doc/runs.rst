@@ -350,7 +350,9 @@ vernier, drawn span           373 s        123 s, 129 s and 122 s on the extract
 ============================  ===========  ==========================================================
 
 The other 768 s went to the ramp, ramp_loop, bias, comparator, sampler and logic benches, the faults (224 s of wall
-time), the drawn cell's checks, the builds and pytest, which this run does not separate. The converter's
+time), the drawn cell's checks, the builds and pytest, which this run does not separate. A second run of ``.ci/run``
+on a clean clone of 3bef29e, which changed only documents, the plots and the pending reasons, exited 0 with the same
+items in 32 min 52 s and 10,770 s of CPU (180 core-minutes) on the same 8 cores. The converter's
 transients are now the largest part, and about a third of each is the logic's 3 µs bias wait, whose clock edges
 cost as much as a frame's.
 
@@ -359,7 +361,7 @@ Vernier frames of their own
 
 Each Vernier frame now runs in a transient of its own from the operating point at its code, with the clock only
 around the launch and device bypass (design notes, Time points of a Vernier frame). The runs below are
-``signoff sim signoff/alkvern.toml vernier`` on the schematic, with two or three runs and a helper's converter runs
+``signoff sim signoff/alkvern.toml vernier`` on the schematic, with two or three runs and converter runs
 beside them on this machine's 8 cores, one thread a run.
 
 =============================  ==========  ==========  ==========
