@@ -202,6 +202,12 @@ Arm a period later
    missed setup by 0.256 ns at the slow corner on the correction's carry path (partial_carry to partial_sum),
    whose slack had been 0.176 ns with the same constraints. Arm is back at cycle 36 until that path has room.
 
+Flow failure test met a finished flow
+   With the flow shared through a folder named by the hash of its sources, the test that a failing flow script is
+   reported found the real flow already finished under build/ and passed nothing through the script, so it failed
+   only where a flow had run before it. The script's own text is now part of the hash, and the test gives the
+   cache a folder of its own.
+
 Trapezoidal ringing
    Trapezoidal integration rang at alternate time steps after every clock edge. Gear removes the ringing at the same
    CPU time and keeps the trip within 45 ps when the step is halved, so the converter runs gear at 0.5 ns.
@@ -375,6 +381,13 @@ Time points of a Vernier frame
    at the same CPU time, so the bench keeps 1. A frame now takes about 290 points and 1.6 s to 2.3 s. On the nominal runs the figures
    moved within the scatter of the search (span 5.001 ns against 5.017 ns at tt, least code width 232.7 ps against
    224.1 ps), and frames 1 µs apart in the converter, not 35 ns, are what a fresh operating point stands for.
+
+Clock windows of the first cut
+   The first gated clock took a frame's extra period, which a start close to the edge gets, for a hold frame, so
+   such frames ran the clock to their end. It then gave each frame only the first rising edge after cmp's source
+   edge, but cmp reaches its port some 0.1 ns later, so a start just ahead of a period's end found no edge to
+   launch it and edge 1 at tt was not found within 10 runs. A hold frame is now told by its hold cycles alone, and
+   the edge before is given too where cmp falls within 0.5 ns of a period's end. Tests cover both.
 
 Samples whose codes cross
    With each frame from its own operating point, ss_cold samples 1 and 6 read least code widths of -20.0 ps and
