@@ -246,7 +246,9 @@ def span_from_edges(edges):
     """Sixteen steps from the mean step between F edges 2 and 15.
 
     Edge 1 is left out because the edge detector pulls it in near a clock edge, and edge 16
-    because at the slow codes it lies past one period.
+    because at the slow codes it lies past one period. Edges 2 to 15 hold 13 codes, one more of
+    one stage kind than of the other, so on a line whose two kinds alternate in code width this
+    is not sixteen mean steps.
     """
     if FIRST_EDGE not in edges or LAST_EDGE not in edges:
         raise MeasureError(f"F edges {FIRST_EDGE} and {LAST_EDGE} are needed")

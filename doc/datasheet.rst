@@ -93,8 +93,10 @@ capacitors). A figure that misses its limit is marked open and stands in ``signo
 Row                      Limit            tt             ss_cold        ff_hot         Source and run
 =======================  ===============  =============  =============  =============  ==============================
 vernier_span             4.85 to 5.15 ns  5.003 ns       5.025 ns       5.086 ns       schematic, CI
-vernier_drawn_span       4.85 to 5.15 ns  4.955 ns       4.706 ns       5.064 ns       extraction, CI
-                                                         (open)
+vernier_drawn_span       4.85 to 5.15 ns  fails (open);  4.706 ns       5.064 ns from  extraction, CI
+                                          4.955 ns from  (open)         edges 2 and
+                                          edges 2 and                   15 alone
+                                          15
 vernier_step_positive    above 0 ps,      0 ps least     −36.1 ps       29.8 ps        schematic, CI
                          8 samples                       (open)
 midscale_typical         2 LSB,           1 LSB; 1, 0    \              \              schematic, CI
@@ -103,7 +105,10 @@ midscale_typical         2 LSB,           1 LSB; 1, 0    \              \       
 midscale                 3 LSB            1 LSB          1 LSB          1 LSB          schematic, CI
 supply_current           0.8 mA           0.762 mA       \              \              schematic and OpenSTA, CI
 gain_error               0.3 %FS          0.067 %FS      0.024 %FS      0.024 %FS      model, CI
-dnl                      0.8 LSB          0.563 LSB      0.625 LSB      0.687 LSB      model, CI
+dnl                      0.8 LSB          0.563 LSB      0.625 LSB      0.687 LSB      model on the schematic
+                                                                                       Vernier, CI; drawn
+                                                                                       Vernier: fails at
+                                                                                       ss_cold, at limit at tt
 inl                      1.5 LSB          0.737 LSB      1.305 LSB      1.328 LSB      model, CI
 sndr                     56 dB            57.47 dB       57.74 dB       56.79 dB       model, CI, noise from .noise
 sndr_stretch             58 dB            57.47 dB       57.74 dB       56.79 dB       stretch, gates nothing
@@ -123,6 +128,13 @@ The supply current and the model's agreement with the transistors come from the 
 each corner are in ``doc/runs.rst``. With the logic current from OpenSTA on the routed design, the supply
 current at tt is 0.762 mA of the 0.8 mA allowed, of which the logic draws 0.596 mA. A mismatch sample converts the
 trim points and the midscale input alone, so the model's agreement is judged on the nominal runs only.
+
+The drawn span is read from F edges 2 and 15 as 16/13 of their distance. Those edges hold 13 codes, and on the
+drawn line the code widths alternate between the two stage kinds far more than on the schematic, so that reading is
+not sixteen mean steps: the row fails at tt as well as at ss_cold, and the ff_hot figure rests on edges 2 and 15
+alone. The benches have not bracketed the drawn line's inner edges at its trimmed code. The same alternation leaves
+some output codes holding one narrow raw code, a small part of an LSB wide, so with the drawn Vernier DNL fails at
+ss_cold and is at its limit at tt. The DNL figures in the table use the schematic Vernier's edges.
 
 Curves
 ------
@@ -183,9 +195,9 @@ device generators. Its bias has two branches, each a res_high_po from vdd into a
 carries the stop code as fifteen 2.9 kΩ units bypassed in groups of 1, 2, 4 and 8, so a higher code lengthens the
 stop delay in steps of 7 ps to 13 ps and shortens the Vernier step. The start first passes a stop-line slice and
 the stop a start-line slice, which places the stop two trimmed steps behind the start at every corner. Its own
-configuration of kind analog checks DRC, LVS, extraction and the span on the extracted cell. The Vernier rows of the
-models configuration, the converter and the model are still judged on the schematic with the wire of the drawn
-middle slice on every stage.
+configuration of kind analog checks DRC, LVS, extraction and the span from edges 2 and 15 on the extracted cell.
+The Vernier rows of the models configuration, the converter and the model are still judged on the schematic with
+the wire of the drawn middle slice on every stage.
 
 Logic
 -----

@@ -480,9 +480,10 @@ Wire on the drawn line nodes
    doubles every stage delay and the start line, on the lower current, gains more than the stop line. The span
    search then found edge 15 past the clock period. The schematic now carries the middle slice's extracted wire
    in place of the estimates, and the bias resistors are 26% shorter, so both lines run about as fast as before.
-   On the extraction the search then trims at tt and ff_hot. The same change makes the stop delay more
-   current-bound, so a code moves the step by 15 ps to 25 ps, over the 4% of finding 18. Halving the code unit
-   would meet that but halve the range, which the corner spread and the mismatch already fill.
+   On the extraction the search then settles within the row at tt and ff_hot by the span from edges 2 and 15.
+   The same change makes the stop delay more current-bound, so a code moves the step by 15 ps to 25 ps, over the
+   4% of finding 18. Halving the code unit would meet that but halve the range, which the corner spread and the
+   mismatch already fill.
 
 Model
 -----

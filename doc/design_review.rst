@@ -180,6 +180,12 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - serious
      - The ramp resets to a floor of at least 0.16 V and the window shrinks to match. Not built yet.
      - top_plate_low at every corner (pending at ss_cold).
+   * - 27
+     - Edges 2 and 15 hold 13 codes; on the drawn line, whose stage kinds alternate in width, 16/13 of their
+       distance read tt as met.
+     - serious
+     - Drawn span and drawn-Vernier DNL stated as failing.
+     - vernier_drawn_span, pending.
 
 What the tests show now
 -----------------------
@@ -193,7 +199,8 @@ No.     Result
 1       Auto-zero residual 0.067 LSB at tt, 0.248 LSB at ss_cold and 0.058 LSB at ff_hot. In the converter the
         10% conversion follows the 95% one and reads its due code within 1 LSB at every corner.
 2       The logic test sweeps the gain word over ±6% and finds no missing output code. The model's DNL is
-        0.563 LSB at tt, 0.625 LSB at ss_cold and 0.687 LSB at ff_hot (model bench, CI's run on 430fed9).
+        0.563 LSB at tt, 0.625 LSB at ss_cold and 0.687 LSB at ff_hot (model bench, CI's run on 430fed9) on the
+        schematic Vernier's edges; with the drawn Vernier it fails at ss_cold and is at its limit at tt.
 3       Ramp code 12 at tt, 14 at ss_cold and 8 at ff_hot, each at least 8 codes from an end (CI's run on 430fed9).
 4, 18   The stop code moves the step by 14 ps to 27 ps a code and it falls at every code, but by up to 5.5% of
         312.5 ps at tt, 6.3% at ss_cold and 8.5% at ff_hot (CI's run on 430fed9), which stays open.
@@ -217,9 +224,10 @@ No.     Result
         and −36.1 ps, so the branch mismatch stays open.
 13      The drift of one trim is within 2 LSB at the supply ends and up to 128 LSB at the temperature ends, from the
         ramp slope, which stays open.
-14      The schematic carries the middle slice's extracted wire. The extraction trims at tt (code 5, 4.955 ns) and
-        ff_hot (code 8, 5.064 ns) in CI's run on 430fed9. At ss_cold its counts skip and fall back and the span is
-        4.706 ns, which stays open.
+14, 27  The schematic carries the middle slice's extracted wire. On the extraction the span from edges 2 and 15
+        reads 4.955 ns at tt (code 5) and 5.064 ns at ff_hot (code 8) in CI's run on 430fed9, but those 13 codes
+        alternate in width, so the row fails at tt. At ss_cold the counts skip and fall back and the span is
+        4.706 ns. Both stay open.
 15      The Vernier bench measures at the ports and runs on the extraction in the drawn cell's configuration.
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.

@@ -58,21 +58,27 @@ schematic's wire on every stage.
 
 The span bench on the extraction, ``signoff sim signoff/vernier_drawn.toml vernier --corner CORNER``:
 
-=====================  ==========  ==========  ==========
-Figure                 tt          ss_cold     ff_hot
-=====================  ==========  ==========  ==========
-stop code (margin)     5 (5)       9 (6)       9 (6)
-span after trim        4.991 ns    4.724 ns    4.994 ns
-step at that code      311.7 ps    296.1 ps    311.8 ps
-same code, schematic   329.9 ps    past 5 ns   262.4 ps
-CPU time               255 s       433 s       334 s
-=====================  ==========  ==========  ==========
+==========================  ==========  ==========  ==========
+Figure                      tt          ss_cold     ff_hot
+==========================  ==========  ==========  ==========
+stop code (margin)          5 (5)       9 (6)       9 (6)
+span from edges 2 and 15    4.991 ns    4.724 ns    4.994 ns
+step from edges 2 and 15    311.7 ps    296.1 ps    311.8 ps
+same code, schematic        329.9 ps    past 5 ns   262.4 ps
+row                         fails       fails       from edges
+                                                    2 and 15
+CPU time                    255 s       433 s       334 s
+==========================  ==========  ==========  ==========
 
-At tt the step at the extraction's code lies 5.5% under the schematic's, and at ff_hot 19% over it, so the
-schematic's wire, taken from one slice and lumped on each node, does not carry the corners of the drawn line. At
-ss_cold the extraction reads counts that skip or fall back (at code 12, F 2 at 1.10 ns and F 4 at 1.14 ns, F 16 at
-4.51 ns and F 14 at 4.56 ns, from the same bench by hand with ``VERNIER_TRACE`` set), and the search settles on
-code 9 with a span of 4.724 ns, under the row's 4.85 ns.
+The span is read as 16/13 of the distance from F edge 2 to F edge 15. Those edges hold 13 codes, and on the drawn
+line the code widths alternate between the two stage kinds far more than on the schematic, whose least code width at
+tt is 220.8 ps (above), so that reading is not sixteen mean steps. The row fails at tt as well as at ss_cold, the
+ff_hot figure rests on edges 2 and 15 alone, and the bench has not bracketed the inner edges at the trimmed code.
+For the same reason the steps from edges 2 and 15 compare the alternation as much as the mean step: at ff_hot the
+extraction's lies 19% over the schematic's, and at tt no comparison of the mean step is made. At ss_cold the
+extraction reads counts that skip or fall back (at code 12, F 2 at 1.10 ns and F 4 at 1.14 ns, F 16 at 4.51 ns and
+F 14 at 4.56 ns, from the same bench by hand with ``VERNIER_TRACE`` set), and the search settles on code 9 with a
+span of 4.724 ns, under the row's 4.85 ns.
 
 Converter
 ---------
@@ -333,7 +339,8 @@ the run on 5429f83, still 20 over the 160 core-minutes that would land on a mach
 with 307 tests passed. ``signoff run signoff/alkvern.toml`` ended SIGNOFF OPEN with 37 of 42 spec items passed and
 every other item in ``signoff/pending``, and all three planted faults caught. ``signoff run
 signoff/vernier_drawn.toml`` ended SIGNOFF OPEN: DRC, LVS and extraction passed, the layout fault was caught, and
-the drawn span read 4.955 ns, 4.706 ns (open) and 5.064 ns at tt, ss_cold and ff_hot.
+the drawn span from edges 2 and 15 read 4.955 ns, 4.706 ns and 5.064 ns at tt, ss_cold and ff_hot; the row fails
+at tt and ss_cold (Drawn Vernier).
 
 CPU time of the benches in that run, one thread a run, with eight runs at once:
 
@@ -386,7 +393,8 @@ sample 10001 at ss_cold took 75 frames and 168 s. The model bench, whose Vernier
 tt against 138 s, with the same figures to 0.02 LSB and 0.02 dB.
 
 The drawn span bench on the extraction (``signoff sim signoff/vernier_drawn.toml vernier --corner tt``) took 30
-frames and 174 s, 5.8 s a frame, about 2.3 times a schematic frame beside the same load. It read 4.955 ns at code 5.
+frames and 174 s, 5.8 s a frame, about 2.3 times a schematic frame beside the same load. It read 4.955 ns at code 5
+from edges 2 and 15.
 
 The tt run with and without device bypass, side by side: span 5.003 ns and 5.006 ns, least code width 238.8 ps and
 244.5 ps, joint error 77.1 ps and 70.0 ps, largest change a code 5.5% and 6.0%, 121 and 127 frames, 332 s and 449 s.
@@ -429,8 +437,9 @@ CI run with the quieter ramp and the converter's defined start
 2 cores. It exited 0 with 297 tests passed. ``signoff run
 signoff/alkvern.toml`` ended SIGNOFF OPEN with 35 of 41 spec items passed and every other item in
 ``signoff/pending``, and all three planted faults caught. ``signoff run signoff/vernier_drawn.toml`` ended SIGNOFF
-OPEN: DRC, LVS and extraction passed, the layout fault was caught, and the drawn span read 4.991 ns (code 5),
-4.724 ns (code 9, open) and 5.046 ns (code 9) at tt, ss_cold and ff_hot, in 267 s, 566 s and 385 s of CPU.
+OPEN: DRC, LVS and extraction passed, the layout fault was caught, and the drawn span from edges 2 and 15 read
+4.991 ns (code 5), 4.724 ns (code 9) and 5.046 ns (code 9) at tt, ss_cold and ff_hot, in 267 s, 566 s and 385 s of
+CPU.
 
 CPU time of the benches in that run, one thread a run, with eight runs at once:
 

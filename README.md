@@ -24,7 +24,7 @@ The datasheet (`doc/datasheet.rst`) gives the same figures, and the runs are lis
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | vernier_span | 4.85 ns to 5.15 ns | 5.003 (code 6) | 5.025 (code 10) | 5.086 (code 6) | schematic, bench `vernier`, CI's run |
-| vernier_drawn_span | 4.85 ns to 5.15 ns | 4.955 (code 5) | 4.706 (code 9, open) | 5.064 (code 8) | extraction, bench `vernier --span`, CI's run |
+| vernier_drawn_span | 4.85 ns to 5.15 ns | fails (open); 4.955 (code 5) from edges 2 and 15 | 4.706 (code 9, open) | 5.064 (code 8), from edges 2 and 15 alone | extraction, bench `vernier --span`, CI's run |
 | vernier_step_positive | above 0 ps, 8 samples | 0 to 159.4 ps, all 8 trim | 36.8 to 158.1 ps in 6 samples, samples 1 and 6 at −20.0 and −36.1 ps (open) | 29.8 to 125.0 ps, all 8 trim | schematic, CI's run |
 | midscale_typical | 2 LSB, 3 samples | 1 LSB; 1, 0 and 0 LSB in samples 1 to 3 | | | schematic, bench `converter`, CI's run |
 | midscale | 3 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, bench `converter`, CI's run |
@@ -34,12 +34,19 @@ The datasheet (`doc/datasheet.rst`) gives the same figures, and the runs are lis
 | bias_settle | 2 µs | 1.36 µs | 1.64 µs | 1.10 µs | schematic, bench `bias`, CI's run |
 | bias_startup | 1% | 9.2e-5 % | 7.5e-5 % | 0 % | schematic, bench `bias`, CI's run |
 | gain_error | 0.3 %FS | 0.067 | 0.024 | 0.024 | model, bench `model`, CI's run |
-| dnl | 0.8 LSB | 0.563 | 0.625 | 0.687 | model, bench `model`, CI's run |
+| dnl | 0.8 LSB | 0.563 | 0.625 | 0.687 | model on the schematic Vernier, bench `model`, CI's run; with the drawn Vernier it fails at ss_cold and is at its limit at tt |
 | inl | 1.5 LSB | 0.737 | 1.305 | 1.328 | model, bench `model`, CI's run |
 | sndr (58 dB stretch) | 56 dB | 57.47 | 57.74 | 56.79 | model, CI's run, noise estimates from .noise |
 | model_agreement | 2 LSB | 4 LSB (open) | 2 LSB | 2 LSB | model against schematic, bench `converter`, CI's run |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL and netlist in Icarus, bench `logic`, CI's run |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.177 ns, 0.066 ns, 0 | | | routed layout at the flow's slow and fast corners, bench `flow`, CI's run |
+
+The drawn span is read from F edges 2 and 15 as 16/13 of their distance. Those edges hold 13 codes, and on the
+drawn line the code widths alternate between the two stage kinds far more than on the schematic, so that reading is
+not sixteen mean steps: the row fails at tt as well as at ss_cold, and the ff_hot figure rests on edges 2 and 15
+alone. The benches have not bracketed the drawn line's inner edges at its trimmed code. The same alternation leaves
+some output codes holding one narrow raw code, a small part of an LSB wide, so with the drawn Vernier DNL fails at
+ss_cold and is at its limit at tt; the DNL figures above use the schematic Vernier's edges.
 
 The project's own rows:
 
