@@ -363,6 +363,31 @@ items in 32 min 52 s and 10,770 s of CPU (180 core-minutes) on the same 8 cores.
 transients are now the largest part, and about a third of each is the logic's 3 µs bias wait, whose clock edges
 cost as much as a frame's.
 
+CI run on e899360
+-----------------
+
+``.ci/run`` ran on a clean clone of e899360, which after 3bef29e changed only documents, the pending reasons and one
+docstring, with an empty HOME on this machine's 8 cores (``nproc`` 8) with nothing else running. It exited 0 with
+307 tests passed in 27 min 52 s of wall time and 8,949 s of CPU time (149 core-minutes). Every figure and frame
+count is that of the run on 430fed9, and both configurations ended SIGNOFF OPEN with the same items, so the 31
+core-minutes fewer come from this machine, not from the benches; the 160 core-minutes of a 2-core machine are met
+here with 11 to spare, which a slower machine of the same kind may not leave.
+
+============================  ===========  ==========================================================
+Bench                         CPU time     Runs
+============================  ===========  ==========================================================
+vernier                       3,303 s      3 nominal (208 s, 219 s and 252 s) and 24 samples (81 s to
+                                           157 s each)
+converter                     4,028 s      3 nominal (744 s, 867 s and 800 s) and 3 samples (512 s,
+                                           539 s and 566 s)
+model                         281 s        61 s, 101 s and 119 s
+flow                          328 s        the routed logic, which the converter's tt run reused
+vernier, drawn span           326 s        98 s, 105 s and 124 s on the extraction
+============================  ===========  ==========================================================
+
+The other 683 s went to the ramp, ramp_loop, bias, comparator, sampler and logic benches, the faults (190 s of wall
+time, the model fault's three runs 292 s of CPU), the drawn cell's checks, the builds and pytest.
+
 Vernier frames of their own
 ---------------------------
 
