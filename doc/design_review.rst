@@ -232,8 +232,8 @@ No.     Result
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.
 20      A Vernier frame now costs about 1.7 s of CPU on the schematic with eight runs at once, against 6.5 s to
-        11 s. CI took 180 core-minutes on 430fed9 and 149 on e899360 with the same frames, so the 160 of a
-        2-core machine hold only on the faster machine (runs).
+        11 s. The same frames took 149 to 180 core-minutes of CI in four runs (430fed9 to 1e50e15), so the 160 of
+        a 2-core machine are not held with room (runs).
 21      No bench changes the stop code within a transient.
 22, 23  Not built. The least code width under mismatch reads −36.1 ps in one ss_cold sample, and one code moves
         the step by 5.5% to 8.5%.
@@ -241,6 +241,6 @@ No.     Result
         ff_hot and up to 245 ps in ss_cold samples (design notes), so the Vernier bench keeps its full search.
 25      CI's run on 430fed9 took 180 core-minutes on 8 cores in 33 min 7 s, with the Vernier's 27 runs 64 and the
         converter's six 85 (runs), against 495, 295 and 132 on 5429f83. The same benches took 149, 55 and 67
-        on e899360 in 27 min 52 s.
+        on e899360 in 27 min 52 s, and 171, 66 and 75 on 1e50e15 in 30 min 9 s.
 26      Not built. top_plate_low stays open at ss_cold.
 ======  =====================================================================================================

@@ -363,15 +363,17 @@ items in 32 min 52 s and 10,770 s of CPU (180 core-minutes) on the same 8 cores.
 transients are now the largest part, and about a third of each is the logic's 3 µs bias wait, whose clock edges
 cost as much as a frame's.
 
-CI run on e899360
------------------
+CI runs on e899360 and 1e50e15
+------------------------------
 
 ``.ci/run`` ran on a clean clone of e899360, which after 3bef29e changed only documents, the pending reasons and one
 docstring, with an empty HOME on this machine's 8 cores (``nproc`` 8) with nothing else running. It exited 0 with
 307 tests passed in 27 min 52 s of wall time and 8,949 s of CPU time (149 core-minutes). Every figure and frame
-count is that of the run on 430fed9, and both configurations ended SIGNOFF OPEN with the same items, so the 31
-core-minutes fewer come from this machine, not from the benches; the 160 core-minutes of a 2-core machine are met
-here with 11 to spare, which a slower machine of the same kind may not leave.
+count is that of the run on 430fed9, and both configurations ended SIGNOFF OPEN with the same items. A second run,
+on a clean clone of 1e50e15 (documents only after e899360), on the same machine with nothing else running, gave the
+same figures to the last digit of ``values.csv`` and the same frame counts in 30 min 9 s and 10,244 s (171
+core-minutes). The same work thus took 149 to 180 core-minutes over four runs, so the CPU time of one run moves by
+some 15% with the machine's state, and the 160 core-minutes of a 2-core machine are not held with room.
 
 ============================  ===========  ==========================================================
 Bench                         CPU time     Runs
@@ -386,7 +388,8 @@ vernier, drawn span           326 s        98 s, 105 s and 124 s on the extracti
 ============================  ===========  ==========================================================
 
 The other 683 s went to the ramp, ramp_loop, bias, comparator, sampler and logic benches, the faults (190 s of wall
-time, the model fault's three runs 292 s of CPU), the drawn cell's checks, the builds and pytest.
+time, the model fault's three runs 292 s of CPU), the drawn cell's checks, the builds and pytest. In the run on
+1e50e15 the same benches took 3,986 s, 4,480 s, 317 s, 358 s and 383 s.
 
 Vernier frames of their own
 ---------------------------
