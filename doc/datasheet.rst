@@ -132,9 +132,11 @@ trim points and the midscale input alone, so the model's agreement is judged on 
 The drawn span is read from F edges 2 and 15 as 16/13 of their distance. Those edges hold 13 codes, and on the
 drawn line the code widths alternate between the two stage kinds far more than on the schematic, so that reading is
 not sixteen mean steps: the row fails at tt as well as at ss_cold, and the ff_hot figure rests on edges 2 and 15
-alone. The benches have not bracketed the drawn line's inner edges at its trimmed code. The same alternation leaves
-some output codes holding one narrow raw code, a small part of an LSB wide, so with the drawn Vernier DNL fails at
-ss_cold and is at its limit at tt. The DNL figures in the table use the schematic Vernier's edges.
+alone. The benches have not bracketed the drawn line's inner edges at its trimmed code, and no bench converts
+through the drawn Vernier, so neither this verdict nor the one on DNL below is a figure of the project's runs. The
+same alternation leaves some output codes holding one narrow raw code, a small part of an LSB wide, so with the
+drawn Vernier DNL fails at ss_cold and is at its limit at tt. The DNL figures in the table use the schematic
+Vernier's edges.
 
 Curves
 ------

@@ -284,6 +284,14 @@ Odd and even code widths
    about 100 ps at a 100 ps sweep. ff_hot still alternates between about 100 ps and 500 ps. The widths stay
    positive, but the alternation is a DNL term for the model, and is open.
 
+Span from an odd number of codes
+   The span is 16/13 of the distance from F edge 2 to F edge 15, and those edges hold 13 codes, one more of one
+   stage kind than of the other. On the drawn line the two kinds alternate in code width far more than on the
+   schematic, so that reading is not sixteen mean steps: the drawn span at tt (4.955 ns at code 5, CI's run on
+   430fed9) had been given as met, and the stop-code search, which uses the same reading, may settle a code
+   early there. The documents now give the drawn span as failing at tt and the ff_hot figure as resting on edges
+   2 and 15 alone. A span over an even number of codes is not built.
+
 Start-to-stop offset across the corners
    With the leading stop slice gone, edge 1 sat 0.45 ns after the clock edge. The start now first passes a
    stop-line slice and the stop a start-line slice, which launches the stop two trimmed steps late at every corner.

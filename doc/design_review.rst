@@ -181,10 +181,9 @@ kept below with its failing case, severity, fix and the test or run that covers 
      - The ramp resets to a floor of at least 0.16 V and the window shrinks to match. Not built yet.
      - top_plate_low at every corner (pending at ss_cold).
    * - 27
-     - Edges 2 and 15 hold 13 codes; on the drawn line, whose stage kinds alternate in width, 16/13 of their
-       distance read tt as met.
+     - Edges 2 to 15 hold 13 codes, so on the alternating drawn line 16/13 of their distance read tt as met.
      - serious
-     - Drawn span and drawn-Vernier DNL stated as failing.
+     - Not built: a span over an even number of codes; drawn span and DNL stated failing.
      - vernier_drawn_span, pending.
 
 What the tests show now
@@ -232,8 +231,8 @@ No.     Result
 16      CI's wall time and CPU time are in ``doc/runs.rst``.
 19      A synthetic table with one empty code gives a negative least width.
 20      A Vernier frame now costs about 1.7 s of CPU on the schematic with eight runs at once, against 6.5 s to
-        11 s. The same frames took 149 to 180 core-minutes of CI in four runs (430fed9 to 1e50e15), so the 160 of
-        a 2-core machine are not held with room (runs).
+        11 s. The same frames took 149 to 180 core-minutes of CI in five runs (430fed9 to 9d14b85), so the 160 of
+        a 2-core machine are not held (runs).
 21      No bench changes the stop code within a transient.
 22, 23  Not built. The least code width under mismatch reads −36.1 ps in one ss_cold sample, and one code moves
         the step by 5.5% to 8.5%.
@@ -241,6 +240,6 @@ No.     Result
         ff_hot and up to 245 ps in ss_cold samples (design notes), so the Vernier bench keeps its full search.
 25      CI's run on 430fed9 took 180 core-minutes on 8 cores in 33 min 7 s, with the Vernier's 27 runs 64 and the
         converter's six 85 (runs), against 495, 295 and 132 on 5429f83. The same benches took 149, 55 and 67
-        on e899360 in 27 min 52 s, and 171, 66 and 75 on 1e50e15 in 30 min 9 s.
+        on e899360 in 27 min 52 s, 171, 66 and 75 on 1e50e15 in 30 min 9 s, and 168 on 9d14b85 in 30 min 26 s.
 26      Not built. top_plate_low stays open at ss_cold.
 ======  =====================================================================================================

@@ -73,7 +73,8 @@ CPU time                    255 s       433 s       334 s
 The span is read as 16/13 of the distance from F edge 2 to F edge 15. Those edges hold 13 codes, and on the drawn
 line the code widths alternate between the two stage kinds far more than on the schematic, whose least code width at
 tt is 220.8 ps (above), so that reading is not sixteen mean steps. The row fails at tt as well as at ss_cold, the
-ff_hot figure rests on edges 2 and 15 alone, and the bench has not bracketed the inner edges at the trimmed code.
+ff_hot figure rests on edges 2 and 15 alone; the bench has not bracketed the inner edges at the trimmed code, so
+that verdict is not a figure of the project's runs.
 For the same reason the steps from edges 2 and 15 compare the alternation as much as the mean step: at ff_hot the
 extraction's lies 19% over the schematic's, and at tt no comparison of the mean step is made. At ss_cold the
 extraction reads counts that skip or fall back (at code 12, F 2 at 1.10 ns and F 4 at 1.14 ns, F 16 at 4.51 ns and
@@ -363,8 +364,8 @@ items in 32 min 52 s and 10,770 s of CPU (180 core-minutes) on the same 8 cores.
 transients are now the largest part, and about a third of each is the logic's 3 µs bias wait, whose clock edges
 cost as much as a frame's.
 
-CI runs on e899360 and 1e50e15
-------------------------------
+CI runs on e899360, 1e50e15 and 9d14b85
+---------------------------------------
 
 ``.ci/run`` ran on a clean clone of e899360, which after 3bef29e changed only documents, the pending reasons and one
 docstring, with an empty HOME on this machine's 8 cores (``nproc`` 8) with nothing else running. It exited 0 with
@@ -372,8 +373,10 @@ docstring, with an empty HOME on this machine's 8 cores (``nproc`` 8) with nothi
 count is that of the run on 430fed9, and both configurations ended SIGNOFF OPEN with the same items. A second run,
 on a clean clone of 1e50e15 (documents only after e899360), on the same machine with nothing else running, gave the
 same figures to the last digit of ``values.csv`` and the same frame counts in 30 min 9 s and 10,244 s (171
-core-minutes). The same work thus took 149 to 180 core-minutes over four runs, so the CPU time of one run moves by
-some 15% with the machine's state, and the 160 core-minutes of a 2-core machine are not held with room.
+core-minutes). A third, on a clean clone of 9d14b85 (documents only after 1e50e15), the same again, took 30 min
+26 s and 10,050 s (168 core-minutes) with the same ``values.csv``. The same work thus took 149 to 180 core-minutes
+over five runs, so the CPU time of one run moves by some 15% with the machine's state, and the whole of
+``.ci/run`` is not held to the 160 core-minutes of a 2-core machine.
 
 ============================  ===========  ==========================================================
 Bench                         CPU time     Runs
